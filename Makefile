@@ -1,0 +1,31 @@
+CONFIG := signoff/odel.toml
+CORNER ?= tt
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+.PHONY: typical corners mismatch trim stability startup test unit signoff
+
+typical:
+	signoff sim $(CONFIG) modulator --corner tt
+
+corners:
+	for corner in $(CORNERS); do signoff sim $(CONFIG) modulator --corner $$corner || exit 1; done
+
+mismatch:
+	signoff sim $(CONFIG) modulator --corner tt --samples 16
+
+trim:
+	signoff sim $(CONFIG) trim --corner $(CORNER)
+
+stability:
+	signoff sim $(CONFIG) stability --corner $(CORNER)
+
+startup:
+	signoff sim $(CONFIG) startup --corner $(CORNER)
+
+unit:
+	tclsh tests/run.tcl
+
+signoff:
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+
+test: unit signoff

@@ -1,0 +1,163 @@
+# trim sweep on a die with divider I/Q skew: eight codes side by side, then the
+# production window procedure on the resulting image rejection
+
+set root [pwd]
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
+    if {![info exists env($name)]} {
+        puts stderr "trim: $name is not set"
+        exit 2
+    }
+}
+set dir $env(SIGNOFF_DIR)
+
+# frozen code
+set handle [open [file join $root trim/frozen.spice]]
+set text [read $handle]
+close $handle
+if {![regexp {\.param\s+trim_code\s*=\s*(\d+)} $text -> frozen]} {
+    puts stderr "trim: no trim_code in trim/frozen.spice"
+    exit 2
+}
+
+# skew: extra kit capacitance on the I phase of the divider, about 10 ps at tt
+set skew_cap "sky130_fd_pr__cap_mim_m3_1 w=7 l=7"
+
+proc deck {code} {
+    global env root skew_cap
+    return [join [list \
+        "Odel trim sweep, code $code, divider I/Q skew" \
+        ".include $env(SIGNOFF_HEADER)" \
+        ".include $env(SIGNOFF_NETLIST)" \
+        ".include [file join $root spice/odel.spice]" \
+        ".param trim_code = $code" \
+        ".include [file join $root benches/stimulus.spice]" \
+        "XLO VDD 0 LO_P LO_N IBIAS EN TRIM0 TRIM1 TRIM2 LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N VBN VBP odel_lo" \
+        "XRF VDD 0 BB_IP BB_IN BB_QP BB_QN RF_P RF_N LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N VBN VBP odel_rf" \
+        "XSKEWP LOI_P 0 $skew_cap" \
+        "XSKEWN LOI_N 0 $skew_cap" \
+        "RLOAD RF_P RF_N 100" \
+        ".ic v(xlo.xdiv.m_p)=\{vdd\} v(xlo.xdiv.m_n)=\{vdd - 0.4\}" \
+        ".save v(RF_P) v(RF_N) v(VDD) i(VSUP) v(LO2_P) v(LO2_N) v(LOI_P) v(LOI_N) v(LOQ_P) v(LOQ_N)" \
+        ".option method=gear reltol=1e-4" \
+        ".control" \
+        "set num_threads=1" \
+        "tran 2p 94.93n 25n 4p" \
+        "let vload = v(rf_p) - v(rf_n)" \
+        "let vsup = v(vdd)" \
+        "let isup = -i(vsup)" \
+        "let lo2_p = v(lo2_p)" \
+        "let lo2_n = v(lo2_n)" \
+        "let loi_p = v(loi_p)" \
+        "let loi_n = v(loi_n)" \
+        "let loq_p = v(loq_p)" \
+        "let loq_n = v(loq_n)" \
+        "linearize vload vsup isup lo2_p lo2_n loi_p loi_n loq_p loq_n" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata modulator.dat vload vsup isup lo2_p lo2_n loi_p loi_n loq_p loq_n" \
+        ".endc" \
+        ".end"] \n]
+}
+
+proc figures {text} {
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+# eight codes side by side
+set runs {}
+for {set code 0} {$code < 8} {incr code} {
+    set folder [file join $dir code$code]
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $folder run.sp] w]
+    puts $handle [deck $code]
+    close $handle
+    cd $folder
+    lappend runs $code [open [list |ngspice -b run.sp >& run.log] r]
+    cd $root
+}
+set failed 0
+foreach {code pipe} $runs {
+    if {[catch {close $pipe} message]} {
+        puts stderr "trim: ngspice failed at code $code: $message"
+        set failed 1
+    }
+}
+if {$failed} {
+    exit 1
+}
+
+# measure each code
+set results [dict create]
+set csv [open [file join $dir sweep.csv] w]
+puts $csv "code,irr_dbc"
+for {set code 0} {$code < 8} {incr code} {
+    set data [file join $dir code$code modulator.dat]
+    if {[catch {exec tclsh [file join $root benches/modulator_post.tcl] $data} output]} {
+        puts stderr "trim: the post failed at code $code: $output"
+        exit 1
+    }
+    set values [figures $output]
+    foreach name {irr_dbc edge_margin_loi_ps edge_margin_loq_ps td_loi_ps td_loq_ps} {
+        if {![dict exists $values $name]} {
+            puts stderr "trim: no $name at code $code"
+            exit 1
+        }
+    }
+    dict set results $code $values
+    puts $csv "$code,[dict get $values irr_dbc]"
+    puts [format "code %d irr %.2f dBc margin loi %.1f loq %.1f ps td loi %.1f loq %.1f ps" $code \
+        [dict get $values irr_dbc] [dict get $values edge_margin_loi_ps] \
+        [dict get $values edge_margin_loq_ps] [dict get $values td_loi_ps] [dict get $values td_loq_ps]]
+}
+close $csv
+
+# production window procedure
+if {[catch {exec tclsh [file join $root trim/window.tcl] [file join $dir sweep.csv]} output]} {
+    puts stderr "trim: window procedure failed: $output"
+    exit 1
+}
+set window [figures $output]
+foreach name {chosen_code window_low window_high best_irr_dbc} {
+    if {![dict exists $window $name]} {
+        puts stderr "trim: window procedure printed no $name"
+        exit 1
+    }
+}
+puts [format "window from %s to %s, clipped %s, chosen code %s, frozen code %s" \
+    [dict get $window window_low] [dict get $window window_high] \
+    [dict get $window clipped] [dict get $window chosen_code] $frozen]
+
+# loss at the frozen code and its neighbours
+set worst {}
+foreach code [list [expr {$frozen - 1}] $frozen [expr {$frozen + 1}]] {
+    if {$code < 0 || $code > 7} continue
+    set irr [dict get $results $code irr_dbc]
+    if {$worst eq {} || $irr < $worst} {
+        set worst $irr
+    }
+}
+puts [format "window_loss_db = %.3f" [expr {[dict get $window best_irr_dbc] - $worst}]]
+puts "frozen_code_error = [expr {abs([dict get $window chosen_code] - $frozen)}]"
+
+# trim step from the Q-phase delay, which carries no skew capacitance
+set steps {}
+for {set code 1} {$code < 8} {incr code} {
+    set step [expr {[dict get $results $code td_loq_ps] - [dict get $results [expr {$code - 1}] td_loq_ps]}]
+    # td is measured within a 273 ps half-period, so an edge that crosses a master edge wraps
+    if {$step < -136.6} {
+        set step [expr {$step + 273.2}]
+    } elseif {$step > 136.6} {
+        set step [expr {$step - 273.2}]
+    }
+    lappend steps $step
+}
+set steps [lsort -real $steps]
+puts [format "step_min_ps = %.2f" [lindex $steps 0]]
+puts [format "step_max_ps = %.2f" [lindex $steps end]]
