@@ -1,6 +1,7 @@
 Odel modulator, single sideband at the 100 ohm load
 .include spice/odel.spice
 .include trim/frozen.spice
+.param supply_start = {vdd} bb_peak = 0.15
 .include benches/stimulus.spice
 
 XDUT VDD 0 BB_IP BB_IN BB_QP BB_QN LO_P LO_N IBIAS EN TRIM0 TRIM1 TRIM2 RF_P RF_N odel
@@ -24,7 +25,7 @@ RLOAD RF_P RF_N 100
 
 .option method=gear reltol=1e-4
 .control
-tran 2p 94.93n 25n 4p
+tran 2p 94.9301n 25n 4p
 let vload = v(rf_p) - v(rf_n)
 let vsup = v(vdd)
 let isup = -i(vsup)

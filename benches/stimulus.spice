@@ -7,14 +7,14 @@
 .param trim_b1 = {floor(trim_code / 2) - 2 * floor(trim_code / 4)}
 .param trim_b2 = {floor(trim_code / 4)}
 
-* supply
-VSUP VDD 0 {vdd}
+* supply, held or ramped from supply_start over 10 ns
+VSUP VDD 0 pwl(0 {supply_start} 10n {vdd})
 
-* baseband, I leads Q, 0.30 V common mode, 150 mV peak a side
-VBIP BB_IP_S 0 sin(0.3 0.15 14.3meg 0 0 90)
-VBIN BB_IN_S 0 sin(0.3 -0.15 14.3meg 0 0 90)
-VBQP BB_QP_S 0 sin(0.3 0.15 14.3meg 0 0 0)
-VBQN BB_QN_S 0 sin(0.3 -0.15 14.3meg 0 0 0)
+* baseband, I leads Q, 0.30 V common mode, bb_peak a side
+VBIP BB_IP_S 0 sin(0.3 {bb_peak} 14.3meg 0 0 90)
+VBIN BB_IN_S 0 sin(0.3 {-bb_peak} 14.3meg 0 0 90)
+VBQP BB_QP_S 0 sin(0.3 {bb_peak} 14.3meg 0 0 0)
+VBQN BB_QN_S 0 sin(0.3 {-bb_peak} 14.3meg 0 0 0)
 RBIP BB_IP_S BB_IP 50
 RBIN BB_IN_S BB_IN 50
 RBQP BB_QP_S BB_QP 50

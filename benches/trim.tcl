@@ -29,7 +29,7 @@ proc deck {code} {
         ".include $env(SIGNOFF_HEADER)" \
         ".include $env(SIGNOFF_NETLIST)" \
         ".include [file join $root spice/odel.spice]" \
-        ".param trim_code = $code" \
+        ".param trim_code = $code supply_start = \{vdd\} bb_peak = 0.15" \
         ".include [file join $root benches/stimulus.spice]" \
         "XLO VDD 0 LO_P LO_N IBIAS EN TRIM0 TRIM1 TRIM2 LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N VBN VBP odel_lo" \
         "XRF VDD 0 BB_IP BB_IN BB_QP BB_QN RF_P RF_N LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N VBN VBP odel_rf" \
@@ -41,7 +41,7 @@ proc deck {code} {
         ".option method=gear reltol=1e-4" \
         ".control" \
         "set num_threads=1" \
-        "tran 2p 94.93n 25n 4p" \
+        "tran 2p 94.9301n 25n 4p" \
         "let vload = v(rf_p) - v(rf_n)" \
         "let vsup = v(vdd)" \
         "let isup = -i(vsup)" \

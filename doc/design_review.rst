@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed against the specification before any circuit existed, and a
+second set of cases was worked through the plan after the first circuits were
+drawn. Each finding below was shown with a concrete failing case. The fix is the
+one built into the design, and the last column names the test or run that covers
+it. A run that is not built yet is marked pending, and stands in the sign-off
+pending list under the same name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Only half of the current difference reaches a centre-tapped tank as
+       differential voltage, so 400 ohm of load gave -18.4 dBm at tt and about
+       -20 dBm at ss_hot.
+     - high
+     - The core sees about 1.6 kohm differential: 70 nH at Q 8 with the 100 ohm
+       load tapped up to match by a series MIM capacitor on each side.
+     - ``tank`` bench (0.76 mA of current difference against the hand value of
+       -12.4 dBm, row tank_pout), pout row at every corner.
+   * - DR-2
+     - With RF_P/RF_N at the core drains, a post that applies 100 ohm to the drain
+       voltage reads 9 dB more power than the load receives.
+     - high
+     - RF_P/RF_N are the load side of the tap, the drains are the inner nets
+       OUT_P/OUT_N, and the benches hang 100 ohm across RF_P/RF_N.
+     - Known-answer tests of the spectrum post (a factor of 2 in pout fails them).
+   * - DR-3
+     - A die without skew has the same image rejection at every trim code, so a
+       sweep reads numerical residue and the window procedure picks at random.
+     - high
+     - The trim bench adds kit capacitors on the I phase of the divider for about
+       10 ps of I/Q skew. The window procedure fails on a sweep with no 3 dB edge
+       and on a truncated or garbled log.
+     - trim_window at tt and ss_cold, window procedure tests, edge_margin row.
+   * - DR-4
+     - A plain RC trim drifts by -28 % to +38 % over the corners, which moves the
+       frozen code by about 150 ps, more than the whole clean window.
+     - high
+     - See DR-11. The quarter-period offset is made as phase, and every other delay
+       of the divider path has a replica in the master-LO path.
+     - trim_window at tt and ss_cold, edge_margin at every corner.
+   * - DR-5
+     - CML drivers with 60 ps edges on the four 0.3 pF top-gate nets need about
+       5.5 mA each, and the macro reaches about 40 mW.
+     - high
+     - CMOS drivers through MIM coupling capacitors, whose swing is set by the
+       capacitive divider with the gate load. Their delay sits inside the
+       replicated path.
+     - power row at tt, trim bench (every code's edge margin).
+   * - DR-6
+     - The carrier budget left out the master-LO pair offset, so the 16-sample run
+       would fail about 38 % of the time.
+     - medium
+     - 2.8 mV or less per axis, so each quarter's op-amp offset and degeneration
+       mismatch get 1.2 mV sigma. The degeneration resistor is 8 um wide.
+     - carrier_mismatch row. The 100-sample yield run is pending.
+   * - DR-7
+     - About 47 whole-modulator transients at 5 minutes each on the extracted core
+       do not fit CI's 30 minutes on 8 cores.
+     - medium
+     - At most 25 ns of settling before the window, one thread a run, trim codes
+       side by side, no baseband in the start-up run.
+     - CPU time of the modulator run and CI wall time, recorded in the README.
+   * - DR-8
+     - An LO source that starts at one extreme charges the input coupling out of
+       balance and skews the duty cycle while it settles.
+     - medium
+     - Every bench starts the LO at its crossing level, every coupling time
+       constant is 7 ns or less, and the post fails when a coupled gate's average
+       moves by more than 5 mV across the window.
+     - Settling check in the modulator post, startup row.
+   * - DR-9
+     - A one-quarter model run can land the divider in the other state and swap
+       wanted and image, and the symmetric circuit's image sits at the numerical
+       floor.
+     - medium
+     - Every bench sets the divider's start state with an initial condition on the
+       master latch. The model comparison runs at a master-LO duty of 49 %.
+     - Pending: the model bench.
+   * - DR-10
+     - A host that raises CSN after three bits leaves a shifted word, which clears
+       EN or moves TRIM.
+     - medium
+     - A one-byte word, applied on the CSN rise only after exactly eight SCLK
+       edges.
+     - Pending: the logic bench.
+   * - DR-11
+     - The top-gate crossing belongs 137 ps after a master-LO edge. Using the other
+       latch only moves it to 137 ps before an edge, so the two paths can never be
+       matched to zero, and a replica cancels only the common part. With the
+       plan's RC drifts the remaining 137 ps spreads by about 90 ps against the
+       25 ps allowed.
+     - high
+     - The master-LO buffer splits its output in an RC-CR pair, whose two outputs
+       are 90 degrees apart at 1.83 GHz whatever R and C are. The divider is
+       clocked from the lagging output, the master-LO gates are driven from the
+       leading one, and the master-LO path holds a replica latch, converter, trim
+       chain at mid code and driver.
+     - edge_margin at every corner, trim_window at tt and ss_cold.
+   * - DR-12
+     - One capacitor-loaded node cannot give seven trim steps of 40 ps, because a
+       single pole lags at most 273 ps at 915 MHz and its steps shrink toward code
+       7. The trim_window row does not see small steps.
+     - high
+     - The binary trim is spread over separately buffered CMOS stages outside the
+       latch loop, one unit on each of several nodes, so every step is linear in
+       its load.
+     - Rows trim_step_min and trim_step_max (40 to 50 ps at tt).
+   * - DR-13
+     - Nothing tied the frozen code to the code that the trim procedure picks, so a
+       hand-picked code could pass slow-cold while production dies, trimmed by the
+       procedure, fail it.
+     - high
+     - The trim bench compares the code chosen by the window procedure on the
+       skewed die at tt with the frozen code, and every corner runs that code.
+     - Row trim_frozen at tt.
