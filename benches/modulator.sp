@@ -23,9 +23,9 @@ RLOAD RF_P RF_N 100
 .save @m.xdut.xrf.xcore.xt3_i.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xrf.xcore.xt3_i.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xrf.xcore.xt3_i.msky130_fd_pr__nfet_01v8_lvt[id]
 .save @m.xdut.xrf.xcore.xt4_i.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xrf.xcore.xt4_i.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xrf.xcore.xt4_i.msky130_fd_pr__nfet_01v8_lvt[id]
 
-.option method=gear reltol=1e-4
+.option method=gear
 .control
-tran 2p 94.9301n 25n 4p
+tran 2p 94.9301n 25n 10p
 let vload = v(rf_p) - v(rf_n)
 let vsup = v(vdd)
 let isup = -i(vsup)

@@ -13,9 +13,9 @@ RLOAD RF_P RF_N 100
 .save v(VDD) v(xdut.lo2_p) v(xdut.lo2_n) v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n)
 + v(xdut.xrf.src_ip) v(xdut.xrf.src_in) v(xdut.xrf.src_qp) v(xdut.xrf.src_qn)
 
-.option method=gear reltol=1e-4
+.option method=gear
 .control
-tran 2p 130n 0 4p
+tran 2p 130n 0 10p
 let vsup = v(vdd)
 let lo2_p = v(xdut.lo2_p)
 let lo2_n = v(xdut.lo2_n)

@@ -38,10 +38,10 @@ proc deck {code} {
         "RLOAD RF_P RF_N 100" \
         ".ic v(xlo.xdiv.m_p)=\{vdd\} v(xlo.xdiv.m_n)=\{vdd - 0.4\}" \
         ".save v(RF_P) v(RF_N) v(VDD) i(VSUP) v(LO2_P) v(LO2_N) v(LOI_P) v(LOI_N) v(LOQ_P) v(LOQ_N)" \
-        ".option method=gear reltol=1e-4" \
+        ".option method=gear" \
         ".control" \
         "set num_threads=1" \
-        "tran 2p 94.9301n 25n 4p" \
+        "tran 2p 94.9301n 25n 10p" \
         "let vload = v(rf_p) - v(rf_n)" \
         "let vsup = v(vdd)" \
         "let isup = -i(vsup)" \

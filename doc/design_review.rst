@@ -22,10 +22,12 @@ pending list under the same name.
        differential voltage, so 400 ohm of load gave -18.4 dBm at tt and about
        -20 dBm at ss_hot.
      - high
-     - The core sees about 1.6 kohm differential: 70 nH at Q 8 with the 100 ohm
-       load tapped up to match by a series MIM capacitor on each side.
+     - The centre tap is counted in the budget. The load is tapped up by a series
+       MIM capacitor on each side to 1.2 kohm differential, past the match, against
+       2.3 kohm of loss in 50 nH at Q 8, so the core sees about 0.8 kohm. This gives
+       up 1 dB of load power for 3 dB less swing, which the stack needs at 1.62 V.
      - ``tank`` bench (0.76 mA of current difference against the hand value of
-       -12.4 dBm, row tank_pout), pout row at every corner.
+       -14.3 dBm, row tank_pout), pout row at every corner.
    * - DR-2
      - With RF_P/RF_N at the core drains, a post that applies 100 ohm to the drain
        voltage reads 9 dB more power than the load receives.
