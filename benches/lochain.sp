@@ -34,15 +34,15 @@ XDIV VDD_LO 0 CK_P CK_N VBN TRIM0 TRIM1 TRIM2 LOI_P LOI_N LOQ_P LOQ_N odel_div2
 
 * stand-in commutator load, four switch gates and wire on each net
 .subckt gate_load NET VDD SRC
-XM1 VDD NET S1 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=33.5 ps=33.5
-XM2 VDD NET S2 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=33.5 ps=33.5
-XM3 VDD NET S3 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=33.5 ps=33.5
-XM4 VDD NET S4 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=33.5 ps=33.5
+XM1 VDD NET S1 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XM2 VDD NET S2 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XM3 VDD NET S3 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XM4 VDD NET S4 0 sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 R1 S1 SRC 1k
 R2 S2 SRC 1k
 R3 S3 SRC 1k
 R4 S4 SRC 1k
-CWIRE NET 0 50f
+CWIRE NET 0 50f $ wire load
 .ends gate_load
 
 VTOP TOP_SRC 0 1.0
@@ -178,7 +178,7 @@ print td_i_avg td_i_min td_i_max td_q_avg td_q_min td_q_max margin_i margin_q iq
 print lo2_rise_edge lo2_fall_edge loi_rise_edge loi_fall_edge loq_rise_edge loq_fall_edge
 print lo2_swing loi_swing loq_swing
 print supply_current
-rusage totaltime
+rusage time
 .endc
 
 .end

@@ -1,0 +1,162 @@
+* odel lobuf: master-lo buffer, quadrature split, master-lo gate drivers
+
+.subckt odel_lobuf VDD VSS LO_P LO_N VBN VB_LO2 CK_P CK_N LO2_P LO2_N
+
+* harmonic filter
+* Two poles near 1.83 GHz take the third harmonic of the master LO down
+* before the quadrature split, whose 90 degrees hold only for a sine.
+XRF1P LO_P F1_P VSS sky130_fd_pr__res_high_po w=5 l=1 $ 150 ohm, pole with the 50 ohm source
+XRF1N LO_N F1_N VSS sky130_fd_pr__res_high_po w=5 l=1 $ matches XRF1P
+XCF1P F1_P VSS sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6 $ 435 fF
+XCF1N F1_N VSS sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6 $ matches XCF1P
+XRF2P F1_P F2_P VSS sky130_fd_pr__res_high_po w=2 l=1.85 $ 500 ohm
+XRF2N F1_N F2_N VSS sky130_fd_pr__res_high_po w=2 l=1.85 $ matches XRF2P
+XCF2P F2_P VSS sky130_fd_pr__cap_mim_m3_1 w=9.18 l=9.18 $ 174 fF
+XCF2N F2_N VSS sky130_fd_pr__cap_mim_m3_1 w=9.18 l=9.18 $ matches XCF2P
+
+* input coupling and bias
+XCINP F2_P IN_P sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.46 pF
+XCINN F2_N IN_N sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ matches XCINP
+XRINP IN_P VIN VSS sky130_fd_pr__res_high_po w=0.35 l=10 $ 11 kohm, 5.5 ns
+XRINN IN_N VIN VSS sky130_fd_pr__res_high_po w=0.35 l=10 $ matches XRINP
+XRVIN VDD VIN VSS sky130_fd_pr__res_high_po w=0.35 l=5.07 $ 6 kohm at 50 uA, 0.3 V down
+XMVIN VIN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one mirror unit
+XCVIN VIN VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.46 pF
+
+* quadrature split
+* The lag output clocks the divider and the lead output drives the master-LO
+* gates. The two are 90 degrees apart whatever R and C do, so the quarter-period
+* offset is phase, not delay, and holds over the corners.
+XRLP IN_P LAG_P VSS sky130_fd_pr__res_high_po w=1 l=5 $ 2 kohm, corner at 1.83 GHz
+XRLN IN_N LAG_N VSS sky130_fd_pr__res_high_po w=1 l=5 $ matches XRLP
+XCLP LAG_P VSS sky130_fd_pr__cap_mim_m3_1 w=4.51 l=4.51 $ 43.5 fF
+XCLN LAG_N VSS sky130_fd_pr__cap_mim_m3_1 w=4.51 l=4.51 $ matches XCLP
+XCEP IN_P LEAD_P sky130_fd_pr__cap_mim_m3_1 w=4.51 l=4.51 $ same as XCLP
+XCEN IN_N LEAD_N sky130_fd_pr__cap_mim_m3_1 w=4.51 l=4.51 $ matches XCEP
+XREP LEAD_P VIN VSS sky130_fd_pr__res_high_po w=1 l=5 $ same as XRLP
+XREN LEAD_N VIN VSS sky130_fd_pr__res_high_po w=1 l=5 $ matches XREP
+
+* clock preamplifier
+XMKAT KA_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 0.2 mA
+XMKAP KA_N LAG_P KA_T VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gain about 3
+XMKAN KA_P LAG_N KA_T VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMKAP
+XRKAP VDD KA_P VSS sky130_fd_pr__res_high_po w=2 l=12.3 $ 2.2 kohm
+XRKAN VDD KA_N VSS sky130_fd_pr__res_high_po w=2 l=12.3 $ matches XRKAP
+
+* clock limiter
+XMKT CK_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ six units, 0.3 mA
+XMKP CK_N KA_P CK_T VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as XMGP
+XMKN CK_P KA_N CK_T VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMKP
+XRKS VDD CK_S VSS sky130_fd_pr__res_high_po w=2 l=5 $ 1 kohm, clock sits 0.3 V down for the latch stack
+XRKP CK_S CK_P VSS sky130_fd_pr__res_high_po w=2 l=8 $ 1.5 kohm, 0.45 V swing
+XRKN CK_S CK_N VSS sky130_fd_pr__res_high_po w=2 l=8 $ matches XRKP
+
+* master-lo preamplifier
+XMGAT GA_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as XMKAT
+XMGAP GA_N LEAD_P GA_T VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as XMKAP
+XMGAN GA_P LEAD_N GA_T VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMGAP
+XRGAP VDD GA_P VSS sky130_fd_pr__res_high_po w=2 l=12.3 $ same as XRKAP
+XRGAN VDD GA_N VSS sky130_fd_pr__res_high_po w=2 l=12.3 $ matches XRGAP
+
+* master-lo limiter
+XMGT LG_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as XMKT
+XMGP LG_N GA_P LG_T VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as XMKP
+XMGN LG_P GA_N LG_T VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMGP
+XRGS VDD LG_S VSS sky130_fd_pr__res_high_po w=2 l=5 $ same as XRKS
+XRGP LG_S LG_P VSS sky130_fd_pr__res_high_po w=2 l=8 $ same as XRKP
+XRGN LG_S LG_N VSS sky130_fd_pr__res_high_po w=2 l=8 $ matches XRGP
+XCGP LG_P VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ stands for the second latch on the clock
+XCGN LG_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ matches XCGP
+
+* replica latch
+* The data pairs see fixed opposite levels, so the output follows the clock
+* through the same devices and loads as a divider latch in track mode.
+XRHI VDD REP_LOW VSS sky130_fd_pr__res_high_po w=0.35 l=9 $ low data level a latch swing down
+XRLO REP_LOW VSS VSS sky130_fd_pr__res_high_po w=0.35 l=29 $ 30 kohm, 45 uA for the divider
+XCLOW REP_LOW VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF
+XMRT REP_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as the divider latch tail
+XMRCP REP_A LG_P REP_T VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the divider clock pair
+XMRCN REP_B LG_N REP_T VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMRCP
+XMRDP REP_N VDD REP_A VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the divider data pair
+XMRDN REP_P REP_LOW REP_A VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMRDP
+XMRHP REP_N REP_LOW REP_B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the divider hold pair
+XMRHN REP_P VDD REP_B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMRHP
+XRRP VDD REP_P VSS sky130_fd_pr__res_high_po w=2 l=8 $ 1.5 kohm, 0.45 V swing
+XRRN VDD REP_N VSS sky130_fd_pr__res_high_po w=2 l=8 $ matches XRRP
+XCRP REP_P VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ stands for the hold and next-latch gates
+XCRN REP_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ matches XCRP
+
+* master-lo drive, positive side
+* Stage for stage a copy of the divider drive chain. The code 3 trim load is
+* spread thinly over all seven trim stages, because whole units on single nodes
+* do not settle at 1.83 GHz in the slow corner.
+XCCVP REP_P CV_P sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
+XRCVP CV_P V0_P VSS sky130_fd_pr__res_high_po w=0.35 l=99.4 $ 100 kohm, self bias at the trip point
+XMV0NP V0_P CV_P VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ converter, lvt keeps gain at 1.62 V and -40 C
+XMV0PP V0_P CV_P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ converter, lvt pmos needs l 0.35
+XMV1NP V1_P V0_P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XMV1PP V1_P V0_P VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
+XMV2NP V2_P V1_P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XMV2PP V2_P V1_P VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
+XMV3NP V3_P V2_P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer between trim bits
+XMV3PP V3_P V2_P VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ buffer between trim bits
+XMV4NP V4_P V3_P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XMV4PP V4_P V3_P VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
+XMV5NP V5_P V4_P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer between trim bits
+XMV5PP V5_P V4_P VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ buffer between trim bits
+XMV6NP V6_P V5_P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XMV6PP V6_P V5_P VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
+XMV7NP V7_P V6_P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XMV7PP V7_P V6_P VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
+XMV8NP V8_P V7_P VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper, keeps the predriver off the trim node
+XMV8PP V8_P V7_P VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ taper
+XMV9NP V9_P V8_P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ predriver
+XMV9PP V9_P V8_P VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ predriver, wide pmos for the slow corner
+XMV10NP V10_P V9_P VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ driver, 50 ps edges at 1.62 V and -40 C
+XMV10PP V10_P V9_P VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ driver
+XCT1VP V1_P VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCT2VP V2_P VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCT3VP V3_P VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCT4VP V4_P VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCT5VP V5_P VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCT6VP V6_P VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCT7VP V7_P VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCOVP V10_P LO2_P sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59 $ 66 fF, sets the gate swing against the load
+XROVP LO2_P VB_LO2 VSS sky130_fd_pr__res_high_po w=0.35 l=29 $ 30 kohm
+
+* master-lo drive, negative side
+XCCVN REP_N CV_N sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
+XRCVN CV_N V0_N VSS sky130_fd_pr__res_high_po w=0.35 l=99.4 $ 100 kohm, self bias at the trip point
+XMV0NN V0_N CV_N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ converter, lvt keeps gain at 1.62 V and -40 C
+XMV0PN V0_N CV_N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ converter, lvt pmos needs l 0.35
+XMV1NN V1_N V0_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XMV1PN V1_N V0_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
+XMV2NN V2_N V1_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XMV2PN V2_N V1_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
+XMV3NN V3_N V2_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer between trim bits
+XMV3PN V3_N V2_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ buffer between trim bits
+XMV4NN V4_N V3_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XMV4PN V4_N V3_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
+XMV5NN V5_N V4_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer between trim bits
+XMV5PN V5_N V4_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ buffer between trim bits
+XMV6NN V6_N V5_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XMV6PN V6_N V5_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
+XMV7NN V7_N V6_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XMV7PN V7_N V6_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
+XMV8NN V8_N V7_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper, keeps the predriver off the trim node
+XMV8PN V8_N V7_N VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ taper
+XMV9NN V9_N V8_N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ predriver
+XMV9PN V9_N V8_N VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ predriver, wide pmos for the slow corner
+XMV10NN V10_N V9_N VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ driver, 50 ps edges at 1.62 V and -40 C
+XMV10PN V10_N V9_N VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ driver
+XCT1VN V1_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCT2VN V2_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCT3VN V3_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCT4VN V4_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCT5VN V5_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCT6VN V6_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCT7VN V7_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCOVN V10_N LO2_N sky130_fd_pr__cap_mim_m3_1 w=5.59 l=5.59 $ 66 fF, sets the gate swing against the load
+XROVN LO2_N VB_LO2 VSS sky130_fd_pr__res_high_po w=0.35 l=29 $ 30 kohm
+
+.ends odel_lobuf
