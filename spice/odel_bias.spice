@@ -17,9 +17,11 @@ XMPN VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 XMPD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pmos unit, 50 uA at about 0.3 V overdrive
 XMPOFF VBP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds every pmos mirror off when disabled
 
-* master-LO gate bias, VDD less 0.2 V
-XMLN VB_LO2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, 50 uA
-XRLO2 VDD VB_LO2 VSS sky130_fd_pr__res_high_po w=0.35 l=4.2 $ about 4 kohm, 0.2 V at 50 uA
-XCLO2 VB_LO2 VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF decoupling, 3 ns with the resistor
+* master-LO gate bias, a ratio of VDD plus a replica switch's gate-source voltage
+XRLA VDD VB_LO2 VSS sky130_fd_pr__res_high_po w=1 l=3.5 $ with XRLB sets 0.8 of VDD, so the master-LO source moves less than the supply
+XMLR VB_LO2 VB_LO2 LO2_R VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica master switch at its peak current density
+XRLB LO2_R LO2_E VSS sky130_fd_pr__res_high_po w=1 l=18 $ same width as XRLA for the ratio
+XMLE LO2_E EN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cuts the chain when disabled, under 5 mV drop
+XCLO2 VB_LO2 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against LO kickback, 2 ns with the chain
 
 .ends odel_bias

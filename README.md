@@ -1,0 +1,87 @@
+# Odel
+
+Odel is a 915 MHz quadrature upconverter macro for a sub-GHz IoT transmitter on
+SKY130 (sky130A, 1.8 V devices, one supply of 1.62 to 1.98 V). It turns a
+differential I/Q baseband into a single sideband on a tank that drives a 100 ohm
+differential load, with image rejection of at least 30 dBc after one production
+trim.
+
+Odel is built on the retimed commutator. Each baseband current passes a pair
+driven by the 1.83 GHz master LO and then one of two pairs driven by a
+divide-by-two. A divider-driven pair changes state only while the master-LO
+device below it is off, so every output edge is a master-LO edge, and divider
+skew and jitter drop out. The I quarters commutate on the master LO's rising
+edges and the Q quarters on its falling edges, so quadrature rests on the master
+LO's duty cycle. The divider only has to land its edges inside a window, which a
+three-bit trim sets once at typical.
+
+```
+            +------------------------- odel_rf --------------------------+
+ BB_IP..QN -+-> odel_opamp x4 --gate--> odel_core --OUT_P/N--> odel_tank -+-> RF_P/RF_N -> 100 ohm
+            |        ^ source sense <--  gm + res_high_po, master-LO pair,  |
+            |                            two divider-driven pairs a quarter |
+            +----------------------------------^----------^-----------------+
+                                   LO2_P/LO2_N |          | LOI, LOQ (4 nets)
+            +------------------------- odel_lo ----------------------------+
+ LO_P/LO_N -+-> odel_lobuf (RC-CR split, --CK--> odel_div2 (CML latches,    |
+            |   replica path, drivers)           trim chains, drivers) <----+- TRIM[2:0]
+ IBIAS, EN -+-> odel_bias --> mirror line, master-LO gate bias              |
+            +---------------------------------------------------------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Blocks
+
+| block | file | contents |
+| --- | --- | --- |
+| odel_opamp | spice/odel_opamp.spice | two-stage Miller op-amp with a PMOS input pair, one a quarter, closing the loop through the gm device |
+| odel_core | spice/odel_core.spice | four quarters: gm device, 400 ohm res_high_po, master-LO pair and two divider-driven pairs |
+| odel_lobuf | spice/odel_lobuf.spice | AC-coupled input, RC-CR split into two phases 90 degrees apart, limiters, replica latch and trim chain at the frozen code, master-LO gate drivers |
+| odel_div2 | spice/odel_div2.spice | CML master-slave divide-by-two, CMOS converters, binary trim spread over buffered stages, top-gate drivers |
+| odel_tank | spice/odel_tank.spice | centre-tapped 50 nH inductor of Q 8 (the only element outside the kit), tuning and a series-capacitor tap to RF_P/RF_N |
+| odel_bias | spice/odel_bias.spice | mirror line from IBIAS, master-LO gate bias, power-down on EN |
+| odel_lo, odel_rf, odel | spice/odel.spice | wiring only |
+
+## Ports
+
+| port | direction | signal |
+| --- | --- | --- |
+| VDD, VSS | supply | 1.8 V nominal, 1.62 to 1.98 V |
+| BB_IP, BB_IN, BB_QP, BB_QN | in | 0.30 V common mode, 150 mV peak each, DC-coupled |
+| LO_P, LO_N | in | 1830.4 MHz, 300 mV peak a side, AC-coupled inside |
+| IBIAS | in | 50 uA into the pin |
+| TRIM[2:0] | in | static CMOS code, frozen code in trim/frozen.spice |
+| EN | in | CMOS, high is on |
+| RF_P, RF_N | out | load side of the tap, no DC, 100 ohm differential load |
+
+## Commands
+
+| command | what it does |
+| --- | --- |
+| `make typical` | the modulator at tt, printing the figures and the spectrum from 56 to 72 fbb |
+| `make corners` | the modulator at tt, ss_cold, ss_hot, ff_cold and ff_hot |
+| `make mismatch` | the modulator at tt with 16 fixed-seed mismatch samples |
+| `make trim CORNER=tt` | the trim sweep of codes 0 to 7 on a die with divider I/Q skew, then `tclsh trim/window.tcl sweep.csv` |
+| `make stability`, `make startup` | the loop and start-up benches (CORNER=tt by default) |
+| `make test` | the Tcl tests, then `signoff run` whole on every configuration in signoff/ |
+
+`make test` is the project's test command, and CI runs it through `.ci/run`.
+`make core` (the drawn core), `make model` and `make datasheet` come with the
+drawn core, the real-number model and the datasheet, which are not built yet.
+
+Sign-off uses `signoff`, a tool that the project needs and does not contain. Its
+last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed stands in signoff/pending, which lists every row not
+yet met and every part not yet built.
+
+## Trim procedure
+
+`tclsh trim/window.tcl FILE` reads a CSV of code and image rejection (header
+`code,irr_dbc`, codes 0 to 7), from a tester log or from ngspice. It finds where
+the rejection falls 3 dB below its best on each side, interpolating between
+codes, and prints the window edges and the centre code. A window that runs off
+the code range is reported as clipped. A truncated or garbled log, or a sweep
+with no 3 dB edge on either side, fails with a message.
