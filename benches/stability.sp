@@ -2,6 +2,7 @@ Odel transconductor loop stability
 .include spice/odel_opamp.spice
 .include spice/odel_core.spice
 .include spice/odel_bias.spice
+.include spice/odel_tank.spice
 
 .param vdd=1.8
 
@@ -12,18 +13,16 @@ IBIAS VDD IBIAS 50u
 XBIAS VDD 0 IBIAS EN VBN VBP VB_LO2 odel_bias
 
 * static lo levels, LO2_P and the P top gates high
-VLO2P LO2_P 0 1.8
-VLO2N LO2_N 0 1.3
+VLO2P LO2_P 0 {vdd}
+VLO2N LO2_N 0 {vdd-0.45}
 VLOIP LOI_P 0 {vdd+0.35}
 VLOIN LOI_N 0 {vdd-0.35}
 VLOQP LOQ_P 0 {vdd+0.35}
 VLOQN LOQ_N 0 {vdd-0.35}
 
-* tank stand-in, 35 nH a side at Q 8
-LTANKP VDD TANK_P 35n
-RTANKP TANK_P OUT_P 25
-LTANKN VDD TANK_N 35n
-RTANKN TANK_N OUT_N 25
+* tank and load
+XTANK VDD OUT_P OUT_N RF_P RF_N 0 odel_tank
+RLOAD RF_P RF_N 100
 
 * baseband at common mode through 50 ohm
 VBBI BBS_I 0 0.3

@@ -79,13 +79,15 @@ for {set code 0} {$code < 8} {incr code} {
     puts $handle [deck $code]
     close $handle
     cd $folder
-    lappend runs $code [open [list |ngspice -b run.sp >& run.log] r]
+    # the shell's own output is only ngspice's exit status, read once every run has ended
+    lappend runs $code [open [list |sh -c {ngspice -b run.sp > run.log 2>&1; echo $?}] r]
     cd $root
 }
 set failed 0
 foreach {code pipe} $runs {
-    if {[catch {close $pipe} message]} {
-        puts stderr "trim: ngspice failed at code $code: $message"
+    set status [string trim [read $pipe]]
+    if {[catch {close $pipe} message] || $status ne "0"} {
+        puts stderr "trim: ngspice failed at code $code (status '$status'), see code$code/run.log"
         set failed 1
     }
 }
