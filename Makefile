@@ -2,7 +2,7 @@ CONFIG := signoff/odel.toml
 CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: typical corners mismatch trim stability startup test unit signoff
+.PHONY: typical corners mismatch trim stability startup currents test unit signoff
 
 typical:
 	signoff sim $(CONFIG) modulator --corner tt
@@ -21,6 +21,9 @@ stability:
 
 startup:
 	signoff sim $(CONFIG) startup --corner $(CORNER)
+
+currents:
+	signoff sim $(CONFIG) currents --corner $(CORNER)
 
 unit:
 	tclsh tests/run.tcl

@@ -5,6 +5,7 @@ namespace eval startup {
     variable master_period [expr {1.0 / 1830.4e6}]
     variable tolerance 0.01
     variable tail 5e-9
+    variable lo_period [expr {1.0 / 915.2e6}]
     variable columns {time lo2_p lo2_n loi_p loi_n loq_p loq_n src_ip src_in src_qp src_qn}
 }
 
@@ -100,6 +101,24 @@ proc startup::quadrature_start {master loi loq} {
     return $start
 }
 
+# mean over one output-LO period centred on each sample, so LO ripple on the sources is not read as motion
+proc startup::smooth {time values} {
+    variable lo_period
+    set count [llength $values]
+    set step [expr {([lindex $time end] - [lindex $time 0]) / ($count - 1)}]
+    set half [expr {max(1, int(round($lo_period / $step / 2.0)))}]
+    set width [expr {2 * $half + 1}]
+    set sum [::tcl::mathop::+ 0.0 {*}[lrange $values 0 [expr {$width - 1}]]]
+    set result [lrepeat $count {}]
+    for {set n $half} {$n < $count - $half} {incr n} {
+        lset result $n [expr {$sum / $width}]
+        if {$n + $half + 1 < $count} {
+            set sum [expr {$sum + [lindex $values [expr {$n + $half + 1}]] - [lindex $values [expr {$n - $half}]]}]
+        }
+    }
+    return $result
+}
+
 proc startup::measure {path} {
     variable ramp_end
     variable master_period
@@ -123,20 +142,20 @@ proc startup::measure {path} {
         set quadrature $end
     }
 
-    # each transconductor has settled once its source stays within 1 % of its final value
+    # a source has settled once its LO-period mean stays within 1 % of its final value
     set settled 0.0
     foreach column {src_ip src_in src_qp src_qn} {
-        set values [dict get $data $column]
+        set values [smooth $time [dict get $data $column]]
         set final {}
         foreach t $time v $values {
-            if {$t >= $end - $tail} {
+            if {$v ne {} && $t >= $end - $tail} {
                 lappend final $v
             }
         }
         set final [expr {[::tcl::mathop::+ 0.0 {*}$final] / [llength $final]}]
         set last_bad 0.0
         foreach t $time v $values {
-            if {abs($v - $final) > $tolerance * abs($final)} {
+            if {$v ne {} && abs($v - $final) > $tolerance * abs($final)} {
                 set last_bad $t
             }
         }

@@ -9,7 +9,7 @@ file mkdir $scratch
 
 # a synthetic start-up: master LO from zero, divider in quadrature from quadrature_at
 # (never when empty), each source 0.4 V until its settle time and 0.3 V after
-proc write_startup {name quadrature_at settle_times {end 130e-9}} {
+proc write_startup {name quadrature_at settle_times {end 130e-9} {ripple 0.0}} {
     global scratch
     set master [expr {1.0 / 1830.4e6}]
     set step 2e-12
@@ -31,7 +31,7 @@ proc write_startup {name quadrature_at settle_times {end 130e-9}} {
         }
         set sources {}
         foreach settle $settle_times {
-            lappend sources [expr {$t < $settle ? 0.4 : 0.3}]
+            lappend sources [expr {($t < $settle ? 0.4 : 0.3) + $ripple * sin(2.0 * $pi * $t / $master)}]
         }
         puts $channel [join [list $t 1.8 [expr {1.5 + $lo2}] [expr {1.5 - $lo2}] \
             [expr {1.8 + $loi}] [expr {1.8 - $loi}] [expr {1.8 + $loq}] [expr {1.8 - $loq}] {*}$sources]]
@@ -54,17 +54,26 @@ proc settle {path} {
 
 set master [expr {1.0 / 1830.4e6}]
 
+# the sources are averaged over one output-LO period, so a step settles within half a period of its time
+proc near {value expected} {
+    expr {abs($value - $expected) < 0.6 ? "ok" : "got $value, expected $expected"}
+}
+
 test startup-1 {the latest source sets the figure} -body {
-    format %.2f [settle [write_startup a.dat [expr {40 * $master}] {30e-9 35e-9 50e-9 20e-9}]]
-} -result 40.00
+    near [settle [write_startup a.dat [expr {40 * $master}] {30e-9 35e-9 50e-9 20e-9}]] 40.0
+} -result ok
 
 test startup-2 {the same sources in the other order} -body {
-    format %.2f [settle [write_startup b.dat [expr {40 * $master}] {50e-9 20e-9 35e-9 30e-9}]]
-} -result 40.00
+    near [settle [write_startup b.dat [expr {40 * $master}] {50e-9 20e-9 35e-9 30e-9}]] 40.0
+} -result ok
 
 test startup-3 {a late divider sets the figure} -body {
     format %.2f [settle [write_startup c.dat [expr {100 * $master}] {30e-9 20e-9 20e-9 20e-9}]]
 } -result [format %.2f [expr {(100 * $master - 10e-9) * 1e9}]]
+
+test startup-10 {LO ripple on a settled source is not read as motion} -body {
+    near [settle [write_startup r.dat [expr {40 * $master}] {30e-9 35e-9 50e-9 20e-9} 130e-9 0.005]] 40.0
+} -result ok
 
 test startup-4 {a divider that never runs in quadrature gives the run's length} -body {
     format %.2f [settle [write_startup d.dat {} {20e-9 20e-9 20e-9 20e-9}]]
