@@ -246,6 +246,38 @@ proc modulator::margins {master gate opening period} {
     return [list $margins $delays]
 }
 
+# mean 20-80 % time of the differential edges, from the swing of positive - negative
+proc modulator::edge_time {time positive negative count step} {
+    set difference [lmap p [lrange $positive 0 [expr {$count - 1}]] n [lrange $negative 0 [expr {$count - 1}]] {
+        expr {$p - $n}
+    }]
+    set level [expr {0.6 * ([tcl::mathfunc::max {*}$difference] - [tcl::mathfunc::min {*}$difference]) / 2.0}]
+    set low [lmap value $difference {expr {$value + $level}}]
+    set high [lmap value $difference {expr {$value - $level}}]
+    set zeros [lrepeat $count 0.0]
+    set lows [crossings $time $low $zeros $count $step]
+    set highs [crossings $time $high $zeros $count $step]
+    if {[llength $lows] == 0 || [llength $lows] != [llength $highs]} {
+        error "differential edges without both 20 % and 80 % crossings"
+    }
+    # pair each crossing of one level with the nearest crossing of the other in the same direction,
+    # counting distance around the window, which is one period, so an edge cut by its start stays whole
+    set window [expr {$count * $step}]
+    set times {}
+    foreach {at direction} $lows {
+        set best {}
+        foreach {other sense} $highs {
+            set distance [expr {abs($other - $at)}]
+            set distance [expr {min($distance, $window - $distance)}]
+            if {$sense == $direction && ($best eq {} || $distance < $best)} {
+                set best $distance
+            }
+        }
+        lappend times $best
+    }
+    return [mean $times]
+}
+
 proc modulator::mean {values} {
     expr {[::tcl::mathop::+ 0.0 {*}$values] / [llength $values]}
 }
@@ -294,7 +326,9 @@ proc modulator::measure {path} {
             error "no $phase crossing (${phase}_p - ${phase}_n) in the window"
         }
         lassign [margins $master $gate $opening $period] margin($phase) delay($phase)
+        set edge($phase) [edge_time $time [dict get $data ${phase}_p] [dict get $data ${phase}_n] $count $step]
     }
+    set edge(lo2) [edge_time $time [dict get $data lo2_p] [dict get $data lo2_n] $count $step]
 
     set figures [list \
         irr_dbc [expr {$power(wanted) - $power(image)}] \
@@ -306,7 +340,9 @@ proc modulator::measure {path} {
         edge_margin_loi_ps [expr {[tcl::mathfunc::min {*}$margin(loi)] * 1e12}] \
         edge_margin_loq_ps [expr {[tcl::mathfunc::min {*}$margin(loq)] * 1e12}] \
         td_loi_ps [expr {[mean $delay(loi)] * 1e12}] \
-        td_loq_ps [expr {[mean $delay(loq)] * 1e12}]]
+        td_loq_ps [expr {[mean $delay(loq)] * 1e12}] \
+        edge_lo2_ps [expr {$edge(lo2) * 1e12}] \
+        edge_top_ps [expr {max($edge(loi), $edge(loq)) * 1e12}]]
     set spectrum {}
     foreach bin $spectrum_list {
         lappend spectrum $bin [dbm [dict get $amplitude $bin]]

@@ -152,11 +152,11 @@ puts "frozen_code_error = [expr {abs([dict get $window chosen_code] - $frozen)}]
 set steps {}
 for {set code 1} {$code < 8} {incr code} {
     set step [expr {[dict get $results $code td_loq_ps] - [dict get $results [expr {$code - 1}] td_loq_ps]}]
-    # td is measured within a 273 ps half-period, so an edge that crosses a master edge wraps
-    if {$step < -136.6} {
-        set step [expr {$step + 273.2}]
-    } elseif {$step > 136.6} {
-        set step [expr {$step - 273.2}]
+    # a top-gate crossing repeats every master period, so td wraps by 546.3 ps
+    if {$step < -273.2} {
+        set step [expr {$step + 546.3}]
+    } elseif {$step > 273.2} {
+        set step [expr {$step - 546.3}]
     }
     lappend steps $step
 }

@@ -26,6 +26,9 @@ namespace eval wave {
         loq_moves {}
         lo2_flat 0
         rise 60e-12
+        lo2_rise {}
+        loi_rise {}
+        loq_rise {}
         drift {}
         columns {time vload vsup isup lo2_p lo2_n loi_p loi_n loq_p loq_n}
         header {}
@@ -100,12 +103,17 @@ proc wave::write {path args} {
         lappend times [expr {$start + $n * $step}]
     }
 
-    set master_wave [square $times [master_edges $options] $rise]
+    foreach name {lo2_rise loi_rise loq_rise} {
+        if {[set $name] eq {}} {
+            set $name $rise
+        }
+    }
+    set master_wave [square $times [master_edges $options] $lo2_rise]
     if {$lo2_flat} {
         set master_wave [lrepeat $rows 0.5]
     }
-    set loi_wave [square $times [gate_edges $options -1 $loi_delay $loi_moves] $rise]
-    set loq_wave [square $times [gate_edges $options 1 $loq_delay $loq_moves] $rise]
+    set loi_wave [square $times [gate_edges $options -1 $loi_delay $loi_moves] $loi_rise]
+    set loq_wave [square $times [gate_edges $options 1 $loq_delay $loq_moves] $loq_rise]
 
     set lines [list [join [lmap column $columns {
         expr {[dict exists $header $column] ? [dict get $header $column] : $column}
@@ -219,7 +227,7 @@ test post-tones-5 {every figure is printed under its own name} -body {
     lassign [run_post [wave::write $scratch/names.txt]] status figures
     lsort [dict keys $figures]
 } -result [lsort {irr_dbc pout_dbm carrier_dbc cim3_dbc power_mw edge_margin_ps edge_margin_loi_ps
-    edge_margin_loq_ps td_loi_ps td_loq_ps}]
+    edge_margin_loq_ps td_loi_ps td_loq_ps edge_lo2_ps edge_top_ps}]
 
 # supply power
 
@@ -250,6 +258,16 @@ test post-edges-1 {margins and delays of edges placed at known offsets} -body {
     lassign [run_post [wave::write $scratch/edges.txt]] status figures
     figure_check $figures [list edge_margin_ps [expr {$half_ps - 200.0}] edge_margin_loi_ps 100.0 \
         edge_margin_loq_ps [expr {$half_ps - 200.0}] td_loi_ps 100.0 td_loq_ps 200.0] 0.011
+} -result {}
+
+test post-edges-7 {20-80 % edge times of linear ramps, the slower top gate taken} -body {
+    lassign [run_post [wave::write $scratch/ramps.txt samples 34965 lo2_rise 50e-12 loi_rise 80e-12 loq_rise 60e-12]] status figures
+    figure_check $figures {edge_lo2_ps 30.0 edge_top_ps 48.0} 0.05
+} -result {}
+
+test post-edges-8 {the slower top gate is taken when it is loq} -body {
+    lassign [run_post [wave::write $scratch/ramps_swapped.txt samples 34965 lo2_rise 70e-12 loi_rise 60e-12 loq_rise 80e-12]] status figures
+    figure_check $figures {edge_lo2_ps 42.0 edge_top_ps 48.0} 0.05
 } -result {}
 
 test post-edges-2 {the worst margin is taken from loi when loi is worse} -body {
