@@ -30,5 +30,7 @@ foreach source vddbias vddlobuf vdddiv vddopamp vddcore
 let current = -1000 * mean(i($source))
 echo "block $source $&current mA"
 end
+let lo_ma = -1000 * (mean(i(vddlobuf)) + mean(i(vdddiv)))
+echo "lo_ma = $&lo_ma"
 .endc
 .end

@@ -42,3 +42,112 @@ devices above the 0.45 V baseband peak. The tap now over-couples the load to
 1.2 kohm differential against 2.3 kohm of tank loss (50 nH at Q 8). The tank-only
 AC run (tank bench, schematic, tt) gives -14.3 dBm for 0.76 mA of current
 difference, about 1 dB under the matched tank, with 3 dB less swing.
+
+Bias switch starved the mirror line at 1.62 V
+---------------------------------------------
+
+An NMOS series switch between the IBIAS pin and the mirror line had its gate at VDD
+and its source at the line (0.83 to 0.92 V), so at ss it could not pass 50 uA. The
+pin rose to 6.2 V at ss_cold and the mirrors delivered 44 % of their current
+(stability bench and LO chain bench, ss_cold). The switch was removed: the pin is
+the diode's drain, the line reaches the gates through a resistor that carries no
+DC, and power-down pulls the pin to ground.
+
+Quadrature split behind a limiter
+---------------------------------
+
+An RC-CR pair gives 90 degrees only for a sine. Behind a limiting buffer the lag
+read 98 ps instead of 137 ps and moved with R, C and edge rate (LO chain bench, tt).
+A two-pole RC filter now precedes the split, and limiting happens after it in two
+identical paths.
+
+Converters stalled at slow-cold
+-------------------------------
+
+CML-to-CMOS converters of regular devices sat in subthreshold at ss, 1.62 V,
+-40 C (a 1 um pfet_01v8 carries 0.2 uA at 0.81 V), and LO2 stopped toggling (LO
+chain bench, ss_cold). The converters use nfet_01v8_lvt and pfet_01v8_lvt.
+
+Replica path did not settle at 1.83 GHz
+---------------------------------------
+
+With whole trim units on single nodes, the master-LO replica of the trim chain
+failed at ss_cold (LO2 period read 529 ps, 132 ps edges). The mid-code load is now
+spread thinly over all seven trim stages.
+
+Uneven trim steps
+-----------------
+
+Bits loading neighbouring stages interacted and gave steps of 39 to 62 ps (LO
+chain bench, tt). Each bit now loads its own stages behind an unloaded buffer, and
+the capacitors of each bit were set apart. The trim bench at tt gives steps of
+41.8 to 45.3 ps.
+
+Slow edges at the hot corners
+-----------------------------
+
+The last trim node drove the predriver directly and the top-gate edges reached 59
+to 71 ps at ss_hot (LO chain bench). A taper stage now precedes the predriver.
+
+Op-amp input pair in triode at ff_hot
+-------------------------------------
+
+At ff_hot with the baseband at 0.15 V, the lvt PMOS threshold falls to about 0.4 V
+while the NMOS mirror stays near 0.5 V, and the input pair left saturation
+(stability bench, ff_hot). The pair's well is tied to VDD, its length is 0.6 um,
+the mirror runs at low overdrive and the output device has minimum length.
+
+Op-amp offset over its share of the carrier budget
+--------------------------------------------------
+
+The carrier budget gives each quarter 1.2 mV sigma for its op-amp and degeneration
+together. The op-amp alone reads 1.61 mV sigma over 100 instances (tt_mm, fixed
+seeds), because pfet_01v8_lvt matching is 10.9 mV um, and a larger pair adds
+capacitance on the tail node that costs 10 to 13 degrees of phase margin. This is
+not fixed. The carrier_mismatch row is the judge; a trim, more op-amp current or a
+different split of the budget are the remaining options.
+
+Coupled gates still moving in the window
+----------------------------------------
+
+With 25 to 30 kohm gate-bias resistors, the coupled LO gates relaxed with 8 to 9 ns
+time constants, and the modulator post failed its settling check (the master-LO
+gates moved 11.7 mV across the window at tt). The bias resistors are now 10 kohm,
+3.5 to 4 ns with the gate load, and the master-LO bias has 1 pF of decoupling on a
+low-impedance chain.
+
+Whole-modulator run too slow
+----------------------------
+
+With reltol 1e-4 and a 4 ps maximum step, one modulator run took 4.6 CPU minutes
+at tt against the 2 minute budget. With the default reltol and a 10 ps maximum
+step it takes about 2 minutes, and pout, counter-IM3, carrier and power moved by
+under 0.1 dB or 0.1 % (image rejection sits at the numerical floor above 75 dBc in
+both).
+
+Master-LO source too low at slow-cold
+-------------------------------------
+
+With the master-LO bias a fixed drop under VDD and 0.32 V of gate swing, the
+master-LO source dipped to 0.51 V at the LO crossing at ss_cold and put the gm
+device 57 mV into triode (modulator bench, ss_cold). The bias now follows 0.8 of VDD
+plus a replica switch's gate-source voltage, and the gate swing is 0.21 to 0.24 V a
+side, which gives the gm device 17.8 mV of margin there and 135 mV at tt.
+
+Start-up post read LO ripple as motion
+--------------------------------------
+
+The sources of the gm devices carry about 5 mV of LO ripple, more than the 1 %
+settling band, so the start-up post reported that they never settled (startup
+bench, tt). The post now averages each source over one output-LO period.
+
+Skew capacitors on the gate nets also cut the swing
+---------------------------------------------------
+
+The trim bench emulates divider skew with kit capacitors on the LOI gate nets.
+They add about 4 ps of delay but also divide down the LOI swing, so the I and Q
+pairs steer unequally and the in-window image rejection of the skewed die reads
+about 42 dBc against 67 dBc on the clean die (trim bench, tt). The window edges
+are still clear (33 and 23 dBc at codes 0 and 7). A skew placed ahead of the
+coupling capacitor would need a node inside odel_div2, which the bench does not
+reach.

@@ -31,7 +31,42 @@ three-bit trim sets once at typical.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistors, junction areas, estimated
+wire loads, no extracted layout), made by `signoff sim signoff/odel.toml BENCH
+--corner C` on this version, one ngspice thread a run, with the trim code frozen
+at 3. The modulator runs with `--samples 0` give the corner figures, and the
+mismatch figures come from the 16 fixed-seed samples of the tt run.
+
+| row | limit | figure | where |
+| --- | --- | --- | --- |
+| irr_typical | at least 30 dBc | 66.9 dBc | modulator, tt |
+| irr | at least 30 dBc | 61.5 dBc worst (tt 66.9, ss_cold 61.5, ss_hot 61.8, ff_cold 71.5, ff_hot 64.7) | modulator, every corner |
+| irr_mismatch | at least 30 dBc | 34.2 dBc worst of 16 (sigma 4.5 dB) | modulator, tt samples |
+| trim_window | at most 3 dB | 2.38 dB at tt, 0.26 dB at ss_cold | trim, skewed die |
+| pout | at least -18 dBm | -15.3 dBm worst at ss_hot (tt -12.7) | modulator, every corner |
+| carrier_mismatch | at most -30 dBc | -31.0 dBc worst of 16 | modulator, tt samples |
+| cim3 | at most -35 dBc | -44.0 dBc worst at ff_cold (tt -57.1) | modulator, every corner |
+| power | at most 30 mW | 20.1 mW | modulator, tt |
+| stability | at least 45 deg | 50.9 deg worst at ff_hot (tt 60.1) | stability, every corner |
+| startup | at most 100 ns | 10.4 ns at ss_cold, 4.6 ns at tt, 4.5 ns at ff_hot | startup |
+| edge_margin (project) | at least 50 ps | 130.6 ps worst at ss_cold | modulator, every corner |
+| headroom (project) | at least 0 mV | 17.8 mV (gm device) | modulator, ss_cold |
+| edge_top, edge_lo2 (project) | at most 50 ps | 35.3 ps and 31.9 ps | modulator, ss_cold |
+| trim_step_min, trim_step_max (project) | 40 to 50 ps | 41.8 ps and 45.3 ps | trim, tt |
+| trim_frozen (project) | 0 | 0 (the procedure picks code 3 at tt and at ss_cold) | trim |
+| tank_pout (project) | -15.3 to -13.3 dBm | -14.30 dBm | tank, tt |
+| lo_current (project) | at most 7 mA | 6.00 mA | currents, tt |
+
+The model, the control logic and its flow, the drawn core and the datasheet are
+not built yet, so their rows and parts stand in signoff/pending. The top-gate
+crossing sits 140 to 142 ps after its master-LO crossing at every corner at code 3
+(modulator, td_loi_ps and td_loq_ps), against the ideal quarter master period of
+137 ps.
+
+Supply current by block at tt, 1.8 V (currents bench, schematic, 20 ns average):
+odel_bias 0.17 mA, odel_lobuf 3.23 mA, odel_div2 2.77 mA, the four odel_opamp
+1.86 mA, odel_core through the tank 2.98 mA. One modulator run at tt took 110 s of
+CPU on one thread (schematic), against a budget of 2 minutes.
 
 ## Blocks
 
@@ -65,8 +100,12 @@ RESULTS_TABLE
 | `make corners` | the modulator at tt, ss_cold, ss_hot, ff_cold and ff_hot |
 | `make mismatch` | the modulator at tt with 16 fixed-seed mismatch samples |
 | `make trim CORNER=tt` | the trim sweep of codes 0 to 7 on a die with divider I/Q skew, then `tclsh trim/window.tcl sweep.csv` |
-| `make stability`, `make startup` | the loop and start-up benches (CORNER=tt by default) |
+| `make stability`, `make startup`, `make currents` | the loop, start-up and block-current benches (CORNER=tt by default) |
 | `make test` | the Tcl tests, then `signoff run` whole on every configuration in signoff/ |
+
+`benches/lochain.sp` is a development deck for the LO chain alone on a stand-in
+gate load, run from benches/ with plain ngspice; it loads the kit's tt models
+itself and is not part of sign-off.
 
 `make test` is the project's test command, and CI runs it through `.ci/run`.
 `make core` (the drawn core), `make model` and `make datasheet` come with the
