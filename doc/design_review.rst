@@ -1,11 +1,10 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit existed, and a
-second set of cases was worked through the plan after the first circuits were
-drawn. Each finding below was shown with a concrete failing case. The fix is the
-one built into the design, and the last column names the test or run that covers
-it. A run that is not built yet is marked pending, and stands in the sign-off
+The architecture was reviewed against the specification before any circuit
+existed, and a second set of cases was later worked through it by hand. Each
+finding below was shown with a concrete failing case. The fix is the one built
+into the design, and the last column names the test or run that covers it. A run that is not built yet is marked pending, and stands in the sign-off
 pending list under the same name.
 
 .. list-table::
@@ -102,11 +101,13 @@ pending list under the same name.
        plan's RC drifts the remaining 137 ps spreads by about 90 ps against the
        25 ps allowed.
      - high
-     - The master-LO buffer splits its output in an RC-CR pair, whose two outputs
-       are 90 degrees apart at 1.83 GHz whatever R and C are. The divider is
-       clocked from the lagging output, the master-LO gates are driven from the
-       leading one, and the master-LO path holds a replica latch, converter, trim
-       chain at mid code and driver.
+     - The master LO is filtered to a near-sine and split in an RC-CR pair, whose
+       two outputs are 90 degrees apart at 1.83 GHz whatever R and C are. The
+       divider is clocked from the lagging output through a limiter, the
+       master-LO gates are driven from the leading one through an identical
+       limiter, a replica latch, converter, trim chain at code 3 and driver. At
+       code 3 the top-gate crossing sits 140 to 142 ps after its master-LO
+       crossing at every corner.
      - edge_margin at every corner, trim_window at tt and ss_cold.
    * - DR-12
      - One capacitor-loaded node cannot give seven trim steps of 40 ps, because a

@@ -2,7 +2,7 @@ Operating point
 ===============
 
 The stack must keep every device saturated at 1.62 V, ss, -40 C. The table below
-replaces the plan's hand estimates with the transient of the modulator bench at
+replaces the architecture's hand estimates with the transient of the modulator bench at
 ss_cold (schematic, frozen code 3, 300 mV peak differential baseband). Levels are
 read over the 69.93 ns window, after 25 ns of settling. A transient is used and
 not an operating point, because a failed operating point leaves the divider's
