@@ -42,3 +42,14 @@ met). At tt the three are 135, 99 and 114 mV.
 
 The figures come from ``signoff sim signoff/odel.toml modulator --corner ss_cold``
 and ``--corner tt`` (schematic), whose decks print the ``stack`` and ``node`` lines.
+
+Edges at the gates
+------------------
+
+The modulator post reads the 20-80 % time of the differential edges over the
+window. At tt the master-LO crossing takes 27.3 ps and the slower top-gate edge
+31.1 ps; at ss_cold they take 31.9 ps and 35.3 ps (rows edge_lo2 and edge_top, at
+most 50 ps at ss_cold). The top-gate crossing sits 141 to 142 ps after the
+master-LO crossing that opens its half-period at tt and 141.7 to 142.0 ps at
+ss_cold, at code 3 (td_loi_ps and td_loq_ps of the same runs, ``signoff run`` in
+CI, schematic).

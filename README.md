@@ -32,10 +32,11 @@ three-bit trim sets once at typical.
 ## Results
 
 Every figure below is from the schematic (transistors, junction areas, estimated
-wire loads, no extracted layout), made by `signoff sim signoff/odel.toml BENCH
---corner C` on this version, one ngspice thread a run, with the trim code frozen
-at 3. The modulator runs with `--samples 0` give the corner figures, and the
-mismatch figures come from the 16 fixed-seed samples of the tt run.
+wire loads, no extracted layout), made by `signoff run signoff/odel.toml` through
+`.ci/run` in a clean clone of this version, one ngspice thread a run, with the
+trim code frozen at 3. The run ended SIGNOFF OPEN with 19 of 25 rows met; the six
+others belong to parts not built yet. The whole CI run took 946 s of wall time on
+8 cores, with the 69 Tcl tests passing.
 
 | row | limit | figure | where |
 | --- | --- | --- | --- |
@@ -48,7 +49,7 @@ mismatch figures come from the 16 fixed-seed samples of the tt run.
 | cim3 | at most -35 dBc | -44.0 dBc worst at ff_cold (tt -57.1) | modulator, every corner |
 | power | at most 30 mW | 20.1 mW | modulator, tt |
 | stability | at least 45 deg | 50.9 deg worst at ff_hot (tt 60.1) | stability, every corner |
-| startup | at most 100 ns | 10.4 ns at ss_cold, 4.6 ns at tt, 4.5 ns at ff_hot | startup |
+| startup | at most 100 ns | 24.1 ns worst at ss_hot (0.63 to 24.1 ns over the corners) | startup, every corner |
 | edge_margin (project) | at least 50 ps | 130.6 ps worst at ss_cold | modulator, every corner |
 | headroom (project) | at least 0 mV | 17.8 mV (gm device) | modulator, ss_cold |
 | edge_top, edge_lo2 (project) | at most 50 ps | 35.3 ps and 31.9 ps | modulator, ss_cold |
@@ -63,10 +64,13 @@ crossing sits 140 to 142 ps after its master-LO crossing at every corner at code
 (modulator, td_loi_ps and td_loq_ps), against the ideal quarter master period of
 137 ps.
 
-Supply current by block at tt, 1.8 V (currents bench, schematic, 20 ns average):
+Supply current by block at tt, 1.8 V (currents bench, schematic, 20 ns average,
+`make currents`):
 odel_bias 0.17 mA, odel_lobuf 3.23 mA, odel_div2 2.77 mA, the four odel_opamp
 1.86 mA, odel_core through the tank 2.98 mA. One modulator run at tt took 110 s of
-CPU on one thread (schematic), against a budget of 2 minutes.
+CPU on one thread (the deck of `make typical` rerun under /usr/bin/time,
+schematic), against a budget of 2 minutes. The edge times and headroom at ss_cold
+and tt are in doc/operating_point.rst.
 
 ## Blocks
 
