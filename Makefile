@@ -5,10 +5,11 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 .PHONY: typical corners mismatch trim stability startup currents test unit signoff
 
 typical:
-	signoff sim $(CONFIG) modulator --corner tt
+	signoff sim $(CONFIG) modulator --corner tt --samples 0
+	grep '^spectrum' build/signoff/odel.sim.modulator/spec/modulator/tt/post.log
 
 corners:
-	for corner in $(CORNERS); do signoff sim $(CONFIG) modulator --corner $$corner || exit 1; done
+	for corner in $(CORNERS); do signoff sim $(CONFIG) modulator --corner $$corner --samples 0 || exit 1; done
 
 mismatch:
 	signoff sim $(CONFIG) modulator --corner tt --samples 16
