@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each entry is a design failure met while building Odel, with its cause and the fix
-that went into the circuit. Figures name the run that showed them.
+that went into the circuit. Figures name the run that showed them, and every one
+is from a schematic run: a sign-off bench, the development deck
+benches/lochain.sp, or a scratch run of the core and tank with ideal op-amps and
+ideal LO sources where that is said.
 
 Top switches in triode at the output trough
 -------------------------------------------

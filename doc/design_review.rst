@@ -4,7 +4,9 @@ Design review
 The architecture was reviewed against the specification before any circuit
 existed, and a second set of cases was later worked through it by hand. Each
 finding below was shown with a concrete failing case. The fix is the one built
-into the design, and the last column names the test or run that covers it. A run that is not built yet is marked pending, and stands in the sign-off
+into the design, and the last column names the test or run that covers it. The
+figures in the failing cases are hand calculations on the architecture; the
+measured figures of the covering runs are in the README. A run that is not built yet is marked pending, and stands in the sign-off
 pending list under the same name.
 
 .. list-table::

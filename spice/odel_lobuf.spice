@@ -24,7 +24,7 @@ XMVIN VIN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 XCVIN VIN VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.46 pF
 
 * quadrature split
-* The lag output clocks the divider and the lead output drives the master-LO
+* The lagging output clocks the divider and the leading output drives the master-LO
 * gates. The two are 90 degrees apart whatever R and C do, so the quarter-period
 * offset is phase, not delay, and holds over the corners.
 XRLP IN_P LAG_P VSS sky130_fd_pr__res_high_po w=1 l=5 $ 2 kohm, corner at 1.83 GHz
