@@ -28,7 +28,7 @@ VT0 TRIM0 0 {supply*(code-2*floor(code/2))}
 VT1 TRIM1 0 {supply*(floor(code/2)-2*floor(code/4))}
 VT2 TRIM2 0 {supply*floor(code/4)}
 
-XBIAS VDD 0 IBIAS EN VBN VBP VB_LO2 odel_bias
+XBIAS VDD 0 IBIAS EN VBN VB_LO2 odel_bias
 XLO VDD_LO 0 LO_P LO_N VBN VB_LO2 CK_P CK_N LO2_P LO2_N odel_lobuf
 XDIV VDD_LO 0 CK_P CK_N VBN TRIM0 TRIM1 TRIM2 LOI_P LOI_N LOQ_P LOQ_N odel_div2
 

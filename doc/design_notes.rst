@@ -154,3 +154,28 @@ about 42 dBc against 67 dBc on the clean die (trim bench, tt). The window edges
 are still clear (33 and 23 dBc at codes 0 and 7). A skew placed ahead of the
 coupling capacitor would need a node inside odel_div2, which the bench does not
 reach.
+
+Unused PMOS bias line
+---------------------
+
+The bias block made a PMOS mirror line for the op-amps, but the op-amp makes its
+own PMOS bias from the NMOS line, because a device on the shared line needed 0.36 to
+0.4 V to stay saturated and the gm gate could not reach 1.3 V at 1.62 V (stability
+bench, ss_cold). The shared line drew 50 uA for nothing and was removed, with its
+port (currents bench, tt: the bias block falls from 0.17 to 0.13 mA).
+
+Trim sweep could not start its runs
+-----------------------------------
+
+Tcl refuses to open a pipe for reading when the command's output is redirected, so
+the trim command failed before any simulation (trim bench, tt). Each run is now
+started through a shell that writes ngspice's output to the run's log and returns
+only the exit status.
+
+Edge time of an edge cut by the window
+--------------------------------------
+
+The 20-80 % edge time paired crossings by plain distance, so an edge that the
+window's start cut in two was paired across the whole window and raised the mean
+by about 2 ps (caught by the post's known-answer test with 50 ps ramps). The
+distance is now counted around the window, which is one period.

@@ -109,7 +109,7 @@ pending list under the same name.
        master-LO gates are driven from the leading one through an identical
        limiter, a replica latch, converter, trim chain at code 3 and driver. At
        code 3 the top-gate crossing sits 140 to 142 ps after its master-LO
-       crossing at every corner.
+       crossing at every corner (modulator bench, schematic, sign-off run).
      - edge_margin at every corner, trim_window at tt and ss_cold.
    * - DR-12
      - One capacitor-loaded node cannot give seven trim steps of 40 ps, because a

@@ -1,10 +1,10 @@
 * odel opamp: two-stage miller amplifier with a pmos input pair, drives one gm gate
 
-.subckt odel_opamp VDD VSS INP INN OUT VBN VBP
+.subckt odel_opamp VDD VSS INP INN OUT VBN
 
 * pmos bias line
 XMREFN PBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit at twice L, 28 uA, ratio holds within 2 % over corners
-XMREFP PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own diode at less overdrive than VBP, for output swing at 1.62 V
+XMREFP PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own diode at low overdrive, for output swing at 1.62 V
 
 * input stage
 XMTAIL TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ five units, 140 uA
