@@ -35,19 +35,19 @@ Every figure below is from the schematic (transistors, junction areas, estimated
 wire loads, no extracted layout), made by `signoff run signoff/odel.toml` through
 `.ci/run` in a clean clone of this version, one ngspice thread a run, with the
 trim code frozen at 3. The run ended SIGNOFF OPEN with 19 of 25 rows met; the six
-others belong to parts not built yet. The whole CI run took 946 s of wall time on
+others belong to parts not built yet. The whole CI run took 1008 s of wall time on
 8 cores, with the 69 Tcl tests passing.
 
 | row | limit | figure | where |
 | --- | --- | --- | --- |
 | irr_typical | at least 30 dBc | 66.9 dBc | modulator, tt |
-| irr | at least 30 dBc | 61.5 dBc worst (tt 66.9, ss_cold 61.5, ss_hot 61.8, ff_cold 71.5, ff_hot 64.7) | modulator, every corner |
-| irr_mismatch | at least 30 dBc | 34.2 dBc worst of 16 (sigma 4.5 dB) | modulator, tt samples |
+| irr | at least 30 dBc | 61.5 dBc worst at ss_cold (61.5 to 71.6 over the corners, tt 66.9) | modulator, every corner |
+| irr_mismatch | at least 30 dBc | 31.6 dBc worst of 16 (31.6 to 58.7) | modulator, tt samples |
 | trim_window | at most 3 dB | 2.38 dB at tt, 0.26 dB at ss_cold | trim, skewed die |
 | pout | at least -18 dBm | -15.3 dBm worst at ss_hot (tt -12.7) | modulator, every corner |
-| carrier_mismatch | at most -30 dBc | -31.0 dBc worst of 16 | modulator, tt samples |
+| carrier_mismatch | at most -30 dBc | -31.9 dBc worst of 16 | modulator, tt samples |
 | cim3 | at most -35 dBc | -44.0 dBc worst at ff_cold (tt -57.1) | modulator, every corner |
-| power | at most 30 mW | 20.1 mW | modulator, tt |
+| power | at most 30 mW | 20.0 mW | modulator, tt |
 | stability | at least 45 deg | 50.9 deg worst at ff_hot (tt 60.1) | stability, every corner |
 | startup | at most 100 ns | 24.1 ns worst at ss_hot (0.63 to 24.1 ns over the corners) | startup, every corner |
 | edge_margin (project) | at least 50 ps | 130.6 ps worst at ss_cold | modulator, every corner |
@@ -66,7 +66,7 @@ crossing sits 140 to 142 ps after its master-LO crossing at every corner at code
 
 Supply current by block at tt, 1.8 V (currents bench, schematic, 20 ns average,
 `make currents`):
-odel_bias 0.17 mA, odel_lobuf 3.23 mA, odel_div2 2.77 mA, the four odel_opamp
+odel_bias 0.13 mA, odel_lobuf 3.23 mA, odel_div2 2.77 mA, the four odel_opamp
 1.86 mA, odel_core through the tank 2.98 mA. One modulator run at tt took 110 s of
 CPU on one thread (the deck of `make typical` rerun under /usr/bin/time,
 schematic), against a budget of 2 minutes. The edge times and headroom at ss_cold
