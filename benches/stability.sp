@@ -10,7 +10,7 @@ Odel transconductor loop stability
 VDD VDD 0 {vdd}
 VEN EN 0 {vdd}
 IBIAS VDD IBIAS 50u
-XBIAS VDD 0 IBIAS EN VBN VB_LO2 odel_bias
+XBIAS VDD 0 IBIAS EN VBN VB_LO2 VB_TOP ENB odel_bias
 
 * static lo levels, LO2_P and the P top gates high
 VLO2P LO2_P 0 {vdd}
@@ -35,16 +35,16 @@ VBBQB BBS_QB 0 0.3
 RBBQB BBS_QB BB_QB 50
 
 * op-amps, each loop broken between its output and the gm gate
-XOPAMP_I VDD 0 BB_I SRC_I OPOUT_I VBN odel_opamp
+XOPAMP_I VDD 0 BB_I SRC_I OPOUT_I VBN ENB odel_opamp
 VPROBE_I GATE_I OPOUT_I dc 0 ac 0
 IPROBE_I 0 GATE_I dc 0 ac 0
-XOPAMP_IB VDD 0 BB_IB SRC_IB OPOUT_IB VBN odel_opamp
+XOPAMP_IB VDD 0 BB_IB SRC_IB OPOUT_IB VBN ENB odel_opamp
 VPROBE_IB GATE_IB OPOUT_IB dc 0 ac 0
 IPROBE_IB 0 GATE_IB dc 0 ac 0
-XOPAMP_Q VDD 0 BB_Q SRC_Q OPOUT_Q VBN odel_opamp
+XOPAMP_Q VDD 0 BB_Q SRC_Q OPOUT_Q VBN ENB odel_opamp
 VPROBE_Q GATE_Q OPOUT_Q dc 0 ac 0
 IPROBE_Q 0 GATE_Q dc 0 ac 0
-XOPAMP_QB VDD 0 BB_QB SRC_QB OPOUT_QB VBN odel_opamp
+XOPAMP_QB VDD 0 BB_QB SRC_QB OPOUT_QB VBN ENB odel_opamp
 VPROBE_QB GATE_QB OPOUT_QB dc 0 ac 0
 IPROBE_QB 0 GATE_QB dc 0 ac 0
 

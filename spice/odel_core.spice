@@ -5,7 +5,7 @@
 
 * quarter I
 XMGM_I CS_I GATE_IP SRC_IP VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 1.1 mA peak near 0.2 V overdrive
-XRDEG_I SRC_IP VSS VSS sky130_fd_pr__res_high_po w=8 l=8.6 $ 400 ohm, 0.75 mA at 0.3 V common mode, 8 um wide for matching
+XRDEG_I SRC_IP VSS VSS sky130_fd_pr__res_high_po w=16 l=18.5 $ 400 ohm, 0.75 mA at 0.3 V common mode, 300 um2 puts its mismatch near 0.15 %
 XMA_I TA_I LO2_P CS_I VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ steers fully with 0.25 V peak a side
 XMB_I TB_I LO2_N CS_I VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XT1_I OUT_P LOI_P TA_I VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ 0.3 V over its overdrive at the output trough
@@ -18,7 +18,7 @@ CW_TB_I TB_I VSS 10f $ wire load
 
 * quarter IB
 XMGM_IB CS_IB GATE_IN SRC_IN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 1.1 mA peak near 0.2 V overdrive
-XRDEG_IB SRC_IN VSS VSS sky130_fd_pr__res_high_po w=8 l=8.6 $ 400 ohm, 0.75 mA at 0.3 V common mode, 8 um wide for matching
+XRDEG_IB SRC_IN VSS VSS sky130_fd_pr__res_high_po w=16 l=18.5 $ 400 ohm, 0.75 mA at 0.3 V common mode, 300 um2 puts its mismatch near 0.15 %
 XMA_IB TA_IB LO2_P CS_IB VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ steers fully with 0.25 V peak a side
 XMB_IB TB_IB LO2_N CS_IB VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XT1_IB OUT_N LOI_P TA_IB VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ 0.3 V over its overdrive at the output trough
@@ -31,7 +31,7 @@ CW_TB_IB TB_IB VSS 10f $ wire load
 
 * quarter Q
 XMGM_Q CS_Q GATE_QP SRC_QP VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 1.1 mA peak near 0.2 V overdrive
-XRDEG_Q SRC_QP VSS VSS sky130_fd_pr__res_high_po w=8 l=8.6 $ 400 ohm, 0.75 mA at 0.3 V common mode, 8 um wide for matching
+XRDEG_Q SRC_QP VSS VSS sky130_fd_pr__res_high_po w=16 l=18.5 $ 400 ohm, 0.75 mA at 0.3 V common mode, 300 um2 puts its mismatch near 0.15 %
 XMA_Q TA_Q LO2_P CS_Q VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ steers fully with 0.25 V peak a side
 XMB_Q TB_Q LO2_N CS_Q VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XT1_Q OUT_P LOI_P TA_Q VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ 0.3 V over its overdrive at the output trough
@@ -44,7 +44,7 @@ CW_TB_Q TB_Q VSS 10f $ wire load
 
 * quarter QB
 XMGM_QB CS_QB GATE_QN SRC_QN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 1.1 mA peak near 0.2 V overdrive
-XRDEG_QB SRC_QN VSS VSS sky130_fd_pr__res_high_po w=8 l=8.6 $ 400 ohm, 0.75 mA at 0.3 V common mode, 8 um wide for matching
+XRDEG_QB SRC_QN VSS VSS sky130_fd_pr__res_high_po w=16 l=18.5 $ 400 ohm, 0.75 mA at 0.3 V common mode, 300 um2 puts its mismatch near 0.15 %
 XMA_QB TA_QB LO2_P CS_QB VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ steers fully with 0.25 V peak a side
 XMB_QB TB_QB LO2_N CS_QB VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XT1_QB OUT_N LOI_P TA_QB VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ 0.3 V over its overdrive at the output trough

@@ -1,6 +1,6 @@
 * odel div2: cml divide-by-two, delay trim, top-gate drivers
 
-.subckt odel_div2 VDD VSS CK_P CK_N VBN TRIM0 TRIM1 TRIM2 LOI_P LOI_N LOQ_P LOQ_N
+.subckt odel_div2 VDD VSS CK_P CK_N VBN VB_TOP ENB TRIM0 TRIM1 TRIM2 LOI_P LOI_N LOQ_P LOQ_N
 
 * master latch, tracks while CK_P is high
 XMMT M_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ six units, 0.3 mA
@@ -63,7 +63,7 @@ XSW6IP T6I_P TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 XCT7IP I7_P T7I_P sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ two trim units, trimmed for equal steps
 XSW7IP T7I_P TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trim switch, 10 ps with its capacitor
 XCOIP I10_P LOI_P sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 $ 78 fF, sets the gate swing against the load
-XROIP LOI_P VDD VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 3.5 ns with the gate load
+XROIP LOI_P VB_TOP VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 3.5 ns with the gate load
 
 * in-phase drive, negative side
 XCCIN M_N CI_N sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
@@ -101,7 +101,7 @@ XSW6IN T6I_N TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 XCT7IN I7_N T7I_N sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ two trim units, trimmed for equal steps
 XSW7IN T7I_N TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trim switch, 10 ps with its capacitor
 XCOIN I10_N LOI_N sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 $ 78 fF, sets the gate swing against the load
-XROIN LOI_N VDD VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 3.5 ns with the gate load
+XROIN LOI_N VB_TOP VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 3.5 ns with the gate load
 
 * quadrature drive, positive side
 XCCQP S_P CQ_P sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
@@ -139,7 +139,7 @@ XSW6QP T6Q_P TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 XCT7QP Q7_P T7Q_P sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ two trim units, trimmed for equal steps
 XSW7QP T7Q_P TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trim switch, 10 ps with its capacitor
 XCOQP Q10_P LOQ_P sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 $ 78 fF, sets the gate swing against the load
-XROQP LOQ_P VDD VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 3.5 ns with the gate load
+XROQP LOQ_P VB_TOP VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 3.5 ns with the gate load
 
 * quadrature drive, negative side
 XCCQN S_N CQ_N sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
@@ -177,6 +177,6 @@ XSW6QN T6Q_N TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 XCT7QN Q7_N T7Q_N sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ two trim units, trimmed for equal steps
 XSW7QN T7Q_N TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trim switch, 10 ps with its capacitor
 XCOQN Q10_N LOQ_N sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 $ 78 fF, sets the gate swing against the load
-XROQN LOQ_N VDD VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 3.5 ns with the gate load
+XROQN LOQ_N VB_TOP VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 3.5 ns with the gate load
 
 .ends odel_div2

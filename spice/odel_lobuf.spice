@@ -1,6 +1,6 @@
 * odel lobuf: master-lo buffer, quadrature split, master-lo gate drivers
 
-.subckt odel_lobuf VDD VSS LO_P LO_N VBN VB_LO2 CK_P CK_N LO2_P LO2_N
+.subckt odel_lobuf VDD VSS LO_P LO_N VBN VB_LO2 ENB CK_P CK_N LO2_P LO2_N
 
 * harmonic filter
 * Two poles near 1.83 GHz take the third harmonic of the master LO down

@@ -1,6 +1,6 @@
 * odel opamp: two-stage miller amplifier with a pmos input pair, drives one gm gate
 
-.subckt odel_opamp VDD VSS INP INN OUT VBN
+.subckt odel_opamp VDD VSS INP INN OUT VBN ENB
 
 * pmos bias line
 XMREFN PBIAS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit at twice L, 28 uA, ratio holds within 2 % over corners
@@ -22,5 +22,8 @@ XMLOAD OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=11 ad=6.96 as=6.9
 * compensation
 XRZ OUT1 MILLER VSS sky130_fd_pr__res_high_po w=1 l=6 $ about 2.3 kohm, zero near the output pole
 XCC MILLER OUT sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ about 85 fF, 20 dB of loop gain at 43 MHz at every corner and baseband level
+
+* power-down
+XMPD OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gm gate low while the amplifier is off
 
 .ends odel_opamp
