@@ -10,21 +10,53 @@ RLOAD RF_P RF_N 100
 * divider start state, master latch output high
 .ic v(xdut.xlo.xdiv.m_p)={vdd} v(xdut.xlo.xdiv.m_n)={vdd - 0.4}
 
+* stack headroom on shadow devices
+* Each shadow sees its core device's terminal voltages through unity-gain sources
+* and loads nothing, so its BSIM saturation voltage is that of the core device on
+* the schematic and on the extracted core alike. Sizes follow odel_core.
+.subckt shadow D G S w=1 l=0.15 nf=1
+ED DS 0 D 0 1
+EG GS 0 G 0 1
+ES SS 0 S 0 1
+XM DS GS SS 0 sky130_fd_pr__nfet_01v8_lvt w={w} l={l} nf={nf}
+.ends shadow
+XSH_GM_I xdut.xrf.xcore.cs_i xdut.xrf.gate_ip xdut.xrf.src_ip shadow w=40 l=0.25 nf=8
+XSH_MA_I xdut.xrf.xcore.ta_i xdut.lo2_p xdut.xrf.xcore.cs_i shadow w=30 l=0.15 nf=6
+XSH_MB_I xdut.xrf.xcore.tb_i xdut.lo2_n xdut.xrf.xcore.cs_i shadow w=30 l=0.15 nf=6
+XSH_T1_I xdut.xrf.out_p xdut.loi_p xdut.xrf.xcore.ta_i shadow w=30 l=0.15 nf=6
+XSH_T2_I xdut.xrf.out_n xdut.loi_n xdut.xrf.xcore.ta_i shadow w=30 l=0.15 nf=6
+XSH_T3_I xdut.xrf.out_p xdut.loq_p xdut.xrf.xcore.tb_i shadow w=30 l=0.15 nf=6
+XSH_T4_I xdut.xrf.out_n xdut.loq_n xdut.xrf.xcore.tb_i shadow w=30 l=0.15 nf=6
+XSH_GM_IB xdut.xrf.xcore.cs_ib xdut.xrf.gate_in xdut.xrf.src_in shadow w=40 l=0.25 nf=8
+XSH_MA_IB xdut.xrf.xcore.ta_ib xdut.lo2_p xdut.xrf.xcore.cs_ib shadow w=30 l=0.15 nf=6
+XSH_MB_IB xdut.xrf.xcore.tb_ib xdut.lo2_n xdut.xrf.xcore.cs_ib shadow w=30 l=0.15 nf=6
+XSH_T1_IB xdut.xrf.out_n xdut.loi_p xdut.xrf.xcore.ta_ib shadow w=30 l=0.15 nf=6
+XSH_T2_IB xdut.xrf.out_p xdut.loi_n xdut.xrf.xcore.ta_ib shadow w=30 l=0.15 nf=6
+XSH_T3_IB xdut.xrf.out_n xdut.loq_p xdut.xrf.xcore.tb_ib shadow w=30 l=0.15 nf=6
+XSH_T4_IB xdut.xrf.out_p xdut.loq_n xdut.xrf.xcore.tb_ib shadow w=30 l=0.15 nf=6
+XSH_GM_Q xdut.xrf.xcore.cs_q xdut.xrf.gate_qp xdut.xrf.src_qp shadow w=40 l=0.25 nf=8
+XSH_MA_Q xdut.xrf.xcore.ta_q xdut.lo2_p xdut.xrf.xcore.cs_q shadow w=30 l=0.15 nf=6
+XSH_MB_Q xdut.xrf.xcore.tb_q xdut.lo2_n xdut.xrf.xcore.cs_q shadow w=30 l=0.15 nf=6
+XSH_T1_Q xdut.xrf.out_p xdut.loi_p xdut.xrf.xcore.ta_q shadow w=30 l=0.15 nf=6
+XSH_T2_Q xdut.xrf.out_n xdut.loi_n xdut.xrf.xcore.ta_q shadow w=30 l=0.15 nf=6
+XSH_T3_Q xdut.xrf.out_n xdut.loq_p xdut.xrf.xcore.tb_q shadow w=30 l=0.15 nf=6
+XSH_T4_Q xdut.xrf.out_p xdut.loq_n xdut.xrf.xcore.tb_q shadow w=30 l=0.15 nf=6
+XSH_GM_QB xdut.xrf.xcore.cs_qb xdut.xrf.gate_qn xdut.xrf.src_qn shadow w=40 l=0.25 nf=8
+XSH_MA_QB xdut.xrf.xcore.ta_qb xdut.lo2_p xdut.xrf.xcore.cs_qb shadow w=30 l=0.15 nf=6
+XSH_MB_QB xdut.xrf.xcore.tb_qb xdut.lo2_n xdut.xrf.xcore.cs_qb shadow w=30 l=0.15 nf=6
+XSH_T1_QB xdut.xrf.out_n xdut.loi_p xdut.xrf.xcore.ta_qb shadow w=30 l=0.15 nf=6
+XSH_T2_QB xdut.xrf.out_p xdut.loi_n xdut.xrf.xcore.ta_qb shadow w=30 l=0.15 nf=6
+XSH_T3_QB xdut.xrf.out_p xdut.loq_p xdut.xrf.xcore.tb_qb shadow w=30 l=0.15 nf=6
+XSH_T4_QB xdut.xrf.out_n xdut.loq_n xdut.xrf.xcore.tb_qb shadow w=30 l=0.15 nf=6
+
 .save v(RF_P) v(RF_N) v(VDD) i(VSUP)
 + v(xdut.lo2_p) v(xdut.lo2_n) v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n)
-+ v(xdut.xrf.out_p) v(xdut.xrf.xcore.ta_i) v(xdut.xrf.xcore.cs_i) v(xdut.xrf.src_ip)
-
-* stack headroom, quarter I, schematic probes
-.save @m.xdut.xrf.xcore.xmgm_i.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xrf.xcore.xmgm_i.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xrf.xcore.xmgm_i.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.xdut.xrf.xcore.xma_i.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xrf.xcore.xma_i.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xrf.xcore.xma_i.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.xdut.xrf.xcore.xmb_i.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xrf.xcore.xmb_i.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xrf.xcore.xmb_i.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.xdut.xrf.xcore.xt1_i.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xrf.xcore.xt1_i.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xrf.xcore.xt1_i.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.xdut.xrf.xcore.xt2_i.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xrf.xcore.xt2_i.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xrf.xcore.xt2_i.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.xdut.xrf.xcore.xt3_i.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xrf.xcore.xt3_i.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xrf.xcore.xt3_i.msky130_fd_pr__nfet_01v8_lvt[id]
-.save @m.xdut.xrf.xcore.xt4_i.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xrf.xcore.xt4_i.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xrf.xcore.xt4_i.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .option method=gear
 .control
+foreach device gm_i ma_i mb_i t1_i t2_i t3_i t4_i gm_ib ma_ib mb_ib t1_ib t2_ib t3_ib t4_ib gm_q ma_q mb_q t1_q t2_q t3_q t4_q gm_qb ma_qb mb_qb t1_qb t2_qb t3_qb t4_qb
+ save @m.xsh_{$device}.xm.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsh_{$device}.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xsh_{$device}.xm.msky130_fd_pr__nfet_01v8_lvt[id]
+end
 tran 2p 94.9301n 25n 10p
 let vload = v(rf_p) - v(rf_n)
 let vsup = v(vdd)
@@ -35,71 +67,17 @@ let loi_p = v(xdut.loi_p)
 let loi_n = v(xdut.loi_n)
 let loq_p = v(xdut.loq_p)
 let loq_n = v(xdut.loq_n)
-let id = @m.xdut.xrf.xcore.xmgm_i.msky130_fd_pr__nfet_01v8_lvt[id]
-let margin = @m.xdut.xrf.xcore.xmgm_i.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xrf.xcore.xmgm_i.msky130_fd_pr__nfet_01v8_lvt[vdsat] + 10 * (id lt 0.2 * vecmax(id))
-let m_xmgm_i = vecmin(margin)
-let id = @m.xdut.xrf.xcore.xma_i.msky130_fd_pr__nfet_01v8_lvt[id]
-let margin = @m.xdut.xrf.xcore.xma_i.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xrf.xcore.xma_i.msky130_fd_pr__nfet_01v8_lvt[vdsat] + 10 * (id lt 0.2 * vecmax(id))
-let m_xma_i = vecmin(margin)
-let id = @m.xdut.xrf.xcore.xmb_i.msky130_fd_pr__nfet_01v8_lvt[id]
-let margin = @m.xdut.xrf.xcore.xmb_i.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xrf.xcore.xmb_i.msky130_fd_pr__nfet_01v8_lvt[vdsat] + 10 * (id lt 0.2 * vecmax(id))
-let m_xmb_i = vecmin(margin)
-let id = @m.xdut.xrf.xcore.xt1_i.msky130_fd_pr__nfet_01v8_lvt[id]
-let margin = @m.xdut.xrf.xcore.xt1_i.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xrf.xcore.xt1_i.msky130_fd_pr__nfet_01v8_lvt[vdsat] + 10 * (id lt 0.2 * vecmax(id))
-let m_xt1_i = vecmin(margin)
-let id = @m.xdut.xrf.xcore.xt2_i.msky130_fd_pr__nfet_01v8_lvt[id]
-let margin = @m.xdut.xrf.xcore.xt2_i.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xrf.xcore.xt2_i.msky130_fd_pr__nfet_01v8_lvt[vdsat] + 10 * (id lt 0.2 * vecmax(id))
-let m_xt2_i = vecmin(margin)
-let id = @m.xdut.xrf.xcore.xt3_i.msky130_fd_pr__nfet_01v8_lvt[id]
-let margin = @m.xdut.xrf.xcore.xt3_i.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xrf.xcore.xt3_i.msky130_fd_pr__nfet_01v8_lvt[vdsat] + 10 * (id lt 0.2 * vecmax(id))
-let m_xt3_i = vecmin(margin)
-let id = @m.xdut.xrf.xcore.xt4_i.msky130_fd_pr__nfet_01v8_lvt[id]
-let margin = @m.xdut.xrf.xcore.xt4_i.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xrf.xcore.xt4_i.msky130_fd_pr__nfet_01v8_lvt[vdsat] + 10 * (id lt 0.2 * vecmax(id))
-let m_xt4_i = vecmin(margin)
-let headroom = m_xmgm_i
-if m_xma_i < headroom
- let headroom = m_xma_i
+* margin of each device while it carries more than a fifth of its peak current
+let headroom = 10
+foreach device gm_i ma_i mb_i t1_i t2_i t3_i t4_i gm_ib ma_ib mb_ib t1_ib t2_ib t3_ib t4_ib gm_q ma_q mb_q t1_q t2_q t3_q t4_q gm_qb ma_qb mb_qb t1_qb t2_qb t3_qb t4_qb
+ let id = @m.xsh_{$device}.xm.msky130_fd_pr__nfet_01v8_lvt[id]
+ let margin = @m.xsh_{$device}.xm.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xsh_{$device}.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] + 10 * (id lt 0.2 * vecmax(id))
+ let worst = vecmin(margin)
+ echo "stack $device margin $&worst V"
+ if worst < headroom
+  let headroom = worst
+ end
 end
-if m_xmb_i < headroom
- let headroom = m_xmb_i
-end
-if m_xt1_i < headroom
- let headroom = m_xt1_i
-end
-if m_xt2_i < headroom
- let headroom = m_xt2_i
-end
-if m_xt3_i < headroom
- let headroom = m_xt3_i
-end
-if m_xt4_i < headroom
- let headroom = m_xt4_i
-end
-echo "stack xmgm_i margin $&m_xmgm_i V"
-echo "stack xma_i margin $&m_xma_i V"
-echo "stack xmb_i margin $&m_xmb_i V"
-echo "stack xt1_i margin $&m_xt1_i V"
-echo "stack xt2_i margin $&m_xt2_i V"
-echo "stack xt3_i margin $&m_xt3_i V"
-echo "stack xt4_i margin $&m_xt4_i V"
-let lo_out_p = vecmin(v(xdut.xrf.out_p))
-let hi_out_p = vecmax(v(xdut.xrf.out_p))
-echo "node out_p from $&lo_out_p to $&hi_out_p V"
-let lo_ta_i = vecmin(v(xdut.xrf.xcore.ta_i))
-let hi_ta_i = vecmax(v(xdut.xrf.xcore.ta_i))
-echo "node ta_i from $&lo_ta_i to $&hi_ta_i V"
-let lo_cs_i = vecmin(v(xdut.xrf.xcore.cs_i))
-let hi_cs_i = vecmax(v(xdut.xrf.xcore.cs_i))
-echo "node cs_i from $&lo_cs_i to $&hi_cs_i V"
-let lo_src_ip = vecmin(v(xdut.xrf.src_ip))
-let hi_src_ip = vecmax(v(xdut.xrf.src_ip))
-echo "node src_ip from $&lo_src_ip to $&hi_src_ip V"
-let lo_lo2_p = vecmin(v(xdut.lo2_p))
-let hi_lo2_p = vecmax(v(xdut.lo2_p))
-echo "node lo2_p from $&lo_lo2_p to $&hi_lo2_p V"
-let lo_loi_p = vecmin(v(xdut.loi_p))
-let hi_loi_p = vecmax(v(xdut.loi_p))
-echo "node loi_p from $&lo_loi_p to $&hi_loi_p V"
 let headroom_mv = 1000 * headroom
 echo "headroom_mv = $&headroom_mv"
 linearize vload vsup isup lo2_p lo2_n loi_p loi_n loq_p loq_n
