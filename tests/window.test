@@ -139,15 +139,15 @@ test window-file-7 {a duplicate code fails} -body {
 
 test window-file-8 {a missing header fails} -body {
     run_window [sweep_file no_header.csv "0,40\n1,46\n2,50\n3,51.5\n4,52\n5,51\n6,47\n7,42\n"]
-} -match glob -result "1 {*no_header.csv line 1: expected the header code,irr_dbc, found '0,40'}"
+} -match glob -result "1 {*no_header.csv line 1: no column code in the header '0,40'}"
 
 test window-file-9 {a wrong header fails} -body {
     run_window [sweep_file wrong_header.csv "code,irr_db\n0,40\n1,46\n2,50\n3,51.5\n4,52\n5,51\n6,47\n7,42\n"]
-} -match glob -result "1 {*wrong_header.csv line 1: expected the header code,irr_dbc*}"
+} -match glob -result "1 {*wrong_header.csv line 1: no column irr_dbc in the header 'code,irr_db'}"
 
 test window-file-10 {an empty file fails} -body {
     run_window [sweep_file empty.csv "# nothing logged\n\n"]
-} -match glob -result "1 {*empty.csv: no header line code,irr_dbc}"
+} -match glob -result "1 {*empty.csv: no header line with the columns code and irr_dbc}"
 
 test window-file-11 {a missing file fails} -body {
     run_window [file join $scratch nothing.csv]
@@ -165,6 +165,38 @@ test window-file-13 {every error is one line on stderr} -body {
     }
     set results
 } -result {1 1}
+
+# tester logs
+
+test window-log-1 {a tester log with more columns in its own order and comments gives the same window} -body {
+    lindex [run_window [file join $cases trim_tester_log.csv]] 1
+} -result [join {
+    {best_code = 4}
+    {best_irr_dbc = 52.0}
+    {window_low = 1.75}
+    {window_high = 5.50}
+    {clipped = none}
+    {chosen_code = 4}} \n]
+
+test window-log-2 {the columns are read by name, not by place} -body {
+    lindex [run_window [file join $cases trim_swapped_columns.csv]] 1
+} -match glob -result "best_code = 6\nbest_irr_dbc = 52*clipped = none\nchosen_code = 4"
+
+test window-log-3 {a log without the image rejection column names it} -body {
+    run_window [file join $cases trim_no_irr.csv]
+} -match glob -result "1 {window.tcl: *trim_no_irr.csv line 3: no column irr_dbc in the header 'die,site,temp_c,code,irr_db'}"
+
+test window-log-4 {a log without the code column names it} -body {
+    run_window [file join $cases trim_no_code.csv]
+} -match glob -result "1 {window.tcl: *trim_no_code.csv line 2: no column code in the header 'die,trim,irr_dbc'}"
+
+test window-log-5 {a column named twice fails} -body {
+    run_window [sweep_file twice.csv "code,irr_dbc,irr_dbc\n0,40,41\n"]
+} -match glob -result "1 {*twice.csv line 1: column irr_dbc appears 2 times in the header}"
+
+test window-log-6 {a row short of the header's columns fails} -body {
+    run_window [sweep_file short_row.csv "die,code,irr_dbc\n7,0,40\n7,1\n"]
+} -match glob -result "1 {*short_row.csv line 3: expected 3 fields, found 2 in '7,1'}"
 
 file delete -force $scratch
 cleanupTests

@@ -20,7 +20,7 @@ proc trim::read_sweep {path} {
     close $channel
 
     set values [lrepeat $codes {}]
-    set seen_header 0
+    set header {}
     set line_number 0
     foreach line [split $text \n] {
         incr line_number
@@ -34,18 +34,27 @@ proc trim::read_sweep {path} {
         }
         set fields [lmap field $fields {string trim $field}]
 
-        if {!$seen_header} {
-            if {$fields ne {code irr_dbc}} {
-                error "$where: expected the header code,irr_dbc, found '$line'"
+        # header, the two columns found by name among any others
+        if {$header eq ""} {
+            set header [lmap field $fields {string tolower $field}]
+            foreach name {code irr_dbc} {
+                set found [lsearch -all -exact $header $name]
+                if {[llength $found] == 0} {
+                    error "$where: no column $name in the header '$line'"
+                }
+                if {[llength $found] > 1} {
+                    error "$where: column $name appears [llength $found] times in the header"
+                }
+                set column($name) [lindex $found 0]
             }
-            set seen_header 1
             continue
         }
 
-        if {[llength $fields] != 2} {
-            error "$where: expected 2 fields, found [llength $fields] in '$line'"
+        if {[llength $fields] != [llength $header]} {
+            error "$where: expected [llength $header] fields, found [llength $fields] in '$line'"
         }
-        lassign $fields code irr
+        set code [lindex $fields $column(code)]
+        set irr [lindex $fields $column(irr_dbc)]
         if {![regexp {^0*([0-9]{1,3})$} $code -> digits] || [scan $digits %d] >= $codes} {
             error "$where: code '$code' is not a code from 0 to [expr {$codes - 1}]"
         }
@@ -59,8 +68,8 @@ proc trim::read_sweep {path} {
         lset values $code $irr
     }
 
-    if {!$seen_header} {
-        error "$path: no header line code,irr_dbc"
+    if {$header eq ""} {
+        error "$path: no header line with the columns code and irr_dbc"
     }
     set missing {}
     for {set code 0} {$code < $codes} {incr code} {
