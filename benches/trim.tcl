@@ -19,8 +19,10 @@ if {![regexp {\.param\s+trim_code\s*=\s*(\d+)} $text -> frozen]} {
     exit 2
 }
 
-# skew: extra kit capacitance on the I phase of the divider, about 10 ps at tt
-set skew_cap "sky130_fd_pr__cap_mim_m3_1 w=7 l=7"
+# skew: extra kit capacitance on the I drive's predriver outputs inside the
+# divider, ahead of the coupling capacitors, so it delays the I phase without
+# dividing down the top-gate swing
+set skew_cap "sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2"
 
 proc deck {code} {
     global env root skew_cap
@@ -33,8 +35,8 @@ proc deck {code} {
         ".include [file join $root benches/stimulus.spice]" \
         "XLO VDD 0 LO_P LO_N IBIAS EN TRIM0 TRIM1 TRIM2 LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N VBN odel_lo" \
         "XRF VDD 0 BB_IP BB_IN BB_QP BB_QN RF_P RF_N LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N VBN odel_rf" \
-        "XSKEWP LOI_P 0 $skew_cap" \
-        "XSKEWN LOI_N 0 $skew_cap" \
+        "XSKEWP xlo.xdiv.i9_p 0 $skew_cap" \
+        "XSKEWN xlo.xdiv.i9_n 0 $skew_cap" \
         "RLOAD RF_P RF_N 100" \
         ".ic v(xlo.xdiv.m_p)=\{vdd\} v(xlo.xdiv.m_n)=\{vdd - 0.4\}" \
         ".save v(RF_P) v(RF_N) v(VDD) i(VSUP) v(LO2_P) v(LO2_N) v(LOI_P) v(LOI_N) v(LOQ_P) v(LOQ_N)" \
