@@ -2,7 +2,7 @@ CONFIG := signoff/odel.toml
 CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: typical corners mismatch trim stability startup currents test unit signoff
+.PHONY: typical corners mismatch trim stability startup currents powerdown crossed yield trim-corners test unit signoff
 
 typical:
 	signoff sim $(CONFIG) modulator --corner tt --samples 0
@@ -25,6 +25,37 @@ startup:
 
 currents:
 	signoff sim $(CONFIG) currents --corner $(CORNER)
+
+powerdown:
+	signoff sim $(CONFIG) powerdown --corner $(CORNER)
+
+# records outside CI: each run keeps its log beside its folder, failures too
+CROSSINGS := ss_cold_hv ff_hot_lv ff_hot_rhigh ss_cold_rlow
+CROSSED_BENCHES := modulator stability startup powerdown
+
+crossed:
+	mkdir -p build/crossed
+	for corner in $(CROSSINGS); do \
+		signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $$corner --samples 0 \
+			--out build/crossed/$$corner > build/crossed/$$corner.log 2>&1; \
+		echo "exit status $$?" >> build/crossed/$$corner.log; \
+		cat build/crossed/$$corner.log; \
+	done
+
+yield:
+	mkdir -p build/yield
+	signoff sim $(CONFIG) modulator --corner tt --samples 100 --out build/yield/tt > build/yield/tt.log 2>&1; \
+		echo "exit status $$?" >> build/yield/tt.log; cat build/yield/tt.log
+	signoff sim $(CONFIG) modulator --corner ss_cold --samples 16 --out build/yield/ss_cold > build/yield/ss_cold.log 2>&1; \
+		echo "exit status $$?" >> build/yield/ss_cold.log; cat build/yield/ss_cold.log
+
+trim-corners:
+	mkdir -p build/trim-corners
+	for corner in $(CORNERS); do \
+		signoff sim $(CONFIG) trim --corner $$corner --out build/trim-corners/$$corner > build/trim-corners/$$corner.log 2>&1; \
+		echo "exit status $$?" >> build/trim-corners/$$corner.log; \
+		cat build/trim-corners/$$corner.log; \
+	done
 
 unit:
 	tclsh tests/run.tcl

@@ -22,7 +22,7 @@ if {![regexp {\.param\s+trim_code\s*=\s*(\d+)} $text -> frozen]} {
 # skew: extra kit capacitance on the I drive's predriver outputs inside the
 # divider, ahead of the coupling capacitors, so it delays the I phase without
 # dividing down the top-gate swing
-set skew_cap "sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2"
+set skew_cap "sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7"
 
 proc deck {code} {
     global env root skew_cap
@@ -33,8 +33,8 @@ proc deck {code} {
         ".include [file join $root spice/odel.spice]" \
         ".param trim_code = $code supply_start = \{vdd\} bb_peak = 0.15" \
         ".include [file join $root benches/stimulus.spice]" \
-        "XLO VDD 0 LO_P LO_N IBIAS EN TRIM0 TRIM1 TRIM2 LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N VBN odel_lo" \
-        "XRF VDD 0 BB_IP BB_IN BB_QP BB_QN RF_P RF_N LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N VBN odel_rf" \
+        "XLO VDD 0 LO_P LO_N IBIAS EN TRIM0 TRIM1 TRIM2 LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N VBN ENB odel_lo" \
+        "XRF VDD 0 BB_IP BB_IN BB_QP BB_QN RF_P RF_N LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N VBN ENB odel_rf" \
         "XSKEWP xlo.xdiv.i9_p 0 $skew_cap" \
         "XSKEWN xlo.xdiv.i9_n 0 $skew_cap" \
         "RLOAD RF_P RF_N 100" \
