@@ -122,9 +122,11 @@ yet met and every part not yet built.
 
 ## Trim procedure
 
-`tclsh trim/window.tcl FILE` reads a CSV of code and image rejection (header
-`code,irr_dbc`, codes 0 to 7), from a tester log or from ngspice. It finds where
-the rejection falls 3 dB below its best on each side, interpolating between
-codes, and prints the window edges and the centre code. A window that runs off
-the code range is reported as clipped. A truncated or garbled log, or a sweep
-with no 3 dB edge on either side, fails with a message.
+`tclsh trim/window.tcl FILE` reads a CSV of code and image rejection, from a tester
+log or from ngspice. It finds the columns `code` and `irr_dbc` by name wherever
+they stand among other columns, skips lines that start with `#`, and needs a row
+for each of the codes 0 to 7. It finds where the rejection falls 3 dB below its
+best on each side, interpolating between codes, and prints the window edges and
+the centre code. A window that runs off the code range is reported as clipped. A
+truncated or garbled log, a header without one of the two columns (the message
+names it), or a sweep with no 3 dB edge on either side fails with a message.
