@@ -1,0 +1,279 @@
+# device sizes, as in the core schematic
+set gm_w 40
+set gm_l 0.25
+set gm_nf 8
+set switch_w 30
+set switch_l 0.15
+set switch_nf 6
+set res_w 16
+set res_l 18.5
+
+set gds_path build/core/odel_core.gds
+
+# floorplan, in um
+set column_pitch 11.5
+set slot_pitch 0.65
+set slot_width 0.35
+set device_gap 0.6
+set bar_width 0.44
+set bus_width 0.6
+set lo_bus_width 0.8
+
+# each quarter is split into two columns, placed ABCD DCBA between dummy columns
+set columns {dummy I Q IB QB QB IB Q I dummy}
+
+# vertical metal3 slots of a column; the outputs sit between shields
+set slots {VSS OUT_P VSS OUT_N VSS LOI_P LOI_N LOQ_P LOQ_N LO2_P LO2_N TA TB CS GATE SRC}
+
+# horizontal metal4 buses, bottom to top
+set buses {VSS SRC_IP SRC_IN SRC_QP SRC_QN GATE_IP GATE_IN GATE_QP GATE_QN VSS
+    CS_I CS_IB CS_Q CS_QB VSS LO2_P LO2_N VSS TA_I TA_IB TA_Q TA_QB
+    TB_I TB_IB TB_Q TB_QB VSS LOI_P LOI_N LOQ_P LOQ_N VSS OUT_P OUT_N VSS}
+
+array set gate_port {I GATE_IP IB GATE_IN Q GATE_QP QB GATE_QN}
+array set source_port {I SRC_IP IB SRC_IN Q SRC_QP QB SRC_QN}
+
+# top-pair drains: T1 T2 T3 T4
+array set outputs {
+    I  {OUT_P OUT_N OUT_P OUT_N}
+    IB {OUT_N OUT_P OUT_N OUT_P}
+    Q  {OUT_P OUT_N OUT_N OUT_P}
+    QB {OUT_N OUT_P OUT_P OUT_N}
+}
+
+proc grid {value} {
+    format %.3f [expr {0.005 * round($value / 0.005)}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc device {name kind parameters} {
+    load $name -silent
+    box values 0 0 0 0
+    sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] $parameters]
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    return [list [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
+}
+
+# devices, each a half of its schematic device
+set gm_finger [expr {double($gm_w) / $gm_nf}]
+set switch_finger [expr {double($switch_w) / $switch_nf}]
+set gm_half [expr {$gm_nf / 2}]
+set switch_half [expr {$switch_nf / 2}]
+
+set gm_size [device odel_core_gm sky130_fd_pr__nfet_01v8_lvt \
+    [list w $gm_finger l $gm_l nf $gm_half viagl 100]]
+set switch_size [device odel_core_switch sky130_fd_pr__nfet_01v8_lvt \
+    [list w $switch_finger l $switch_l nf $switch_half viagl 100]]
+set res_size [device odel_core_res sky130_fd_pr__res_high_po_5p73 \
+    [list w [expr {$res_w / 2.0}] l $res_l viagl 100]]
+
+load odel_core -silent
+
+# column geometry
+proc slot_x {column slot} {
+    global column_pitch slot_pitch slots
+    set left [expr {$column * $column_pitch - ([llength $slots] - 1) * $slot_pitch / 2.0}]
+    return [expr {$left + $slot * $slot_pitch}]
+}
+
+proc column_x {column} {
+    global column_pitch
+    expr {$column * $column_pitch}
+}
+
+proc slot_of {net} {
+    global slots
+    foreach generic {TA TB CS GATE SRC} {
+        if {[string match ${generic}_* $net]} {
+            return [lsearch $slots $generic]
+        }
+    }
+    return [lsearch $slots $net]
+}
+
+# metal2 bar across the column, with a via2 onto the slot of its net
+proc bar {column y net} {
+    global bar_width slots slot_pitch
+    set x1 [expr {[slot_x $column 0] - 0.3}]
+    set x2 [expr {[slot_x $column [expr {[llength $slots] - 1}]] + 0.3}]
+    set half [expr {$bar_width / 2.0}]
+    rect metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    square via2 [slot_x $column [slot_of $net]] $y 0.28
+}
+
+# the strips are narrower than a via, so widen them around it
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.25}] [expr {$x + 0.13}] [expr {$y + 0.25}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
+}
+
+# one MOS half: gate bars on metal1 over the interleaved gate contacts, then
+# drain, ring and source bars on metal2
+proc mos {column y size finger nf gate drain source} {
+    lassign $size width height
+    set x [column_x $column]
+    getcell [lindex $size 2] child 0 0 parent [grid $x]um [grid $y]um
+    set pitch [expr {($width - 1.67) / $nf}]
+    set diffusion [expr {$nf * $pitch + 0.29}]
+    set edge [expr {$finger / 2.0}]
+
+    foreach side {1 -1} {
+        set inner [expr {$y + $side * ($edge + 0.16)}]
+        set outer [expr {$y + $side * ($edge + 0.45)}]
+        rect metal1 [expr {$x - $diffusion / 2.0}] [expr {min($inner, $outer)}] \
+            [expr {$x + $diffusion / 2.0}] [expr {max($inner, $outer)}]
+        set middle [expr {($inner + $outer) / 2.0}]
+        rect via1 [expr {$x - 0.16}] [expr {$middle - 0.13}] [expr {$x + 0.16}] [expr {$middle + 0.13}]
+        bar $column $middle $gate
+    }
+
+    set first [expr {$x - $diffusion / 2.0 + 0.145}]
+    set drain_y [expr {$y + 0.24 * $finger}]
+    set source_y [expr {$y - 0.24 * $finger}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        via1 [expr {$first + $k * $pitch}] [expr {$k % 2 ? $drain_y : $source_y}]
+    }
+    bar $column $drain_y $drain
+    bar $column $source_y $source
+
+    via1 [expr {$x - $width / 2.0 + 0.265}] $y
+    bar $column $y VSS
+}
+
+proc resistor {column y size length top bottom} {
+    lassign $size width height
+    set x [column_x $column]
+    getcell [lindex $size 2] child 0 0 parent [grid $x]um [grid $y]um
+    set pad [expr {$width / 2.0 - 1.3}]
+    foreach side {1 -1} net [list $top $bottom] {
+        set middle [expr {$y + $side * ($length / 2.0 + 1.0)}]
+        rect via1 [expr {$x - $pad}] [expr {$middle - 0.3}] [expr {$x + $pad}] [expr {$middle + 0.3}]
+        bar $column [expr {$middle - 0.45}] $net
+        bar $column [expr {$middle + 0.45}] $net
+        rect metal2 [expr {$x - $pad}] [expr {$middle - 0.6}] [expr {$x + $pad}] [expr {$middle + 0.6}]
+    }
+    via1 [expr {$x - $width / 2.0 + 0.265}] $y
+    bar $column $y VSS
+}
+
+lappend gm_size odel_core_gm
+lappend switch_size odel_core_switch
+lappend res_size odel_core_res
+
+# rows, bottom to top
+set res_y [expr {[lindex $res_size 1] / 2.0}]
+set row_y [expr {[lindex $res_size 1] + $device_gap + [lindex $gm_size 1] / 2.0}]
+set rows [list gm $row_y]
+set row_y [expr {$row_y + [lindex $gm_size 1] / 2.0 + $device_gap + [lindex $switch_size 1] / 2.0}]
+foreach role {ma mb t1 t2 t3 t4} {
+    lappend rows $role $row_y
+    set row_y [expr {$row_y + [lindex $switch_size 1] + $device_gap}]
+}
+set top [expr {$row_y - [lindex $switch_size 1] / 2.0 - $device_gap}]
+
+# devices and bars
+set column 0
+foreach quarter $columns {
+    if {$quarter eq "dummy"} {
+        set nets [lrepeat 23 VSS]
+    } else {
+        lassign $outputs($quarter) out1 out2 out3 out4
+        set cs CS_$quarter
+        set ta TA_$quarter
+        set tb TB_$quarter
+        set nets [list $source_port($quarter) VSS \
+            $gate_port($quarter) $cs $source_port($quarter) \
+            LO2_P $ta $cs  LO2_N $tb $cs \
+            LOI_P $out1 $ta  LOI_N $out2 $ta  LOQ_P $out3 $tb  LOQ_N $out4 $tb]
+    }
+    resistor $column $res_y $res_size $res_l {*}[lrange $nets 0 1]
+    set index 2
+    foreach {role y} $rows {
+        if {$role eq "gm"} {
+            mos $column $y $gm_size $gm_finger $gm_half {*}[lrange $nets $index [expr {$index + 2}]]
+        } else {
+            mos $column $y $switch_size $switch_finger $switch_half {*}[lrange $nets $index [expr {$index + 2}]]
+        }
+        incr index 3
+    }
+    incr column
+}
+
+# metal3 slots, full height in every column so that each net crosses every bus once
+set bus_count [llength $buses]
+set bus_pitch [expr {($top - 2.0) / ($bus_count - 1)}]
+set left [expr {[slot_x 0 0] - 0.6}]
+set right [expr {[slot_x [expr {[llength $columns] - 1}] [expr {[llength $slots] - 1}]] + 0.6}]
+
+set column 0
+foreach quarter $columns {
+    set slot 0
+    foreach generic $slots {
+        if {$quarter eq "dummy" && $generic ne "VSS"} {
+            incr slot
+            continue
+        }
+        set net $generic
+        if {$generic in {TA TB CS}} {
+            set net ${generic}_$quarter
+        } elseif {$generic eq "GATE"} {
+            set net $gate_port($quarter)
+        } elseif {$generic eq "SRC"} {
+            set net $source_port($quarter)
+        }
+        set x [slot_x $column $slot]
+        rect metal3 [expr {$x - $slot_width / 2.0}] 0 [expr {$x + $slot_width / 2.0}] $top
+        set index 0
+        foreach bus $buses {
+            if {$bus eq $net} {
+                square via3 $x [expr {1.0 + $index * $bus_pitch}] 0.34
+            }
+            incr index
+        }
+        incr slot
+    }
+    incr column
+}
+
+# metal4 buses, labelled with their schematic names
+set index 0
+set labelled {}
+foreach bus $buses {
+    set y [expr {1.0 + $index * $bus_pitch}]
+    set half [expr {($bus in {LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N} ? $lo_bus_width : $bus_width) / 2.0}]
+    rect metal4 $left [expr {$y - $half}] $right [expr {$y + $half}]
+    if {$bus ni $labelled} {
+        box values [grid $left]um [grid [expr {$y - $half}]]um [grid [expr {$left + 1.0}]]um [grid [expr {$y + $half}]]um
+        label $bus c metal4
+        lappend labelled $bus
+    }
+    incr index
+}
+
+# ports in schematic order
+set order 1
+foreach port {OUT_P OUT_N GATE_IP GATE_IN GATE_QP GATE_QN SRC_IP SRC_IN SRC_QP SRC_QN
+        LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N VSS} {
+    select clear
+    findlabel $port
+    port make $order
+    incr order
+}
+
+select top cell
+puts "odel_core bounding box [lmap value [box values] {expr {$value * 0.005}}] um"
+drc catchup
+puts "odel_core magic drc [drc count total]"
+file mkdir [file dirname $gds_path]
+gds write $gds_path
+quit -noprompt
