@@ -11,7 +11,7 @@ set res_l 18.5
 set gds_path build/core/odel_core.gds
 
 # floorplan, in um
-set column_pitch 11.5
+set column_pitch 13.5
 set slot_pitch 0.65
 set slot_width 0.35
 set device_gap 0.6
@@ -22,13 +22,14 @@ set lo_bus_width 0.8
 # each quarter is split into two columns, placed ABCD DCBA between dummy columns
 set columns {dummy I Q IB QB QB IB Q I dummy}
 
-# vertical metal3 slots of a column; the outputs sit between shields
-set slots {VSS OUT_P VSS OUT_N VSS LOI_P LOI_N LOQ_P LOQ_N LO2_P LO2_N TA TB CS GATE SRC}
+# vertical metal3 slots of a column; every lo pair and output sits between shields
+set slots {VSS OUT_P VSS OUT_N VSS LOI_P LOI_N VSS LOQ_P LOQ_N VSS LO2_P LO2_N VSS TA TB CS GATE SRC}
 
-# horizontal metal4 buses, bottom to top
-set buses {VSS SRC_IP SRC_IN SRC_QP SRC_QN GATE_IP GATE_IN GATE_QP GATE_QN VSS
-    CS_I CS_IB CS_Q CS_QB VSS LO2_P LO2_N VSS TA_I TA_IB TA_Q TA_QB
-    TB_I TB_IB TB_Q TB_QB VSS LOI_P LOI_N LOQ_P LOQ_N VSS OUT_P OUT_N VSS}
+# horizontal metal4 buses, bottom to top; each net has one shield and one partner beside it
+set buses {VSS VSS OUT_P VSS OUT_N VSS VSS
+    SRC_IP SRC_IN VSS SRC_QP SRC_QN VSS GATE_IP GATE_IN VSS GATE_QP GATE_QN VSS
+    CS_I CS_IB VSS CS_Q CS_QB VSS TA_I TA_IB VSS TA_Q TA_QB VSS TB_I TB_IB VSS TB_Q TB_QB
+    VSS LO2_P LO2_N VSS LOI_P LOI_N VSS LOQ_P LOQ_N VSS}
 
 array set gate_port {I GATE_IP IB GATE_IN Q GATE_QP QB GATE_QN}
 array set source_port {I SRC_IP IB SRC_IN Q SRC_QP QB SRC_QN}
