@@ -273,8 +273,11 @@ foreach port {OUT_P OUT_N GATE_IP GATE_IN GATE_QP GATE_QN SRC_IP SRC_IN SRC_QP S
 
 select top cell
 puts "odel_core bounding box [lmap value [box values] {expr {$value * 0.005}}] um"
-drc catchup
-puts "odel_core magic drc [drc count total]"
+set errors 0
+foreach {why places} [drc listall why] {
+    incr errors [llength $places]
+}
+puts "odel_core magic drc errors $errors"
 file mkdir [file dirname $gds_path]
 gds write $gds_path
 quit -noprompt

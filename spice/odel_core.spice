@@ -12,9 +12,6 @@ XT1_I OUT_P LOI_P TA_I VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 
 XT2_I OUT_N LOI_N TA_I VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XT3_I OUT_P LOQ_P TB_I VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XT4_I OUT_N LOQ_N TB_I VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-CW_CS_I CS_I VSS 15f $ wire load
-CW_TA_I TA_I VSS 10f $ wire load
-CW_TB_I TB_I VSS 10f $ wire load
 
 * quarter IB
 XMGM_IB CS_IB GATE_IN SRC_IN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 1.1 mA peak near 0.2 V overdrive
@@ -25,9 +22,6 @@ XT1_IB OUT_N LOI_P TA_IB VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.3
 XT2_IB OUT_P LOI_N TA_IB VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XT3_IB OUT_N LOQ_P TB_IB VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XT4_IB OUT_P LOQ_N TB_IB VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-CW_CS_IB CS_IB VSS 15f $ wire load
-CW_TA_IB TA_IB VSS 10f $ wire load
-CW_TB_IB TB_IB VSS 10f $ wire load
 
 * quarter Q
 XMGM_Q CS_Q GATE_QP SRC_QP VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 1.1 mA peak near 0.2 V overdrive
@@ -38,9 +32,6 @@ XT1_Q OUT_P LOI_P TA_Q VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 
 XT2_Q OUT_N LOI_N TA_Q VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XT3_Q OUT_N LOQ_P TB_Q VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XT4_Q OUT_P LOQ_N TB_Q VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-CW_CS_Q CS_Q VSS 15f $ wire load
-CW_TA_Q TA_Q VSS 10f $ wire load
-CW_TB_Q TB_Q VSS 10f $ wire load
 
 * quarter QB
 XMGM_QB CS_QB GATE_QN SRC_QN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 1.1 mA peak near 0.2 V overdrive
@@ -51,18 +42,5 @@ XT1_QB OUT_N LOI_P TA_QB VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.3
 XT2_QB OUT_P LOI_N TA_QB VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XT3_QB OUT_P LOQ_P TB_QB VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XT4_QB OUT_N LOQ_N TB_QB VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-CW_CS_QB CS_QB VSS 15f $ wire load
-CW_TA_QB TA_QB VSS 10f $ wire load
-CW_TB_QB TB_QB VSS 10f $ wire load
-
-* lo and output wiring
-CW_LO2_P LO2_P VSS 30f $ wire load, symmetric lo route across the core
-CW_LO2_N LO2_N VSS 30f $ wire load, symmetric lo route across the core
-CW_LOI_P LOI_P VSS 30f $ wire load, symmetric lo route across the core
-CW_LOI_N LOI_N VSS 30f $ wire load, symmetric lo route across the core
-CW_LOQ_P LOQ_P VSS 30f $ wire load, symmetric lo route across the core
-CW_LOQ_N LOQ_N VSS 30f $ wire load, symmetric lo route across the core
-CW_OUT_P OUT_P VSS 40f $ wire load, drains to the tank
-CW_OUT_N OUT_N VSS 40f $ wire load, drains to the tank
 
 .ends odel_core
