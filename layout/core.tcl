@@ -56,13 +56,14 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# returns width, height and name; magic reports the box in internal units of 5 nm
 proc device {name kind parameters} {
     load $name -silent
     box values 0 0 0 0
     sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] $parameters]
     select top cell
     lassign [box values] x1 y1 x2 y2
-    return [list [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
+    return [list [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}] $name]
 }
 
 # devices, each a half of its schematic device
@@ -75,6 +76,7 @@ set gm_size [device odel_core_gm sky130_fd_pr__nfet_01v8_lvt \
     [list w $gm_finger l $gm_l nf $gm_half viagl 100]]
 set switch_size [device odel_core_switch sky130_fd_pr__nfet_01v8_lvt \
     [list w $switch_finger l $switch_l nf $switch_half viagl 100]]
+# the kit's 5.73 um generator draws any width, which extracts as the generic res_high_po
 set res_size [device odel_core_res sky130_fd_pr__res_high_po_5p73 \
     [list w [expr {$res_w / 2.0}] l $res_l viagl 100]]
 
@@ -104,7 +106,7 @@ proc slot_of {net} {
 
 # metal2 bar across the column, with a via2 onto the slot of its net
 proc bar {column y net} {
-    global bar_width slots slot_pitch
+    global bar_width slots
     set x1 [expr {[slot_x $column 0] - 0.3}]
     set x2 [expr {[slot_x $column [expr {[llength $slots] - 1}]] + 0.3}]
     set half [expr {$bar_width / 2.0}]
@@ -119,9 +121,10 @@ proc via1 {x y} {
 }
 
 # one MOS half: gate bars on metal1 over the interleaved gate contacts, then
-# drain, ring and source bars on metal2
+# drain, ring and source bars on metal2. The offsets are where the kit's
+# generator puts the contact strips and the guard ring inside its cell box.
 proc mos {column y size finger nf gate drain source} {
-    lassign $size width height
+    lassign $size width
     set x [column_x $column]
     getcell [lindex $size 2] child 0 0 parent [grid $x]um [grid $y]um
     set pitch [expr {($width - 1.67) / $nf}]
@@ -152,7 +155,7 @@ proc mos {column y size finger nf gate drain source} {
 }
 
 proc resistor {column y size length top bottom} {
-    lassign $size width height
+    lassign $size width
     set x [column_x $column]
     getcell [lindex $size 2] child 0 0 parent [grid $x]um [grid $y]um
     set pad [expr {$width / 2.0 - 1.3}]
@@ -166,10 +169,6 @@ proc resistor {column y size length top bottom} {
     via1 [expr {$x - $width / 2.0 + 0.265}] $y
     bar $column $y VSS
 }
-
-lappend gm_size odel_core_gm
-lappend switch_size odel_core_switch
-lappend res_size odel_core_res
 
 # rows, bottom to top
 set res_y [expr {[lindex $res_size 1] / 2.0}]
@@ -272,7 +271,7 @@ foreach port {OUT_P OUT_N GATE_IP GATE_IN GATE_QP GATE_QN SRC_IP SRC_IN SRC_QP S
 }
 
 select top cell
-puts "odel_core bounding box [lmap value [box values] {expr {$value * 0.005}}] um"
+puts "odel_core box [lmap value [box values] {expr {$value * 0.005}}] um"
 set errors 0
 foreach {why places} [drc listall why] {
     incr errors [llength $places]
