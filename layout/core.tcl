@@ -23,7 +23,7 @@ set lo_bus_width 0.8
 set columns {dummy I Q IB QB QB IB Q I dummy}
 
 # vertical metal3 slots of a column; every lo pair and output sits between shields
-set slots {VSS OUT_P VSS OUT_N VSS LOI_P LOI_N VSS LOQ_P LOQ_N VSS LO2_P LO2_N VSS TA TB CS GATE SRC}
+set slots {VSS OUT_P VSS OUT_N VSS LOI_P LOI_N VSS LOQ_P LOQ_N VSS LO2_P LO2_N VSS TA CS TB VSS GATE SRC}
 
 # horizontal metal4 buses, bottom to top; each net has one shield and one partner beside it
 set buses {VSS VSS OUT_P VSS OUT_N VSS VSS
