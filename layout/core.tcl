@@ -16,20 +16,21 @@ set slot_pitch 0.65
 set slot_width 0.35
 set device_gap 0.6
 set bar_width 0.44
-set bus_width 0.6
-set lo_bus_width 0.8
+set bus_width 0.5
 
 # each quarter is split into two columns, placed ABCD DCBA between dummy columns
 set columns {dummy I Q IB QB QB IB Q I dummy}
 
-# vertical metal3 slots of a column; every lo pair and output sits between shields
-set slots {VSS OUT_P VSS OUT_N VSS LOI_P LOI_N VSS LOQ_P LOQ_N VSS LO2_P LO2_N VSS TA CS TB VSS GATE SRC}
+# vertical metal3 slots of a column; each output sits between shields
+# The lo nets need no slot: each drives one row of gates, so its gate bars run
+# across the array on metal2, and a slot per column would add about 200 fF.
+set slots {VSS OUT_P VSS OUT_N VSS - - - - - - - - VSS TA CS TB VSS GATE SRC}
+set lo_nets {LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N}
 
 # horizontal metal4 buses, bottom to top; each net has one shield and one partner beside it
 set buses {VSS VSS OUT_P VSS OUT_N VSS VSS
     SRC_IP SRC_IN VSS SRC_QP SRC_QN VSS GATE_IP GATE_IN VSS GATE_QP GATE_QN VSS
-    CS_I CS_IB VSS CS_Q CS_QB VSS TA_I TA_IB VSS TA_Q TA_QB VSS TB_I TB_IB VSS TB_Q TB_QB
-    VSS LO2_P LO2_N VSS LOI_P LOI_N VSS LOQ_P LOQ_N VSS}
+    CS_I CS_IB VSS CS_Q CS_QB VSS TA_I TA_IB VSS TA_Q TA_QB VSS TB_I TB_IB VSS TB_Q TB_QB VSS}
 
 array set gate_port {I GATE_IP IB GATE_IN Q GATE_QP QB GATE_QN}
 array set source_port {I SRC_IP IB SRC_IN Q SRC_QP QB SRC_QN}
@@ -81,6 +82,7 @@ set res_size [device odel_core_res sky130_fd_pr__res_high_po_5p73 \
     [list w [expr {$res_w / 2.0}] l $res_l viagl 100]]
 
 load odel_core -silent
+set lo_rows [dict create]
 
 # column geometry
 proc slot_x {column slot} {
@@ -106,12 +108,16 @@ proc slot_of {net} {
 
 # metal2 bar across the column, with a via2 onto the slot of its net
 proc bar {column y net} {
-    global bar_width slots
+    global bar_width slots lo_nets lo_rows
     set x1 [expr {[slot_x $column 0] - 0.3}]
     set x2 [expr {[slot_x $column [expr {[llength $slots] - 1}]] + 0.3}]
     set half [expr {$bar_width / 2.0}]
     rect metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-    square via2 [slot_x $column [slot_of $net]] $y 0.28
+    if {$net in $lo_nets} {
+        dict set lo_rows [grid $y] $net
+    } else {
+        square via2 [slot_x $column [slot_of $net]] $y 0.28
+    }
 }
 
 # the strips are narrower than a via, so widen them around it
@@ -211,7 +217,10 @@ foreach quarter $columns {
 
 # metal3 slots, full height in every column so that each net crosses every bus once
 set bus_count [llength $buses]
-set bus_pitch [expr {($top - 2.0) / ($bus_count - 1)}]
+# the buses stay under the lo rows, because a bus parallel to an lo line
+# couples into it unequally from one quarter to the next
+set lo_bottom [lindex [lsort -real [dict keys $lo_rows]] 0]
+set bus_pitch [expr {($lo_bottom - 2.0) / ($bus_count - 1)}]
 set left [expr {[slot_x 0 0] - 0.6}]
 set right [expr {[slot_x [expr {[llength $columns] - 1}] [expr {[llength $slots] - 1}]] + 0.6}]
 
@@ -219,7 +228,7 @@ set column 0
 foreach quarter $columns {
     set slot 0
     foreach generic $slots {
-        if {$quarter eq "dummy" && $generic ne "VSS"} {
+        if {$generic eq "-" || ($quarter eq "dummy" && $generic ne "VSS")} {
             incr slot
             continue
         }
@@ -245,12 +254,42 @@ foreach quarter $columns {
     incr column
 }
 
+set labelled {}
+
+# lo lines, each a row of gate bars joined across the quarters' columns
+set first_x [expr {[slot_x 1 0] - 0.3}]
+set last_x [expr {[slot_x [expr {[llength $columns] - 2}] [expr {[llength $slots] - 1}]] + 0.3}]
+set half [expr {$bar_width / 2.0}]
+foreach y [dict keys $lo_rows] {
+    set net [dict get $lo_rows $y]
+    rect metal2 $first_x [expr {$y - $half}] $last_x [expr {$y + $half}]
+    if {$net ni $labelled} {
+        box values [grid $first_x]um [grid [expr {$y - $half}]]um [grid [expr {$first_x + 1.0}]]um [grid [expr {$y + $half}]]um
+        label $net c metal2
+        lappend labelled $net
+    }
+}
+
+# the gate contacts alternate between the two sides of a device, so the two
+# lines of each lo net are strapped in every quarter's column on a free track
+set free_slots [lsearch -all $slots -]
+for {set column 1} {$column < [llength $columns] - 1} {incr column} {
+    foreach net $lo_nets track [lrange $free_slots 0 [expr {[llength $lo_nets] - 1}]] {
+        set levels [lsort -real [dict keys [dict filter $lo_rows value $net]]]
+        set x [slot_x $column $track]
+        rect metal3 [expr {$x - $slot_width / 2.0}] [expr {[lindex $levels 0] - 0.2}] \
+            [expr {$x + $slot_width / 2.0}] [expr {[lindex $levels end] + 0.2}]
+        foreach y $levels {
+            square via2 $x $y 0.28
+        }
+    }
+}
+
 # metal4 buses, labelled with their schematic names
 set index 0
-set labelled {}
 foreach bus $buses {
     set y [expr {1.0 + $index * $bus_pitch}]
-    set half [expr {($bus in {LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N} ? $lo_bus_width : $bus_width) / 2.0}]
+    set half [expr {$bus_width / 2.0}]
     rect metal4 $left [expr {$y - $half}] $right [expr {$y + $half}]
     if {$bus ni $labelled} {
         box values [grid $left]um [grid [expr {$y - $half}]]um [grid [expr {$left + 1.0}]]um [grid [expr {$y + $half}]]um
