@@ -3,15 +3,15 @@
 .subckt odel_tank VDD OUT_P OUT_N RF_P RF_N VSS
 
 * lumped inductor, outside the drawn core
-LHP VDD LP 16.7n $ each half 16.7 nH, 25 nH a side with the coupling, 50 nH differential
-LHN LN VDD 16.7n $ wound on, so the differential mode sees the mutual inductance added
+LHP VDD LP 14.4n $ each half 14.4 nH, 21.6 nH a side with the coupling, 43.2 nH differential against the drawn core's drains
+LHN LN VDD 14.4n $ wound on, so the differential mode sees the mutual inductance added
 KH LHP LHN 0.5 $ centre-tapped spiral, typical coupling of the two halves
-RLP LP OUT_P 18 $ Q of 8 at 915 MHz in the differential mode
-RLN LN OUT_N 18
+RLP LP OUT_P 15.5 $ Q of 8 at 915 MHz in the differential mode
+RLN LN OUT_N 15.5
 
 * tuning
-XCTP OUT_P VSS sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ trims the resonance to 915 MHz with the core drains
-XCTN OUT_N VSS sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+XCTP OUT_P VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ fine tuning, the drawn core's output wiring carries most of the capacitance
+XCTN OUT_N VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * capacitive tap, 50 ohm a side up to 600 ohm, which trades 1 dB of power for 3 dB less swing
 XCSP OUT_P RF_P sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ series arm of the match
