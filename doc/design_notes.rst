@@ -179,3 +179,70 @@ The 20-80 % edge time paired crossings by plain distance, so an edge that the
 window's start cut in two was paired across the whole window and raised the mean
 by about 2 ps (caught by the post's known-answer test with 50 ps ramps). The
 distance is now counted around the window, which is one period.
+
+Skew capacitors inside the divider set too much skew
+----------------------------------------------------
+
+Moved ahead of the coupling capacitors, onto the predriver outputs of the
+divider's I drive, the trim bench's 4.2 um square MIM capacitors delayed the I
+phase by 24 ps instead of about 10 ps (trim bench, tt, schematic), because the
+predriver drives only the driver's gates there. They are now 2.7 um square, which
+gives about 11 ps.
+
+Device probes in the modulator deck
+-----------------------------------
+
+The headroom figure read seven core devices through @m probes, which fail once
+the core is extracted and renumbered. The modulator deck now carries 28 shadow
+devices of the bench's own, each fed its core device's terminal voltages by
+unity-gain sources, so the saturation voltages come from the same BSIM model on
+the labelled nets of the schematic or the extracted core (modulator bench, tt:
+the same 135, 99 and 114 mV as the device probes gave). A command bench that
+simulated the schematic core in place of the netlist that signoff hands it was
+refused by signoff, which is right, because its figures would not be those of
+the circuit under test.
+
+Vias on the drawn devices
+-------------------------
+
+The device generator's contact strips are 0.23 um wide, narrower than a via1,
+and Magic reported 2,960 metal1 overlap errors. Metal1 is widened to
+0.26 by 0.5 um around each via. Magic's cell box is also 0.11 um wider than the
+GDS box, so a finger pitch taken from it put vias beside the strips; the pitch
+is now the box width less 1.67 um over the finger count.
+
+Unequal coupling in the drawn core
+----------------------------------
+
+With full-height LO lines side by side, LOQ_N coupled 70 fF into LO2_P, and OUT_P
+sat two tracks from LOQ_N where OUT_N sat three. The extracted core read -42 dBc
+of carrier in the core bench against -84 dBc on the schematic. A VSS shield now
+stands beside every LO pair and on both sides of each output, which gave
+-59.6 dBc. The TB track then sat beside CS while TA sat beside a shield (22.5
+against 6.1 fF to CS), so the I and Q quarters, which commutate on opposite
+master-LO edges, saw different delays; CS now lies between TA and TB, and the
+modulator on the extracted core went from 49.1 to 61.4 dBc of image rejection
+(modulator bench, tt).
+
+LO wiring divided down the gate swings
+--------------------------------------
+
+Each LO net ran a full-height metal3 track in all ten columns and a full-width
+metal4 bus, about 262 fF, against 30 fF in the estimate. The MIM dividers then
+left the master-LO gates 0.165 V peak to peak instead of 0.41 V and the top gates
+0.29 V instead of 0.81 V (modulator bench on the extracted core, tt). Each LO net
+now drives its single row of gates through the gate bars, joined across the
+quarters' columns on metal2 and strapped in every column, which is about 51 fF.
+The metal4 buses moved below the LO rows, because a bus parallel to an LO line
+coupled into it unequally from one quarter to the next (1.3 fF between LOI_P and
+LOI_N at one TA node, image rejection 51.5 dBc). With both, the extracted
+modulator reads 58 dBc at tt.
+
+Tank detuned by the drawn outputs
+---------------------------------
+
+The drawn core carries about 290 fF on each output against the estimate of
+40 fF, and the tank peaked near 830 MHz (tank bench on the extracted core, tt,
+-15.8 dBm at 915.2 MHz). The inductor halves are now 14.4 nH with the series
+loss scaled for Q 8, and the tuning capacitors 2 um square. The tank bench reads
+-14.78 dBm at 915.2 MHz against the new hand value of -14.7 dBm.
