@@ -2,6 +2,9 @@
 set gm_w 40
 set gm_l 0.25
 set gm_nf 8
+set master_w 30
+set master_l 0.15
+set master_nf 6
 set switch_w 30
 set switch_l 0.15
 set switch_nf 6
@@ -69,12 +72,16 @@ proc device {name kind parameters} {
 
 # devices, each a half of its schematic device
 set gm_finger [expr {double($gm_w) / $gm_nf}]
+set master_finger [expr {double($master_w) / $master_nf}]
 set switch_finger [expr {double($switch_w) / $switch_nf}]
 set gm_half [expr {$gm_nf / 2}]
+set master_half [expr {$master_nf / 2}]
 set switch_half [expr {$switch_nf / 2}]
 
 set gm_size [device odel_core_gm sky130_fd_pr__nfet_01v8_lvt \
     [list w $gm_finger l $gm_l nf $gm_half viagl 100]]
+set master_size [device odel_core_master sky130_fd_pr__nfet_01v8_lvt \
+    [list w $master_finger l $master_l nf $master_half viagl 100]]
 set switch_size [device odel_core_switch sky130_fd_pr__nfet_01v8_lvt \
     [list w $switch_finger l $switch_l nf $switch_half viagl 100]]
 # the kit's 5.73 um generator draws any width, which extracts as the generic res_high_po
@@ -177,15 +184,19 @@ proc resistor {column y size length top bottom} {
 }
 
 # rows, bottom to top
+array set row_device [list gm [list $gm_size $gm_finger $gm_half] \
+    ma [list $master_size $master_finger $master_half] mb [list $master_size $master_finger $master_half] \
+    t1 [list $switch_size $switch_finger $switch_half] t2 [list $switch_size $switch_finger $switch_half] \
+    t3 [list $switch_size $switch_finger $switch_half] t4 [list $switch_size $switch_finger $switch_half]]
 set res_y [expr {[lindex $res_size 1] / 2.0}]
-set row_y [expr {[lindex $res_size 1] + $device_gap + [lindex $gm_size 1] / 2.0}]
-set rows [list gm $row_y]
-set row_y [expr {$row_y + [lindex $gm_size 1] / 2.0 + $device_gap + [lindex $switch_size 1] / 2.0}]
-foreach role {ma mb t1 t2 t3 t4} {
-    lappend rows $role $row_y
-    set row_y [expr {$row_y + [lindex $switch_size 1] + $device_gap}]
+set row_y [expr {[lindex $res_size 1]}]
+set rows {}
+foreach role {gm ma mb t1 t2 t3 t4} {
+    set height [lindex $row_device($role) 0 1]
+    lappend rows $role [expr {$row_y + $device_gap + $height / 2.0}]
+    set row_y [expr {$row_y + $device_gap + $height}]
 }
-set top [expr {$row_y - [lindex $switch_size 1] / 2.0 - $device_gap}]
+set top $row_y
 
 # devices and bars
 set column 0
@@ -205,11 +216,7 @@ foreach quarter $columns {
     resistor $column $res_y $res_size $res_l {*}[lrange $nets 0 1]
     set index 2
     foreach {role y} $rows {
-        if {$role eq "gm"} {
-            mos $column $y $gm_size $gm_finger $gm_half {*}[lrange $nets $index [expr {$index + 2}]]
-        } else {
-            mos $column $y $switch_size $switch_finger $switch_half {*}[lrange $nets $index [expr {$index + 2}]]
-        }
+        mos $column $y {*}$row_device($role) {*}[lrange $nets $index [expr {$index + 2}]]
         incr index 3
     }
     incr column
