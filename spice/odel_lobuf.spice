@@ -2,6 +2,10 @@
 
 .subckt odel_lobuf VDD VSS LO_P LO_N VBN VB_LO2 ENB CK_P CK_N LO2_P LO2_N
 
+* local enable
+XMENLP ENL ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
+XMENLN ENL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
+
 * harmonic filter
 * Two poles near 1.83 GHz take the third harmonic of the master LO down
 * before the quadrature split, whose 90 degrees hold only for a sine.
@@ -72,7 +76,8 @@ XCGN LG_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ matches XCGP
 * The data pairs see fixed opposite levels, so the output follows the clock
 * through the same devices and loads as a divider latch in track mode.
 XRHI VDD REP_LOW VSS sky130_fd_pr__res_high_po w=0.35 l=9 $ low data level a latch swing down
-XRLO REP_LOW VSS VSS sky130_fd_pr__res_high_po w=0.35 l=29 $ 30 kohm, 45 uA for the divider
+XRLO REP_LOW REP_G VSS sky130_fd_pr__res_high_po w=0.35 l=29 $ 30 kohm, 45 uA for the divider
+XMRLO REP_G ENL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cuts the divider when disabled, about 0.3 kohm in series
 XCLOW REP_LOW VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF
 XMRT REP_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as the divider latch tail
 XMRCP REP_A LG_P REP_T VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the divider clock pair
@@ -92,7 +97,9 @@ XCRN REP_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ matches XCRP
 * do not settle at 1.83 GHz in the slow corner.
 XCCVP REP_P CV_P sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
 XRCVP CV_P V0_P VSS sky130_fd_pr__res_high_po w=0.35 l=99.4 $ 100 kohm, self bias at the trip point
-XMV0NP V0_P CV_P VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ converter, lvt keeps gain at 1.62 V and -40 C
+XMV0NP V0_P CV_P V0F_P VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ converter, lvt keeps gain at 1.62 V and -40 C
+XMV0FP V0F_P ENL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ power-down footer, three times the converter so the trip point moves little
+XMV0UP V0_P ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the chain at the rails when disabled, minimum load
 XMV0PP V0_P CV_P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ converter, lvt pmos needs l 0.35
 XMV1NP V1_P V0_P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
 XMV1PP V1_P V0_P VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
@@ -127,7 +134,9 @@ XROVP LO2_P VB_LO2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 4 ns wi
 * master-lo drive, negative side
 XCCVN REP_N CV_N sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
 XRCVN CV_N V0_N VSS sky130_fd_pr__res_high_po w=0.35 l=99.4 $ 100 kohm, self bias at the trip point
-XMV0NN V0_N CV_N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ converter, lvt keeps gain at 1.62 V and -40 C
+XMV0NN V0_N CV_N V0F_N VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ converter, lvt keeps gain at 1.62 V and -40 C
+XMV0FN V0F_N ENL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ power-down footer, three times the converter so the trip point moves little
+XMV0UN V0_N ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the chain at the rails when disabled, minimum load
 XMV0PN V0_N CV_N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ converter, lvt pmos needs l 0.35
 XMV1NN V1_N V0_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
 XMV1PN V1_N V0_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
