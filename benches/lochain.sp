@@ -20,11 +20,11 @@ XCORE VDD VDD GATE_IP GATE_IN GATE_QP GATE_QN SRC_IP SRC_IN SRC_QP SRC_QN
 
 .save v(lo2_p) v(lo2_n) v(loi_p) v(loi_n) v(loq_p) v(loq_n)
 
-* eight master periods after 15 ns, four output-LO periods
+* eight master periods after 25 ns, four output-LO periods
 .option method=gear
 .control
 let period = 1 / 1830.4e6
-let start = 15n
+let start = 25n
 let stop = start + 8 * period
 tran 1p $&stop $&start 5p
 let lo2_p = v(lo2_p)

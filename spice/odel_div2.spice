@@ -33,7 +33,9 @@ XRSN VDD S_N VSS sky130_fd_pr__res_high_po w=2 l=8 $ matches XRSP
 * step depends on the state of another bit. The trim stages sit outside the
 * latch loop and the lobuf master-lo chain copies them at code 3.
 XCCIP M_P CI_P sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
-XRCIP CI_P I0_P VSS sky130_fd_pr__res_high_po w=0.35 l=99.4 $ 100 kohm, self bias at the trip point
+XRCIP CI_P BI_P VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm to a quiet node, as in the master-lo drive
+XRBIP I0_P BI_P VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ 50 kohm, self bias at the trip point
+XCBIP BI_P VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 20 fF, keeps the inverted output off the input
 XMI0NP I0_P CI_P I0F_P VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ converter, lvt keeps gain at 1.62 V and -40 C
 XMI0FP I0F_P ENL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ power-down footer, three times the converter so the trip point moves little
 XMI0UP I0_P ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the chain at the rails when disabled, minimum load
@@ -73,7 +75,9 @@ XROIP LOI_P VB_TOP VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 3.5 ns 
 
 * in-phase drive, negative side
 XCCIN M_N CI_N sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
-XRCIN CI_N I0_N VSS sky130_fd_pr__res_high_po w=0.35 l=99.4 $ 100 kohm, self bias at the trip point
+XRCIN CI_N BI_N VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm to a quiet node, as in the master-lo drive
+XRBIN I0_N BI_N VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ 50 kohm, self bias at the trip point
+XCBIN BI_N VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 20 fF, keeps the inverted output off the input
 XMI0NN I0_N CI_N I0F_N VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ converter, lvt keeps gain at 1.62 V and -40 C
 XMI0FN I0F_N ENL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ power-down footer, three times the converter so the trip point moves little
 XMI0UN I0_N ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the chain at the rails when disabled, minimum load
@@ -113,7 +117,9 @@ XROIN LOI_N VB_TOP VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 3.5 ns 
 
 * quadrature drive, positive side
 XCCQP S_P CQ_P sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
-XRCQP CQ_P Q0_P VSS sky130_fd_pr__res_high_po w=0.35 l=99.4 $ 100 kohm, self bias at the trip point
+XRCQP CQ_P BQ_P VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm to a quiet node, as in the master-lo drive
+XRBQP Q0_P BQ_P VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ 50 kohm, self bias at the trip point
+XCBQP BQ_P VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 20 fF, keeps the inverted output off the input
 XMQ0NP Q0_P CQ_P Q0F_P VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ converter, lvt keeps gain at 1.62 V and -40 C
 XMQ0FP Q0F_P ENL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ power-down footer, three times the converter so the trip point moves little
 XMQ0UP Q0_P ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the chain at the rails when disabled, minimum load
@@ -153,7 +159,9 @@ XROQP LOQ_P VB_TOP VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 3.5 ns 
 
 * quadrature drive, negative side
 XCCQN S_N CQ_N sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
-XRCQN CQ_N Q0_N VSS sky130_fd_pr__res_high_po w=0.35 l=99.4 $ 100 kohm, self bias at the trip point
+XRCQN CQ_N BQ_N VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm to a quiet node, as in the master-lo drive
+XRBQN Q0_N BQ_N VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ 50 kohm, self bias at the trip point
+XCBQN BQ_N VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 20 fF, keeps the inverted output off the input
 XMQ0NN Q0_N CQ_N Q0F_N VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ converter, lvt keeps gain at 1.62 V and -40 C
 XMQ0FN Q0F_N ENL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ power-down footer, three times the converter so the trip point moves little
 XMQ0UN Q0_N ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the chain at the rails when disabled, minimum load

@@ -96,8 +96,10 @@ XCRN REP_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ matches XCRP
 * spread thinly over all seven trim stages, because whole units on single nodes
 * do not settle at 1.83 GHz in the slow corner.
 XCCVP REP_P CV_P sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
-XRCVP CV_P V0_P VSS sky130_fd_pr__res_high_po w=0.35 l=99.4 $ 100 kohm, self bias at the trip point
-XRDVP CV_P VC VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, duty correction, keeps the converter input pole near 200 MHz
+XRCVP CV_P B_P VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm to a quiet node, input pole near 200 MHz
+XRBP V0_P B_P VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ 50 kohm, self bias at the trip point
+XCBP B_P VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 20 fF, keeps the inverted output off the input
+XRDVP B_P VC VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ 50 kohm, duty correction at the weight of the self bias
 XMV0NP V0_P CV_P V0F_P VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ converter, lvt keeps gain at 1.62 V and -40 C
 XMV0FP V0F_P ENL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ power-down footer, three times the converter so the trip point moves little
 XMV0UP V0_P ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the chain at the rails when disabled, minimum load
@@ -133,8 +135,13 @@ XCOVP V10_P LO2_P sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 $ 42 fF, 0.24 V a sid
 XROVP LO2_P VB_LO2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 4 ns with the gate load
 
 * master-lo drive, negative side
+* Both converter inputs see 10 kohm to a filtered bias node, so the two coupling
+* networks lead alike. A correction resistor on one input alone would lead that
+* side's edges by several ps and skew the pair.
 XCCVN REP_N CV_N sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
-XRCVN CV_N V0_N VSS sky130_fd_pr__res_high_po w=0.35 l=99.4 $ 100 kohm, self bias at the trip point
+XRCVN CV_N B_N VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ matches XRCVP
+XRBN V0_N B_N VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ matches XRBP
+XCBN B_N VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ matches XCBP
 XMV0NN V0_N CV_N V0F_N VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ converter, lvt keeps gain at 1.62 V and -40 C
 XMV0FN V0F_N ENL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ power-down footer, three times the converter so the trip point moves little
 XMV0UN V0_N ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the chain at the rails when disabled, minimum load
@@ -170,22 +177,22 @@ XCOVN V10_N LO2_N sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 $ matches XCOVP
 XROVN LO2_N VB_LO2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 4 ns with the gate load
 
 * duty-cycle loop
-* The amplifier sets the positive converter's input level until the two driver
+* The amplifier pulls the positive converter's bias node until the two driver
 * outputs average alike, which holds the master-LO crossings half a period apart.
 * The sense filters carry no dc, so only the amplifier's own offset remains.
 XRSAP V10_P SA_P VSS sky130_fd_pr__res_high_po w=0.7 l=9.2 $ 5 kohm
 XCSAP SA_P VSS sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 $ 160 fF, pole near 200 MHz
-XRSBP SA_P S_P VSS sky130_fd_pr__res_high_po w=0.35 l=15.2 $ 16 kohm, second pole near 200 MHz
+XRSBP SA_P S_P VSS sky130_fd_pr__res_high_po w=0.35 l=7.4 $ 8 kohm, second pole near 400 MHz
 XCSBP S_P VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF, the input pair adds about 40 fF
 XRSAN V10_N SA_N VSS sky130_fd_pr__res_high_po w=0.7 l=9.2 $ matches XRSAP
 XCSAN SA_N VSS sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 $ matches XCSAP
-XRSBN SA_N S_N VSS sky130_fd_pr__res_high_po w=0.35 l=15.2 $ matches XRSBP
+XRSBN SA_N S_N VSS sky130_fd_pr__res_high_po w=0.35 l=7.4 $ matches XRSBP
 XCSBN S_N VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ matches XCSBP
 XMDT D_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a mirror unit, 25 uA
 XMDP D_A S_P D_T VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, 4 um2 for a small offset
 XMDN VC S_N D_T VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMDP
-XMDLA D_A D_A VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, long for gain
-XMDLB VC D_A VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMDLA
-XCDC VC VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, dominant pole of the loop
+XMDLA D_A D_A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, lvt so that its diode sits near the output level and the pair stays in saturation at -40 C
+XMDLB VC D_A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMDLA
+XCDC VC VSS sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ 0.5 pF, dominant pole of the loop
 
 .ends odel_lobuf
