@@ -60,6 +60,32 @@ proc lochain::measure {path} {
     }
     set duty_error [expr {[modulator::mean $high] - $master_period / 2.0}]
 
+    # skew of the two master-LO gates, each timed at its own mean level; a late positive
+    # side against the negative one on both edges shifts the rising and falling
+    # commutations apart even when the differential crossings sit half a period apart
+    set lo2_p [lrange [dict get $data lo2_p] 0 [expr {$count - 1}]]
+    set lo2_n [lrange [dict get $data lo2_n] 0 [expr {$count - 1}]]
+    set level_p [lrepeat $count [modulator::mean $lo2_p]]
+    set level_n [lrepeat $count [modulator::mean $lo2_n]]
+    set single_p [modulator::crossings $time $lo2_p $level_p $count $step]
+    set single_n [modulator::crossings $time $lo2_n $level_n $count $step]
+    if {[llength $single_p] != 4 * $master_periods || [llength $single_n] != 4 * $master_periods} {
+        error "master-LO gates do not cross their mean levels twice a period"
+    }
+    set skews {}
+    foreach {at direction} $single_p {
+        set nearest {}
+        foreach {other sense} $single_n {
+            set distance [expr {$at - $other}]
+            set distance [expr {$distance - $window * round($distance / $window)}]
+            if {$sense == -$direction && ($nearest eq {} || abs($distance) < abs($nearest))} {
+                set nearest $distance
+            }
+        }
+        lappend skews $nearest
+    }
+    set skew [modulator::mean $skews]
+
     # top-gate crossings against the master-LO crossings that open their windows
     foreach {phase opening} {loi -1 loq 1} {
         set gate [modulator::crossings $time [dict get $data ${phase}_p] [dict get $data ${phase}_n] $count $step]
@@ -74,6 +100,8 @@ proc lochain::measure {path} {
     return [list \
         lo2_duty_ps [expr {abs($duty_error) * 1e12}] \
         lo2_duty_signed_ps [expr {$duty_error * 1e12}] \
+        lo2_skew_ps [expr {abs($skew) * 1e12}] \
+        lo2_skew_signed_ps [expr {$skew * 1e12}] \
         lo2_high_spread_ps [expr {([tcl::mathfunc::max {*}$high] - [tcl::mathfunc::min {*}$high]) * 1e12}] \
         td_loi_ps [expr {[modulator::mean $delay(loi)] * 1e12}] \
         td_loq_ps [expr {[modulator::mean $delay(loq)] * 1e12}] \

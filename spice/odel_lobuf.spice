@@ -176,6 +176,18 @@ XCT7VN V7_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the c
 XCOVN V10_N LO2_N sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 $ matches XCOVP
 XROVN LO2_N VB_LO2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 4 ns with the gate load
 
+* edge alignment
+* Weak cross-coupled inverters tie each stage's two sides together, so a late
+* side is pulled onto the early one and the two gates switch at the same time.
+XMX8NP V8_P V8_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeper, a third of the stage
+XMX8PP V8_P V8_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ keeper, a third of the stage
+XMX8NN V8_N V8_P VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches XMX8NP
+XMX8PN V8_N V8_P VDD VDD sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ matches XMX8PP
+XMX9NP V9_P V9_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ keeper, a third of the stage
+XMX9PP V9_P V9_N VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ keeper, a third of the stage
+XMX9NN V9_N V9_P VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches XMX9NP
+XMX9PN V9_N V9_P VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XMX9PP
+
 * duty-cycle loop
 * The amplifier pulls the positive converter's bias node until the two driver
 * outputs average alike, which holds the master-LO crossings half a period apart.
