@@ -101,9 +101,10 @@ XRBP V0_P B_P VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ 50 kohm, self bias a
 XCBP B_P VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 20 fF, keeps the inverted output off the input
 XRDVP B_P VC VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ 50 kohm, duty correction at the weight of the self bias
 XMV0NP V0_P CV_P V0F_P VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ converter, lvt keeps gain at 1.62 V and -40 C
-XMV0FP V0F_P ENL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ power-down footer, three times the converter so the trip point moves little
-XMV0UP V0_P ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the chain at the rails when disabled, minimum load
-XMV0PP V0_P CV_P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ converter, lvt pmos needs l 0.35
+XMV0FP V0F_P ENL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ power-down footer, three times the converter
+XMV0UP V0_P ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds this side high when disabled, minimum load
+XMV0PP V0_P CV_P V0H_P VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ converter, lvt pmos needs l 0.35
+XMV0HP V0H_P ENB VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ power-down header, three times the converter
 XMV1NP V1_P V0_P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
 XMV1PP V1_P V0_P VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
 XMV2NP V2_P V1_P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
@@ -143,9 +144,10 @@ XRCVN CV_N B_N VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ matches XRCVP
 XRBN V0_N B_N VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ matches XRBP
 XCBN B_N VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ matches XCBP
 XMV0NN V0_N CV_N V0F_N VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ converter, lvt keeps gain at 1.62 V and -40 C
-XMV0FN V0F_N ENL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ power-down footer, three times the converter so the trip point moves little
-XMV0UN V0_N ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the chain at the rails when disabled, minimum load
-XMV0PN V0_N CV_N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ converter, lvt pmos needs l 0.35
+XMV0FN V0F_N ENL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ power-down footer, three times the converter
+XMV0DN V0_N ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds this side low when disabled, so the keepers agree
+XMV0PN V0_N CV_N V0H_N VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ converter, lvt pmos needs l 0.35
+XMV0HN V0H_N ENB VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ power-down header, three times the converter
 XMV1NN V1_N V0_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
 XMV1PN V1_N V0_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
 XMV2NN V2_N V1_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
