@@ -207,6 +207,6 @@ XMDP D_A S_P D_T VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58
 XMDN VC S_N D_T VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMDP
 XMDLA D_A D_A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, lvt so that its diode sits near the output level and the pair stays in saturation at -40 C
 XMDLB VC D_A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMDLA
-XCDC VC VSS sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ 0.5 pF, dominant pole of the loop
+XCDC VC VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, dominant pole of the loop
 
 .ends odel_lobuf
