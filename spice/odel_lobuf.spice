@@ -2,6 +2,10 @@
 
 .subckt odel_lobuf VDD VSS LO_P LO_N VBN VB_LO2 ENB CK_P CK_N LO2_P LO2_N
 
+* local enable
+XMENLP ENL ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
+XMENLN ENL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
+
 * harmonic filter
 * Two poles near 1.83 GHz take the third harmonic of the master LO down
 * before the quadrature split, whose 90 degrees hold only for a sine.
@@ -72,7 +76,8 @@ XCGN LG_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ matches XCGP
 * The data pairs see fixed opposite levels, so the output follows the clock
 * through the same devices and loads as a divider latch in track mode.
 XRHI VDD REP_LOW VSS sky130_fd_pr__res_high_po w=0.35 l=9 $ low data level a latch swing down
-XRLO REP_LOW VSS VSS sky130_fd_pr__res_high_po w=0.35 l=29 $ 30 kohm, 45 uA for the divider
+XRLO REP_LOW REP_G VSS sky130_fd_pr__res_high_po w=0.35 l=29 $ 30 kohm, 45 uA for the divider
+XMRLO REP_G ENL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cuts the divider when disabled, about 0.3 kohm in series
 XCLOW REP_LOW VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF
 XMRT REP_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as the divider latch tail
 XMRCP REP_A LG_P REP_T VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the divider clock pair
@@ -91,9 +96,15 @@ XCRN REP_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ matches XCRP
 * spread thinly over all seven trim stages, because whole units on single nodes
 * do not settle at 1.83 GHz in the slow corner.
 XCCVP REP_P CV_P sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
-XRCVP CV_P V0_P VSS sky130_fd_pr__res_high_po w=0.35 l=99.4 $ 100 kohm, self bias at the trip point
-XMV0NP V0_P CV_P VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ converter, lvt keeps gain at 1.62 V and -40 C
-XMV0PP V0_P CV_P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ converter, lvt pmos needs l 0.35
+XRCVP CV_P B_P VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm to a quiet node, input pole near 200 MHz
+XRBP V0_P B_P VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ 50 kohm, self bias at the trip point
+XCBP B_P VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 20 fF, keeps the inverted output off the input
+XRDVP B_P VC VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ 50 kohm, duty correction at the weight of the self bias
+XMV0NP V0_P CV_P V0F_P VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ converter, lvt keeps gain at 1.62 V and -40 C
+XMV0FP V0F_P ENL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ power-down footer, three times the converter
+XMV0UP V0_P ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds this side high when disabled, minimum load
+XMV0PP V0_P CV_P V0H_P VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ converter, lvt pmos needs l 0.35
+XMV0HP V0H_P ENB VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ power-down header, three times the converter
 XMV1NP V1_P V0_P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
 XMV1PP V1_P V0_P VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
 XMV2NP V2_P V1_P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
@@ -125,10 +136,18 @@ XCOVP V10_P LO2_P sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 $ 42 fF, 0.24 V a sid
 XROVP LO2_P VB_LO2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 4 ns with the gate load
 
 * master-lo drive, negative side
+* Both converter inputs see 10 kohm to a filtered bias node, so the two coupling
+* networks lead alike. A correction resistor on one input alone would lead that
+* side's edges by several ps and skew the pair.
 XCCVN REP_N CV_N sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
-XRCVN CV_N V0_N VSS sky130_fd_pr__res_high_po w=0.35 l=99.4 $ 100 kohm, self bias at the trip point
-XMV0NN V0_N CV_N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ converter, lvt keeps gain at 1.62 V and -40 C
-XMV0PN V0_N CV_N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ converter, lvt pmos needs l 0.35
+XRCVN CV_N B_N VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ matches XRCVP
+XRBN V0_N B_N VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ matches XRBP
+XCBN B_N VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ matches XCBP
+XMV0NN V0_N CV_N V0F_N VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ converter, lvt keeps gain at 1.62 V and -40 C
+XMV0FN V0F_N ENL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ power-down footer, three times the converter
+XMV0DN V0_N ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds this side low when disabled, so the keepers agree
+XMV0PN V0_N CV_N V0H_N VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ converter, lvt pmos needs l 0.35
+XMV0HN V0H_N ENB VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ power-down header, three times the converter
 XMV1NN V1_N V0_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
 XMV1PN V1_N V0_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
 XMV2NN V2_N V1_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
@@ -158,5 +177,36 @@ XCT6VN V6_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the c
 XCT7VN V7_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
 XCOVN V10_N LO2_N sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 $ matches XCOVP
 XROVN LO2_N VB_LO2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 4 ns with the gate load
+
+* edge alignment
+* Weak cross-coupled inverters tie each stage's two sides together, so a late
+* side is pulled onto the early one and the two gates switch at the same time.
+XMX8NP V8_P V8_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeper, a third of the stage
+XMX8PP V8_P V8_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ keeper, a third of the stage
+XMX8NN V8_N V8_P VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches XMX8NP
+XMX8PN V8_N V8_P VDD VDD sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ matches XMX8PP
+XMX9NP V9_P V9_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ keeper, a third of the stage
+XMX9PP V9_P V9_N VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ keeper, a third of the stage
+XMX9NN V9_N V9_P VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches XMX9NP
+XMX9PN V9_N V9_P VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XMX9PP
+
+* duty-cycle loop
+* The amplifier pulls the positive converter's bias node until the two driver
+* outputs average alike, which holds the master-LO crossings half a period apart.
+* The sense filters carry no dc, so only the amplifier's own offset remains.
+XRSAP V10_P SA_P VSS sky130_fd_pr__res_high_po w=0.7 l=9.2 $ 5 kohm
+XCSAP SA_P VSS sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 $ 160 fF, pole near 200 MHz
+XRSBP SA_P S_P VSS sky130_fd_pr__res_high_po w=0.35 l=7.4 $ 8 kohm, second pole near 400 MHz
+XCSBP S_P VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF, the input pair adds about 40 fF
+XRSAN V10_N SA_N VSS sky130_fd_pr__res_high_po w=0.7 l=9.2 $ matches XRSAP
+XCSAN SA_N VSS sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 $ matches XCSAP
+XRSBN SA_N S_N VSS sky130_fd_pr__res_high_po w=0.35 l=7.4 $ matches XRSBP
+XCSBN S_N VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ matches XCSBP
+XMDT D_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a mirror unit, 25 uA
+XMDP D_A S_P D_T VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, 4 um2 for a small offset
+XMDN VC S_N D_T VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMDP
+XMDLA D_A D_A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, lvt so that its diode sits near the output level and the pair stays in saturation at -40 C
+XMDLB VC D_A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMDLA
+XCDC VC VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, dominant pole of the loop
 
 .ends odel_lobuf
