@@ -222,4 +222,10 @@ XMXQ9PP Q9_P Q9_N VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=
 XMXQ9NN Q9_N Q9_P VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches XMXQ9NP
 XMXQ9PN Q9_N Q9_P VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XMXQ9PP
 
+* routes to the drawn core
+CW_LOI_P LOI_P VSS 20f $ wire load, about 100 um to the core edge
+CW_LOI_N LOI_N VSS 20f $ wire load, about 100 um to the core edge
+CW_LOQ_P LOQ_P VSS 20f $ wire load, about 100 um to the core edge
+CW_LOQ_N LOQ_N VSS 20f $ wire load, about 100 um to the core edge
+
 .ends odel_div2

@@ -209,4 +209,8 @@ XMDLA D_A D_A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.5
 XMDLB VC D_A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMDLA
 XCDC VC VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, dominant pole of the loop
 
+* route to the drawn core
+CW_LO2_P LO2_P VSS 20f $ wire load, about 100 um to the core edge
+CW_LO2_N LO2_N VSS 20f $ wire load, about 100 um to the core edge
+
 .ends odel_lobuf
