@@ -13,14 +13,22 @@ XMOFF IBIAS ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 XCBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, keeps LO kickback off the mirror line
 
 * master-LO gate bias, a ratio of VDD plus a replica switch's gate-source voltage
-XRLA VDD VB_LO2 VSS sky130_fd_pr__res_high_po w=1 l=3.5 $ with XRLB sets 0.8 of VDD, so the master-LO source moves less than the supply
+XRLA VDD VB_LO2 VSS sky130_fd_pr__res_high_po w=1 l=4.4 $ with XRLB sets 0.8 of VDD, so the master-LO source moves less than the supply
 XMLR VB_LO2 VB_LO2 LO2_R VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica master switch at its peak current density
 XRLB LO2_R LO2_E VSS sky130_fd_pr__res_high_po w=1 l=18 $ same width as XRLA for the ratio
 XMLE LO2_E EN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cuts the chain when disabled, under 5 mV drop
 XCLO2 VB_LO2 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against LO kickback, 2 ns with the chain
 
 * top-pair gate bias
-XRTOP VDD VB_TOP VSS sky130_fd_pr__res_high_po w=2 l=1 $ about 200 ohm, carries only the coupled gates' kickback
-XCTOP VB_TOP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against LO kickback
+* The stack of four low-Vt diodes conducts only where the supply is high and the
+* threshold low, so the top gates come down from VDD at the fast hot corners,
+* where the top gate swing and the output swing are largest, and sit at VDD at 1.62 V.
+XRTOP VDD VB_TOP VSS sky130_fd_pr__res_high_po w=4 l=12 $ about 1 kohm, low enough for the common mode of the coupled gates to settle
+XMTS1 VB_TOP VB_TOP TS1 VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ minimum L for a sharp knee and a fast stack
+XMTS2 TS1 TS1 TS2 VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ same as XMTS1
+XMTS3 TS2 TS2 TS3 VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ same as XMTS1
+XMTS4 TS3 TS3 TS4 VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ same as XMTS1
+XMTE TS4 EN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cuts the stack when disabled, under 5 mV drop
+XCTOP VB_TOP VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, the coupled gates come in opposite pairs, under 1 ns with XRTOP
 
 .ends odel_bias
