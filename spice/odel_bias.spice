@@ -24,11 +24,11 @@ XCLO2 VB_LO2 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against LO kickback
 * threshold low, so the top gates come down from VDD at the fast hot corners,
 * where the top gate swing and the output swing are largest, and sit at VDD at 1.62 V.
 XRTOP VDD VB_TOP VSS sky130_fd_pr__res_high_po w=4 l=12 $ about 1 kohm, low enough for the common mode of the coupled gates to settle
-XMTS1 VB_TOP VB_TOP TS1 VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ minimum L for a sharp knee and a fast stack
-XMTS2 TS1 TS1 TS2 VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ same as XMTS1
-XMTS3 TS2 TS2 TS3 VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ same as XMTS1
-XMTS4 TS3 TS3 TS4 VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 $ same as XMTS1
-XMTE TS4 EN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cuts the stack when disabled, under 5 mV drop
+XMTS1 VB_TOP VB_TOP TS1 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 $ minimum L for a sharp knee and a fast stack
+XMTS2 TS1 TS1 TS2 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 $ same as XMTS1
+XMTS3 TS2 TS2 TS3 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 $ same as XMTS1
+XMTS4 TS3 TS3 TS4 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 $ same as XMTS1
+XMTE TS4 EN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cuts the stack when disabled, under 5 mV drop at its largest current
 XCTOP VB_TOP VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, the coupled gates come in opposite pairs, under 1 ns with XRTOP
 
 .ends odel_bias
