@@ -15,10 +15,10 @@ XMINP OUT1 INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=0.8 nf=12 ad=43.5 as
 XMMD MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.75 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ lvt, wide and at low overdrive, so the pair stays saturated at ff hot and 1.62 V
 XMMO OUT1 MIRROR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.75 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ short, so the mirror pole stays above the loop crossover
 XMBLD MIRROR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ 3.5 bias units at the L of XMREFN, so the mirror current tracks the tail
-XMBLO OUT1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ regular vt and long L keep the bleeds at 0.2 mV of offset
+XMBLO OUT1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 $ regular vt and long L keep the bleeds' share of the offset small
 
 * output stage
-XMCS OUT OUT1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ wide and short, so its gate sits low enough for the pair at ff hot and 0.15 V in
+XMCS OUT OUT1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ wide and short, so its gate sits low enough for the pair at ff hot and 0.15 V in
 XMLOAD OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ eleven units, 300 uA, saturated up to 1.35 V at ss cold
 
 * compensation
