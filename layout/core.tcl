@@ -1,10 +1,10 @@
 # device sizes, as in the core schematic
-set gm_w 40
+set gm_w 120
 set gm_l 0.25
-set gm_nf 8
-set master_w 30
+set gm_nf 24
+set master_w 50
 set master_l 0.15
-set master_nf 6
+set master_nf 10
 set switch_w 30
 set switch_l 0.15
 set switch_nf 6

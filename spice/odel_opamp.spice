@@ -25,6 +25,10 @@ XMLOAD OUT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=44 l=0.5 nf=11 ad=6.96 as=6.9
 XRZ OUT1 MILLER VSS sky130_fd_pr__res_high_po w=1 l=2 $ about 0.8 kohm, zero above the crossover, a larger one flattens the gain there
 XCC MILLER OUT sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ about 0.31 pF for the larger pair gm, 19 dB of loop gain at 43 MHz at ss hot
 
+* routes to the drawn core
+CW_OUT OUT VSS 10f $ wire load, gate route to the core edge
+CW_INN INN VSS 10f $ wire load, source sense route from the core edge
+
 * power-down
 XMENP EN_LOCAL ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
 XMENN EN_LOCAL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
