@@ -31,7 +31,7 @@ powerdown:
 
 # records outside CI: each run keeps its log beside its folder, failures too
 CROSSINGS := ss_cold_hv ff_hot_lv ff_hot_rhigh ss_cold_rlow
-CROSSED_BENCHES := modulator stability startup powerdown
+CROSSED_BENCHES := modulator lochain dutyloop stability startup powerdown
 
 crossed:
 	mkdir -p build/crossed
