@@ -246,3 +246,101 @@ The drawn core carries about 290 fF on each output against the estimate of
 -15.8 dBm at 915.2 MHz). The inductor halves are now 14.4 nH with the series
 loss scaled for Q 8, and the tuning capacitors 2 um square. The tank bench reads
 -14.78 dBm at 915.2 MHz against the new hand value of -14.7 dBm.
+
+Master-LO duty error from the amplifier stages
+----------------------------------------------
+
+In the 16-sample mismatch run of the LO-chain bench (schematic, tt) the master-LO
+high time spread from -7.9 to +7.1 ps. Most of it came from the preamplifier,
+limiter and replica latch, up to 24 ps at the replica before the self-biased
+converter cut it about three times; the CMOS chain after it added up to 8 ps and
+the core's master-LO pair under 1 ps. A duty-cycle loop now senses both driver
+outputs through two-pole RC filters and trims the positive converter's bias, so
+only the loop amplifier's own offset remains (0.01 to 2.9 ps over the same
+samples, LO-chain bench on the extracted core).
+
+Duty loop oscillated and rectified its ripple
+---------------------------------------------
+
+Driving the converter input through 100 kohm and 0.1 pF put a pole near 20 MHz
+inside the loop, and the duty read 13.5 ps while the loop rang (LO-chain bench,
+tt). A first 5 kohm and 40 fF sense filter left 295 mV of ripple at the amplifier,
+which it rectified into an offset. The correction now enters through 10 kohm, the
+first filter section has 160 fF (about 20 mV of ripple), and the loop capacitor
+is 1 pF, because 0.5 pF left 15.8 degrees of phase margin at ss_cold (duty-loop
+bench).
+
+One-sided correction network added image
+----------------------------------------
+
+A 10 kohm correction resistor on the positive converter input alone made that
+side lead by about 8 ps, and image rejection at tt fell to 48.5 dBc with the gate
+duty at 0.28 ps (modulator bench, schematic). Both converters, and those of the
+divider drives, now have the same input network (58.4 dBc in the same run).
+
+Skew of the two master-LO gates
+-------------------------------
+
+With the duty loop closed, the remaining image in mismatch followed the skew
+between LO2_P and LO2_N, which moves the rising and falling commutations apart
+(one sample at -11.5 ps of skew and 38.1 dBc, modulator bench, schematic).
+Weak cross-coupled inverters on the last two stages of every drive chain hold the
+two sides together, which cut the skew sigma from 6 to 1.5 ps. With both sides
+held at the same rail in power-down the keepers fought and drew 5.5 mA; the
+negative sides are now held low and the positive sides high.
+
+Power-down drew 0.78 mA
+-----------------------
+
+With EN low the self-biased converters sat at their trip points, each 100 kohm
+self-bias resistor carried VDD/100 kohm once one end was held, and the replica
+latch stayed on (power-down bench, tt, 778 uA). Every converter now has a header
+and a footer, the replica is cut, the op-amps hold their PMOS bias line at VDD
+and their outputs low. The power-down bench reads 0.07 uA at tt and 42 uA of
+leakage at ff_hot (extracted core).
+
+Stack out of saturation at the hot corners
+------------------------------------------
+
+The gm device was 62 mV into triode at ss_hot and the top pairs 35 mV at ff_hot
+(modulator bench, schematic, 28 shadow devices). The gm devices are now 120/0.25
+(saturation voltage 0.151 V at ss_hot against 0.226 V), the master-LO pairs
+50/0.15 with a slightly lower bias, and the top-gate bias has a clamp of four
+diode-connected low-Vt devices that pulls the top gates about 110 mV under VDD
+when the supply is high and the threshold low. On the extracted core the smallest
+margin is 33 mV (master-LO pair, ss_hot) over the locked corners.
+
+Top-gate bias too soft
+----------------------
+
+A 4 kohm top-gate bias with 1 pF let the common mode of the four coupled top gates
+relax with 7 to 10 ns, and the modulator post's settling check failed (LOI_P moved
+21 mV across the window at ss_hot). The bias source is now about 1 kohm with
+0.25 pF.
+
+Op-amp phase margin with the wider gm device
+--------------------------------------------
+
+With the gm device three times wider the stability bench read 40.9 degrees at
+ff_hot, because the zero of the compensation resistor sat inside the crossover.
+The Miller capacitor is now 0.31 pF and the resistor about 0.8 kohm. A longer input
+pair (300/1.2 or 400/1) or a 16/2 mirror, tried for a lower offset, left the loop
+unstable, so the pair stays at 300/0.8 and the offset sigma at 1.17 mV (from
+1.70 mV).
+
+Op-amp input pair in triode at a crossing
+-----------------------------------------
+
+At ff, 1.62 V, 125 C with the baseband at 0.15 V the input pair was 61 mV into
+triode and counter-IM3 read -38.5 dBc (crossed modulator run, schematic). A wider
+output device and mirror moved it back, -52.3 dBc at that crossing.
+
+Master-LO swing on the drawn core
+---------------------------------
+
+The wider master-LO pairs and the drawn core's gate wiring left 0.11 V a side at
+the master-LO gates (modulator bench on the extracted core, tt), so the pairs
+steered only partly and their threshold mismatch moved the commutation. The
+coupling capacitors are now 52 fF, which took the worst of 16 samples from
+-32.9 to -34.1 dBc of carrier and from 37.9 to 38.8 dBc of image rejection (same
+draws, extracted core) and left 33 mV of headroom at ss_hot.
