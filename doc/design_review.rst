@@ -65,7 +65,7 @@ pending list under the same name.
      - medium
      - 2.8 mV or less per axis, so each quarter's op-amp offset and degeneration
        mismatch get 1.2 mV sigma. The degeneration resistor is 8 um wide.
-     - carrier_mismatch row. The 100-sample yield run is pending.
+     - carrier_mismatch row and the 100-sample run (make yield).
    * - DR-7
      - About 47 whole-modulator transients at 5 minutes each on the extracted core
        do not fit CI's 30 minutes on 8 cores.
@@ -128,3 +128,81 @@ pending list under the same name.
      - The trim bench compares the code chosen by the window procedure on the
        skewed die at tt with the frozen code, and every corner runs that code.
      - Row trim_frozen at tt.
+   * - DR-14
+     - In the 16-sample mismatch run the worst image rejection was 31.6 dBc. The
+       master-LO high time was off half a period by -5.9 to +3.7 ps and explained
+       about 60 % of the image power; skew between the two master-LO gates
+       explained most of the rest.
+     - high
+     - A duty-cycle loop senses both master-LO driver outputs and trims the
+       positive converter's bias; the converters of both sides and of the divider
+       drives have the same input network; weak keepers hold the two sides of each
+       drive chain together; the master-LO coupling is 52 fF for more steering on
+       the drawn core. Worst of 16 on the extracted core: 38.8 dBc, short of the
+       40 dBc aim.
+     - irr_mismatch; the LO-chain bench's lo2_duty and lo2_skew rows at every
+       corner and in mismatch; duty_loop_margin and duty_loop_startup; the
+       swapped-sense fault; the 100-sample run (make yield).
+   * - DR-15
+     - The worst of 16 samples read -31.9 dBc of carrier, with the op-amp offset
+       and the degeneration resistor's 0.39 % over their share.
+     - high
+     - Degeneration resistors of 16/18.5 um (about 0.15 %), an op-amp input pair
+       of 300/0.8 with twice the tail current (offset sigma 1.17 mV from 1.70 mV),
+       more master-LO swing. Worst of 16 on the extracted core: -34.1 dBc, short
+       of the -36 dBc aim; the remaining carrier is shared by the op-amp offset
+       and the master-LO pairs' threshold mismatch.
+     - carrier_mismatch, stability at every corner, the 100-sample run.
+   * - DR-16
+     - With EN low the macro drew 0.78 mA at tt and 1.60 mA at ff_hot, the
+       converters and inverters at their trip points and the gm gates floating.
+     - high
+     - Every converter has a header and a footer and rests at a rail, the
+       replica latch is cut, the op-amps hold their PMOS bias at VDD and their
+       outputs low.
+     - Power-down bench, row powerdown (at most 10 uA at tt) and the
+       powerdown_corners row printed at every corner.
+   * - DR-17
+     - The stack left saturation at ss_hot (gm device), at ff_hot (top pairs) and
+       at three crossings.
+     - high
+     - Wider gm and master-LO devices, a master-LO bias moved down, a clamp on the
+       top-gate bias that acts when the supply is high and the threshold low. All
+       28 devices are read at every corner on shadow devices.
+     - Row headroom at every corner on the extracted core; make crossed.
+   * - DR-18
+     - The modulator deck read @m probes of core devices, which fail once the core
+       is extracted and renumbered.
+     - high
+     - Shadow devices of the bench copy each core device's terminal voltages
+       from labelled nets; the core labels CS, TA and TB of every quarter.
+     - Every modulator row on the extracted core in CI; the CPU time of the
+       extracted run in the README.
+   * - DR-19
+     - Top-gate coupling into OUT_P and OUT_N must stay balanced in the drawn
+       core, and extra routing divides down the coupled gate swings.
+     - medium
+     - Outputs shielded on both sides, every LO net crosses both outputs
+       equally, LO nets drive their single gate rows without full-height tracks
+       (about 51 fF each), the master-LO drains placed symmetrically about CS.
+     - carrier_mismatch and pout on the extracted core, the core configuration's
+       carrier row and its short-resistor fault.
+   * - DR-20
+     - The skew capacitors on the LOI gate nets also divided down the LOI swing.
+     - medium
+     - The skew sits on the predriver outputs of the divider's I drive, ahead of
+       the coupling capacitors, about 11 ps at tt.
+     - Trim bench at tt and ss_cold, make trim-corners.
+   * - DR-21
+     - The trim procedure read only the exact header code,irr_dbc.
+     - low
+     - The procedure finds both columns by name among any others, skips comment
+       lines and names a missing column.
+     - Window procedure tests with tester logs.
+   * - DR-22
+     - The LO-chain deck stood outside sign-off on a stand-in gate load.
+     - low
+     - A sign-off LO-chain bench drives the drawn core's gates and prints the
+       master-LO duty error, skew and top-gate delays.
+     - lo2_duty and lo2_skew at every corner and in mismatch, and the
+       swapped-sense fault aimed at lo2_duty.
