@@ -21,29 +21,29 @@ ES SS 0 S 0 1
 XM DS GS SS 0 sky130_fd_pr__nfet_01v8_lvt w={w} l={l} nf={nf}
 .ends shadow
 XSH_GM_I xdut.xrf.xcore.cs_i xdut.xrf.gate_ip xdut.xrf.src_ip shadow w=120 l=0.25 nf=24
-XSH_MA_I xdut.xrf.xcore.ta_i xdut.lo2_p xdut.xrf.xcore.cs_i shadow w=50 l=0.15 nf=10
-XSH_MB_I xdut.xrf.xcore.tb_i xdut.lo2_n xdut.xrf.xcore.cs_i shadow w=50 l=0.15 nf=10
+XSH_MA_I xdut.xrf.xcore.ta_i xdut.lo2_p xdut.xrf.xcore.cs_i shadow w=30 l=0.15 nf=6
+XSH_MB_I xdut.xrf.xcore.tb_i xdut.lo2_n xdut.xrf.xcore.cs_i shadow w=30 l=0.15 nf=6
 XSH_T1_I xdut.xrf.out_p xdut.loi_p xdut.xrf.xcore.ta_i shadow w=30 l=0.15 nf=6
 XSH_T2_I xdut.xrf.out_n xdut.loi_n xdut.xrf.xcore.ta_i shadow w=30 l=0.15 nf=6
 XSH_T3_I xdut.xrf.out_p xdut.loq_p xdut.xrf.xcore.tb_i shadow w=30 l=0.15 nf=6
 XSH_T4_I xdut.xrf.out_n xdut.loq_n xdut.xrf.xcore.tb_i shadow w=30 l=0.15 nf=6
 XSH_GM_IB xdut.xrf.xcore.cs_ib xdut.xrf.gate_in xdut.xrf.src_in shadow w=120 l=0.25 nf=24
-XSH_MA_IB xdut.xrf.xcore.ta_ib xdut.lo2_p xdut.xrf.xcore.cs_ib shadow w=50 l=0.15 nf=10
-XSH_MB_IB xdut.xrf.xcore.tb_ib xdut.lo2_n xdut.xrf.xcore.cs_ib shadow w=50 l=0.15 nf=10
+XSH_MA_IB xdut.xrf.xcore.ta_ib xdut.lo2_p xdut.xrf.xcore.cs_ib shadow w=30 l=0.15 nf=6
+XSH_MB_IB xdut.xrf.xcore.tb_ib xdut.lo2_n xdut.xrf.xcore.cs_ib shadow w=30 l=0.15 nf=6
 XSH_T1_IB xdut.xrf.out_n xdut.loi_p xdut.xrf.xcore.ta_ib shadow w=30 l=0.15 nf=6
 XSH_T2_IB xdut.xrf.out_p xdut.loi_n xdut.xrf.xcore.ta_ib shadow w=30 l=0.15 nf=6
 XSH_T3_IB xdut.xrf.out_n xdut.loq_p xdut.xrf.xcore.tb_ib shadow w=30 l=0.15 nf=6
 XSH_T4_IB xdut.xrf.out_p xdut.loq_n xdut.xrf.xcore.tb_ib shadow w=30 l=0.15 nf=6
 XSH_GM_Q xdut.xrf.xcore.cs_q xdut.xrf.gate_qp xdut.xrf.src_qp shadow w=120 l=0.25 nf=24
-XSH_MA_Q xdut.xrf.xcore.ta_q xdut.lo2_p xdut.xrf.xcore.cs_q shadow w=50 l=0.15 nf=10
-XSH_MB_Q xdut.xrf.xcore.tb_q xdut.lo2_n xdut.xrf.xcore.cs_q shadow w=50 l=0.15 nf=10
+XSH_MA_Q xdut.xrf.xcore.ta_q xdut.lo2_p xdut.xrf.xcore.cs_q shadow w=30 l=0.15 nf=6
+XSH_MB_Q xdut.xrf.xcore.tb_q xdut.lo2_n xdut.xrf.xcore.cs_q shadow w=30 l=0.15 nf=6
 XSH_T1_Q xdut.xrf.out_p xdut.loi_p xdut.xrf.xcore.ta_q shadow w=30 l=0.15 nf=6
 XSH_T2_Q xdut.xrf.out_n xdut.loi_n xdut.xrf.xcore.ta_q shadow w=30 l=0.15 nf=6
 XSH_T3_Q xdut.xrf.out_n xdut.loq_p xdut.xrf.xcore.tb_q shadow w=30 l=0.15 nf=6
 XSH_T4_Q xdut.xrf.out_p xdut.loq_n xdut.xrf.xcore.tb_q shadow w=30 l=0.15 nf=6
 XSH_GM_QB xdut.xrf.xcore.cs_qb xdut.xrf.gate_qn xdut.xrf.src_qn shadow w=120 l=0.25 nf=24
-XSH_MA_QB xdut.xrf.xcore.ta_qb xdut.lo2_p xdut.xrf.xcore.cs_qb shadow w=50 l=0.15 nf=10
-XSH_MB_QB xdut.xrf.xcore.tb_qb xdut.lo2_n xdut.xrf.xcore.cs_qb shadow w=50 l=0.15 nf=10
+XSH_MA_QB xdut.xrf.xcore.ta_qb xdut.lo2_p xdut.xrf.xcore.cs_qb shadow w=30 l=0.15 nf=6
+XSH_MB_QB xdut.xrf.xcore.tb_qb xdut.lo2_n xdut.xrf.xcore.cs_qb shadow w=30 l=0.15 nf=6
 XSH_T1_QB xdut.xrf.out_n xdut.loi_p xdut.xrf.xcore.ta_qb shadow w=30 l=0.15 nf=6
 XSH_T2_QB xdut.xrf.out_p xdut.loi_n xdut.xrf.xcore.ta_qb shadow w=30 l=0.15 nf=6
 XSH_T3_QB xdut.xrf.out_p xdut.loq_p xdut.xrf.xcore.tb_qb shadow w=30 l=0.15 nf=6

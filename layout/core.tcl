@@ -2,9 +2,9 @@
 set gm_w 120
 set gm_l 0.25
 set gm_nf 24
-set master_w 50
+set master_w 30
 set master_l 0.15
-set master_nf 10
+set master_nf 6
 set switch_w 30
 set switch_l 0.15
 set switch_nf 6
@@ -115,7 +115,7 @@ proc slot_of {net} {
 
 # metal2 bar across the column, with a via2 onto the slot of its net
 proc bar {column y net} {
-    global bar_width slots lo_nets lo_rows
+    global bar_width slots lo_nets lo_rows bar_levels
     set x1 [expr {[slot_x $column 0] - 0.3}]
     set x2 [expr {[slot_x $column [expr {[llength $slots] - 1}]] + 0.3}]
     set half [expr {$bar_width / 2.0}]
@@ -124,6 +124,7 @@ proc bar {column y net} {
         dict set lo_rows [grid $y] $net
     } else {
         square via2 [slot_x $column [slot_of $net]] $y 0.28
+        lappend bar_levels([lindex $slots [slot_of $net]]) $y
     }
 }
 
@@ -222,12 +223,25 @@ foreach quarter $columns {
     incr column
 }
 
-# metal3 slots, full height in every column so that each net crosses every bus once
+# metal3 slots; shields and outputs run the full height, and each inner net's
+# slot spans only its bars and the buses of its kind, the same in every column
 set bus_count [llength $buses]
 # the buses stay under the lo rows, because a bus parallel to an lo line
 # couples into it unequally from one quarter to the next
 set lo_bottom [lindex [lsort -real [dict keys $lo_rows]] 0]
 set bus_pitch [expr {($lo_bottom - 2.0) / ($bus_count - 1)}]
+foreach generic {TA TB CS GATE SRC} {
+    set levels $bar_levels($generic)
+    set index 0
+    foreach bus $buses {
+        if {[string match ${generic}_* $bus]} {
+            lappend levels [expr {1.0 + $index * $bus_pitch}]
+        }
+        incr index
+    }
+    set levels [lsort -real $levels]
+    set span($generic) [list [expr {[lindex $levels 0] - 0.5}] [expr {[lindex $levels end] + 0.5}]]
+}
 set left [expr {[slot_x 0 0] - 0.6}]
 set right [expr {[slot_x [expr {[llength $columns] - 1}] [expr {[llength $slots] - 1}]] + 0.6}]
 
@@ -248,7 +262,8 @@ foreach quarter $columns {
             set net $source_port($quarter)
         }
         set x [slot_x $column $slot]
-        rect metal3 [expr {$x - $slot_width / 2.0}] 0 [expr {$x + $slot_width / 2.0}] $top
+        lassign [expr {[info exists span($generic)] ? $span($generic) : [list 0 $top]}] low high
+        rect metal3 [expr {$x - $slot_width / 2.0}] $low [expr {$x + $slot_width / 2.0}] $high
         set index 0
         foreach bus $buses {
             if {$bus eq $net} {

@@ -71,7 +71,7 @@ XCT6IP I6_P T6I_P sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ two trim units, trimm
 XSW6IP T6I_P TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trim switch, 10 ps with its capacitor
 XCT7IP I7_P T7I_P sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ two trim units, trimmed for equal steps
 XSW7IP T7I_P TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trim switch, 10 ps with its capacitor
-XCOIP I10_P LOI_P sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 $ 78 fF, sets the gate swing against the load
+XCOIP I10_P LOI_P sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 99 fF, the top-gate high level lifts the master-LO drains
 XROIP LOI_P VB_TOP VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 3.5 ns with the gate load
 
 * in-phase drive, negative side
@@ -114,7 +114,7 @@ XCT6IN I6_N T6I_N sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ two trim units, trimm
 XSW6IN T6I_N TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trim switch, 10 ps with its capacitor
 XCT7IN I7_N T7I_N sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ two trim units, trimmed for equal steps
 XSW7IN T7I_N TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trim switch, 10 ps with its capacitor
-XCOIN I10_N LOI_N sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 $ 78 fF, sets the gate swing against the load
+XCOIN I10_N LOI_N sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 99 fF, the top-gate high level lifts the master-LO drains
 XROIN LOI_N VB_TOP VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 3.5 ns with the gate load
 
 * quadrature drive, positive side
@@ -157,7 +157,7 @@ XCT6QP Q6_P T6Q_P sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ two trim units, trimm
 XSW6QP T6Q_P TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trim switch, 10 ps with its capacitor
 XCT7QP Q7_P T7Q_P sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ two trim units, trimmed for equal steps
 XSW7QP T7Q_P TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trim switch, 10 ps with its capacitor
-XCOQP Q10_P LOQ_P sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 $ 78 fF, sets the gate swing against the load
+XCOQP Q10_P LOQ_P sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 99 fF, the top-gate high level lifts the master-LO drains
 XROQP LOQ_P VB_TOP VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 3.5 ns with the gate load
 
 * quadrature drive, negative side
@@ -200,7 +200,7 @@ XCT6QN Q6_N T6Q_N sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ two trim units, trimm
 XSW6QN T6Q_N TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trim switch, 10 ps with its capacitor
 XCT7QN Q7_N T7Q_N sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ two trim units, trimmed for equal steps
 XSW7QN T7Q_N TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trim switch, 10 ps with its capacitor
-XCOQN Q10_N LOQ_N sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 $ 78 fF, sets the gate swing against the load
+XCOQN Q10_N LOQ_N sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 99 fF, the top-gate high level lifts the master-LO drains
 XROQN LOQ_N VB_TOP VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 3.5 ns with the gate load
 
 * edge alignment

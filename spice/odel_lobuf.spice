@@ -132,7 +132,7 @@ XCT4VP V4_P VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the c
 XCT5VP V5_P VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
 XCT6VP V6_P VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
 XCT7VP V7_P VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
-XCOVP V10_P LO2_P sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 $ 52 fF, about 0.13 V a side on the drawn core, the most the stack holds at ss hot
+XCOVP V10_P LO2_P sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 $ 42 fF, about 0.2 V a side on the drawn core
 XROVP LO2_P VB_LO2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 4 ns with the gate load
 
 * master-lo drive, negative side
@@ -175,7 +175,7 @@ XCT4VN V4_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the c
 XCT5VN V5_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
 XCT6VN V6_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
 XCT7VN V7_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
-XCOVN V10_N LO2_N sky130_fd_pr__cap_mim_m3_1 w=5.0 l=5.0 $ matches XCOVP
+XCOVN V10_N LO2_N sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 $ matches XCOVP
 XROVN LO2_N VB_LO2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 4 ns with the gate load
 
 * edge alignment

@@ -76,13 +76,20 @@ and tt are in doc/operating_point.rst.
 
 | block | file | contents |
 | --- | --- | --- |
-| odel_opamp | spice/odel_opamp.spice | two-stage Miller op-amp with a PMOS input pair, one a quarter, closing the loop through the gm device |
-| odel_core | spice/odel_core.spice | four quarters: gm device, 400 ohm res_high_po, master-LO pair and two divider-driven pairs |
-| odel_lobuf | spice/odel_lobuf.spice | AC-coupled input, RC-CR split into two phases 90 degrees apart, limiters, replica latch and trim chain at the frozen code, master-LO gate drivers |
-| odel_div2 | spice/odel_div2.spice | CML master-slave divide-by-two, CMOS converters, binary trim spread over buffered stages, top-gate drivers |
-| odel_tank | spice/odel_tank.spice | centre-tapped 50 nH inductor of Q 8 (the only element outside the kit), tuning and a series-capacitor tap to RF_P/RF_N |
-| odel_bias | spice/odel_bias.spice | mirror line from IBIAS, master-LO gate bias, power-down on EN |
+| odel_opamp | spice/odel_opamp.spice | two-stage Miller op-amp with a 300/0.8 low-Vt PMOS input pair, one a quarter, closing the loop through the gm device; output held low and bias off in power-down |
+| odel_core | spice/odel_core.spice, layout/core.tcl | four quarters: 120/0.25 gm device, 400 ohm res_high_po of 16/18.5 um, 30/0.15 master-LO pair and two 30/0.15 divider-driven pairs; drawn common-centroid in Magic |
+| odel_lobuf | spice/odel_lobuf.spice | AC-coupled input, RC-CR split into two phases 90 degrees apart, limiters, replica latch and trim chain at the frozen code, master-LO gate drivers with keepers, duty-cycle loop on the driver outputs |
+| odel_div2 | spice/odel_div2.spice | CML master-slave divide-by-two, CMOS converters, binary trim spread over buffered stages, top-gate drivers with keepers |
+| odel_tank | spice/odel_tank.spice | centre-tapped 43.2 nH inductor of Q 8 (the only element outside the kit), tuning and a series-capacitor tap to RF_P/RF_N |
+| odel_bias | spice/odel_bias.spice | mirror line from IBIAS, master-LO gate bias, top-gate bias with a clamp at high supply, power-down on EN |
 | odel_lo, odel_rf, odel | spice/odel.spice | wiring only |
+
+The drawn core (layout/core.tcl, `make core-gds`) splits every device of a
+quarter into two halves, placed in the column order I, Q, IB, QB, QB, IB, Q, I
+between dummy columns. Each LO net drives its one row of gates on metal2 across
+the quarters, strapped in every column, and every output track sits between VSS
+shields, so each LO net couples equally into OUT_P and OUT_N. The core measures
+134 by 78 um. A picture is in doc/core_layout.png (`make core-png`).
 
 ## Ports
 
@@ -104,16 +111,23 @@ and tt are in doc/operating_point.rst.
 | `make corners` | the modulator at tt, ss_cold, ss_hot, ff_cold and ff_hot |
 | `make mismatch` | the modulator at tt with 16 fixed-seed mismatch samples |
 | `make trim CORNER=tt` | the trim sweep of codes 0 to 7 on a die with divider I/Q skew, then `tclsh trim/window.tcl sweep.csv` |
-| `make stability`, `make startup`, `make currents` | the loop, start-up and block-current benches (CORNER=tt by default) |
+| `make stability`, `make startup`, `make currents`, `make powerdown` | the loop, start-up, block-current and power-down benches (CORNER=tt by default) |
+| `make core` | builds the drawn core, runs `signoff run signoff/core.toml` (DRC, LVS, extraction, the core bench) and the modulator at tt on the extracted core |
+| `make core-gds`, `make core-png` | the core's GDS under build/core, and its picture |
+| `make crossed` | the short benches at the four crossed corners of benches/crossed.toml, outside CI |
+| `make yield` | 100 fixed-seed mismatch samples at tt and 16 at ss_cold, outside CI |
+| `make trim-corners` | the trim sweep at all five corners, outside CI |
 | `make test` | the Tcl tests, then `signoff run` whole on every configuration in signoff/ |
 
-`benches/lochain.sp` is a development deck for the LO chain alone on a stand-in
-gate load, run from benches/ with plain ngspice; it loads the kit's tt models
-itself and is not part of sign-off.
+The LO-chain bench (benches/lochain.sp) drives the drawn core's gates from odel_lo
+and prints the master-LO duty error, the skew of the two master-LO gates and the
+top-gate delays. The duty-loop bench (benches/dutyloop.sp) steps a current into
+the loop's sense node and reads its phase margin from the overshoot and its
+start-up time.
 
 `make test` is the project's test command, and CI runs it through `.ci/run`.
-`make core` (the drawn core), `make model` and `make datasheet` come with the
-drawn core, the real-number model and the datasheet, which are not built yet.
+`make model` and `make datasheet` come with the real-number model and the
+datasheet, which are not built yet.
 
 Sign-off uses `signoff`, a tool that the project needs and does not contain. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
