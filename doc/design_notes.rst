@@ -344,3 +344,26 @@ steered only partly and their threshold mismatch moved the commutation. The
 coupling capacitors are now 52 fF, which took the worst of 16 samples from
 -32.9 to -34.1 dBc of carrier and from 37.9 to 38.8 dBc of image rejection (same
 draws, extracted core) and left 33 mV of headroom at ss_hot.
+
+Trim window on the skewed die
+-----------------------------
+
+Not fixed. With the skew capacitors ahead of the coupling capacitors, the skewed
+die's image rejection inside the window is no longer held near 42 dBc by a cut
+top-gate swing, and it rises with the top-gate delay: a master-LO drain that has
+just been released still draws current through its top pair, so a top pair that
+moves early in its window commutates part of that current on the divider's edge.
+The window loss then compares 50 to 60 dBc codes with each other. At ss_cold the
+trim step is 72 to 84 ps, so the codes either side of the frozen one sit 78 ps
+away. The runs below are the trim bench on the extracted core unless marked:
+
+- master-LO pair 50/0.15, 52 fF coupling: 5.72 dB at tt (code 4 picked), 17.9 dB
+  at ss_cold, code 2 at 39.4 dBc against 57.3 dBc at code 4;
+- the same with 67 fF master-LO and 99 fF top-gate coupling: 21.7 dB at ss_cold;
+- master-LO pair 30/0.15, 42 fF and 99 fF (the design as built): 6.01 dB at tt
+  (code 3 picked), 35.0 dB at ss_cold, where code 4 reads 76.8 dBc and code 2
+  41.8 dBc; on the schematic core 6.39 dB at ss_cold.
+
+Smaller released drains (the two halves of a quarter kept on separate inner nets
+in the drawn core) and a trim step that shrinks less at ss_cold are the next
+steps.
