@@ -1,55 +1,68 @@
 Operating point
 ===============
 
-The stack must keep every device saturated at 1.62 V, ss, -40 C. The table below
-replaces the architecture's hand estimates with the transient of the modulator bench at
-ss_cold (schematic, frozen code 3, 300 mV peak differential baseband). Levels are
-read over the 69.93 ns window, after 25 ns of settling. A transient is used and
-not an operating point, because a failed operating point leaves the divider's
-latches metastable.
+The stack must keep every device saturated at 1.62 V, ss, -40 C, and the project
+holds all 28 devices of the four quarters saturated at every corner. The margin of
+a device is its drain-source voltage less its saturation voltage (BSIM4 vdsat),
+taken at the worst sample of the 69.93 ns window while the device carries more
+than a fifth of its peak current. The modulator bench reads it on shadow
+devices: each is a copy of a core device fed that device's terminal voltages from
+the labelled nets by unity-gain sources, so the same figure comes from the
+schematic and from the extracted core. A transient is used and not an operating
+point, because a failed operating point leaves the divider's latches metastable.
+
+The table gives the smallest margin of each kind of device over the four quarters
+(modulator bench on the extracted core, frozen code 3, 300 mV peak differential
+baseband, ``signoff sim signoff/odel.toml modulator --corner`` at each corner,
+run folder build/all2 of the final design).
 
 .. list-table::
    :header-rows: 1
 
-   * - Node, at 1.62 V, ss, -40 C
-     - Transient range
-     - Note
-   * - OUT_P
-     - 1.316 to 1.898 V
-     - 0.58 V peak to peak, wanted tone plus common-mode ripple at four times the
-       output LO
-   * - Top-pair gate (LOI_P)
-     - 1.259 to 2.042 V
-     - biased at VDD through 10 kohm, 0.39 V peak a side
-   * - Top-pair source (TA_I)
-     - 0.950 V while conducting, up to 1.302 V
-     -
-   * - Master-LO gate (LO2_P)
-     - 1.274 to 1.695 V
-     - 0.21 V peak a side around the ratio-and-replica bias
-   * - Master-LO source (CS_I)
-     - 0.599 V at the LO crossing, up to 0.823 V
-     -
-   * - gm source (SRC_IP)
-     - 0.151 to 0.459 V
-     - the baseband peak, forced by the op-amp
+   * - Corner
+     - gm device
+     - master-LO pair
+     - top pairs
+     - headroom row
+   * - tt
+     - 233 mV
+     - 173 mV
+     - 175 mV
+     - 173 mV
+   * - ss_cold
+     - 72 mV
+     - 158 mV
+     - 302 mV
+     - 72 mV
+   * - ss_hot
+     - 60 mV
+     - 68 mV
+     - 199 mV
+     - 60 mV
+   * - ff_cold
+     - 399 mV
+     - 259 mV
+     - 126 mV
+     - 126 mV
+   * - ff_hot
+     - 371 mV
+     - 97 mV
+     - 104 mV
+     - 97 mV
 
-The margin of each device is its drain-source voltage less its saturation
-voltage (BSIM4 vdsat), taken at the worst sample of the window while the device
-carries more than a fifth of its peak current. At ss_cold the gm device has
-17.8 mV, the master-LO switches 92 mV and the top switches 234 mV (row headroom,
-met). At tt the three are 135, 99 and 114 mV.
-
-The figures come from ``signoff sim signoff/odel.toml modulator --corner ss_cold``
-and ``--corner tt`` (schematic), whose decks print the ``stack`` and ``node`` lines.
+The gate levels follow from the biases and the coupling capacitors. At tt the
+master-LO gates swing from 1.42 to 1.73 V and the top gates from 1.45 to 2.17 V;
+at ss_cold from 1.29 to 1.60 V and from 1.28 to 1.99 V (same runs). The top-gate
+bias sits at VDD except where the supply is high and the threshold low, where a
+clamp of four diode-connected low-Vt devices holds it about 110 mV under VDD, so
+that the top pairs keep their margin at ff_hot.
 
 Edges at the gates
 ------------------
 
 The modulator post reads the 20-80 % time of the differential edges over the
-window. At tt the master-LO crossing takes 27.3 ps and the slower top-gate edge
-31.1 ps; at ss_cold they take 31.9 ps and 35.3 ps (rows edge_lo2 and edge_top, at
-most 50 ps at ss_cold). The top-gate crossing sits 141 to 142 ps after the
-master-LO crossing that opens its half-period at tt and 141.7 to 142.0 ps at
-ss_cold, at code 3 (td_loi_ps and td_loq_ps of the same runs, ``signoff run`` in
-CI, schematic).
+window. At tt the master-LO crossing takes 25.4 ps and the slower top-gate edge
+33.3 ps; at ss_cold they take 31.4 ps and 40.9 ps (rows edge_lo2 and edge_top, at
+most 50 ps at ss_cold, same runs). The top-gate crossing sits 140 to 151 ps after
+the master-LO crossing that opens its half-period over the five corners at
+code 3.
