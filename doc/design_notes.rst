@@ -367,3 +367,14 @@ away. The runs below are the trim bench on the extracted core unless marked:
 Smaller released drains (the two halves of a quarter kept on separate inner nets
 in the drawn core) and a trim step that shrinks less at ss_cold are the next
 steps.
+
+Planted duty-loop fault voided its own row
+------------------------------------------
+
+A planted fault that swaps the duty loop's sense inputs drives the loop to one
+end; at ss_cold the master-LO gates then lost clean edges, the LO-chain post
+stopped on them, and signoff counted the fault as not caught, because a run that
+gives no value is no catch (sign-off run in a clean clone). The planted fault is
+now an input pair drawn 4 and 2 um wide, which leaves the loop working with an
+offset and moves the master-LO duty by 5.7 to 9.5 ps at every corner (LO-chain
+bench, extracted core).
