@@ -31,46 +31,56 @@ three-bit trim sets once at typical.
 
 ## Results
 
-Every figure below is from the schematic (transistors, junction areas, estimated
-wire loads, no extracted layout), made by `signoff run signoff/odel.toml` through
-`.ci/run` in a clean clone of this version, one ngspice thread a run, with the
-trim code frozen at 3. The run ended SIGNOFF OPEN with 19 of 25 rows met; the six
-others belong to parts not built yet. The whole CI run took 1008 s of wall time on
-8 cores, with the 69 Tcl tests passing.
+Every figure below was made by `signoff run` on signoff/odel.toml and
+signoff/core.toml through `.ci/run` in a clean clone of this version, with an
+empty HOME, one ngspice thread a run and the trim code frozen at 3. odel_core is
+the extracted layout (capacitance only); the other blocks are schematics with
+junction areas and estimated wire loads. The core configuration ended SIGNOFF
+PASS (DRC, LVS, extraction, the core row and its layout fault). The sign-off
+configuration ended SIGNOFF OPEN: every row that has a bench was met except
+trim_window and duty_loop_startup, which stand in signoff/pending as measured
+misses, and the six rows of the model and the control logic have no bench yet.
+The whole CI run took 1766 s of wall time on 8 cores, with the 97 Tcl tests
+passing; the crossed-corner record ran beside it for its last three minutes.
 
 | row | limit | figure | where |
 | --- | --- | --- | --- |
-| irr_typical | at least 30 dBc | 66.9 dBc | modulator, tt |
-| irr | at least 30 dBc | 61.5 dBc worst at ss_cold (61.5 to 71.6 over the corners, tt 66.9) | modulator, every corner |
-| irr_mismatch | at least 30 dBc | 31.6 dBc worst of 16 (31.6 to 58.7) | modulator, tt samples |
-| trim_window | at most 3 dB | 2.38 dB at tt, 0.26 dB at ss_cold | trim, skewed die |
-| pout | at least -18 dBm | -15.3 dBm worst at ss_hot (tt -12.7) | modulator, every corner |
-| carrier_mismatch | at most -30 dBc | -31.9 dBc worst of 16 | modulator, tt samples |
-| cim3 | at most -35 dBc | -44.0 dBc worst at ff_cold (tt -57.1) | modulator, every corner |
-| power | at most 30 mW | 20.0 mW | modulator, tt |
-| stability | at least 45 deg | 50.9 deg worst at ff_hot (tt 60.1) | stability, every corner |
-| startup | at most 100 ns | 24.1 ns worst at ss_hot (0.63 to 24.1 ns over the corners) | startup, every corner |
-| edge_margin (project) | at least 50 ps | 130.6 ps worst at ss_cold | modulator, every corner |
-| headroom (project) | at least 0 mV | 17.8 mV (gm device) | modulator, ss_cold |
-| edge_top, edge_lo2 (project) | at most 50 ps | 35.3 ps and 31.9 ps | modulator, ss_cold |
-| trim_step_min, trim_step_max (project) | 40 to 50 ps | 41.8 ps and 45.3 ps | trim, tt |
-| trim_frozen (project) | 0 | 0 (the procedure picks code 3 at tt and at ss_cold) | trim |
-| tank_pout (project) | -15.3 to -13.3 dBm | -14.30 dBm | tank, tt |
-| lo_current (project) | at most 7 mA | 6.00 mA | currents, tt |
+| irr_typical | at least 30 dBc | 51.2 dBc | modulator, tt |
+| irr | at least 30 dBc | 49.6 dBc worst at ff_hot (49.6 to 54.7 over the corners) | modulator, every corner |
+| irr_mismatch | at least 30 dBc | 39.0 dBc worst of 16 (39.0 to 58.6) | modulator, tt samples |
+| trim_window | at most 3 dB | unmet: 6.01 dB at tt, 35.0 dB at ss_cold | trim, skewed die |
+| pout | at least -18 dBm | -15.75 dBm worst at ss_hot (tt -13.5) | modulator, every corner |
+| carrier_mismatch | at most -30 dBc | -32.0 dBc worst of 16 | modulator, tt samples |
+| cim3 | at most -35 dBc | -62.1 dBc worst at ss_cold | modulator, every corner |
+| power | at most 30 mW | 22.1 mW | modulator, tt |
+| stability | at least 45 deg | 49.1 deg worst at ff_hot | stability, every corner |
+| startup | at most 100 ns | 24.1 ns worst at ss_hot | startup, every corner |
+| edge_margin (project) | at least 50 ps | 122.2 ps worst at ss_cold | modulator, every corner |
+| headroom (project) | at least 0 mV | 59.7 mV worst at ss_hot (gm device) | modulator, every corner |
+| edge_top, edge_lo2 (project) | at most 50 ps | 40.9 ps and 31.4 ps | modulator, ss_cold |
+| trim_step_min, trim_step_max (project) | 40 to 50 ps | 41.3 ps and 49.0 ps | trim, tt |
+| trim_frozen (project) | 0 | 0 | trim, tt |
+| tank_pout (project) | -15.7 to -13.7 dBm | -14.77 dBm | tank, tt |
+| lo_current (project) | at most 7 mA | 6.72 mA | currents, tt |
+| powerdown (project) | at most 10 uA | 0.072 uA; 41.7 uA of leakage at ff_hot (printed) | powerdown, tt and every corner |
+| lo2_duty, lo2_skew (project) | at most 2 ps | 1.16 ps (ff_hot) and 0.51 ps (ss_cold) worst | LO chain, every corner |
+| lo2_duty_mismatch, lo2_skew_mismatch (project) | at most 3.5 and 5 ps | 2.90 ps and 3.56 ps worst of 16 | LO chain, tt samples |
+| duty_loop_margin (project) | at least 50 deg | 66.9 deg worst at tt | duty loop, every corner |
+| duty_loop_startup (project) | at most 20 ns | unmet: 26.8 ns at ss_cold, 25.1 ns at ss_hot | duty loop, every corner |
+| carrier, core configuration | at most -30 dBc | -65.1 dBc worst at ss_cold (-65.2 tt, -65.5 ff_hot) | core bench, extracted core alone |
 
-The model, the control logic and its flow, the drawn core and the datasheet are
-not built yet, so their rows and parts stand in signoff/pending. The top-gate
-crossing sits 140 to 142 ps after its master-LO crossing at every corner at code 3
-(modulator, td_loi_ps and td_loq_ps), against the ideal quarter master period of
-137 ps.
+The drawn core is 10,564 um2 with 1,921 fF of extracted wiring (core
+configuration). The planted faults were caught: the core's short resistor by the
+core row, the duty loop's unequal input pair by lo2_duty at every corner.
 
-Supply current by block at tt, 1.8 V (currents bench, schematic, 20 ns average,
-`make currents`):
-odel_bias 0.13 mA, odel_lobuf 3.23 mA, odel_div2 2.77 mA, the four odel_opamp
-1.86 mA, odel_core through the tank 2.98 mA. One modulator run at tt took 110 s of
-CPU on one thread (the deck of `make typical` rerun under /usr/bin/time,
-schematic), against a budget of 2 minutes. The edge times and headroom at ss_cold
-and tt are in doc/operating_point.rst.
+The worst image rejection over 16 mismatch samples went from 31.6 dBc (first cut,
+schematic) to 39.0 dBc, and the worst carrier from -31.9 to -32.0 dBc; both miss
+the aims of 40 and -36 dBc set for this version. One modulator run at tt on the
+extracted core took 83 s of CPU on one thread on an idle machine (an earlier
+variant of this layout, under /usr/bin/time) and 173 s with the sign-off run
+beside it, against a budget of 3 minutes. Headroom by device and the gate levels
+are in doc/operating_point.rst, the trim sweeps and crossed corners in
+doc/records.rst.
 
 ## Blocks
 
