@@ -94,8 +94,64 @@ Before the repairs of this version the stack left saturation at three of them
 (schematic, the first cut's decks rerun at the crossings): the gm device by 3 mV
 at ss_cold_rlow, the master-LO pair by 24 mV at ff_hot_lv and the top pairs by
 68 mV at ff_hot_rhigh. During the repairs the op-amp input pair left saturation at
-ff_hot_lv (61 mV, counter-IM3 -38.5 dBc) and was mended. The results of the final
-design are below.
+ff_hot_lv (61 mV, counter-IM3 -38.5 dBc) and was mended. The final design, from
+``make crossed`` (run folders build/crossed, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Headroom
+     - Image rejection
+     - Output power
+     - Counter-IM3
+     - Phase margin
+     - Start-up
+     - Duty loop start-up
+     - Power-down
+   * - ss_cold_hv
+     - 251.5 mV
+     - 49.9 dBc
+     - -14.8 dBm
+     - -58.1 dBc
+     - 58.8 deg
+     - 6.3 ns
+     - 19.1 ns
+     - 0.08 uA
+   * - ff_hot_lv
+     - 79.9 mV
+     - 51.0 dBc
+     - -13.0 dBm
+     - -60.0 dBc
+     - 49.3 deg
+     - 13.6 ns
+     - 20.2 ns
+     - 20.4 uA
+   * - ff_hot_rhigh
+     - 116.0 mV
+     - 50.3 dBc
+     - -15.7 dBm
+     - -64.3 dBc
+     - 60.5 deg
+     - 12.5 ns
+     - 24.0 ns
+     - 41.8 uA
+   * - ss_cold_rlow
+     - 29.2 mV
+     - 53.9 dBc
+     - -11.6 dBm
+     - -63.2 dBc
+     - 60.5 deg
+     - 8.2 ns
+     - 18.6 ns
+     - 0.01 uA
+
+Every device of the stack stays saturated at the four crossings, and every row of
+the modulator, stability, start-up and LO-chain benches holds there (edge margin
+111.3 ps or more, master-LO duty 0.99 ps or less). The duty loop's start-up misses
+its 20 ns at ff_hot_lv and ff_hot_rhigh, as it does at ss_cold and ss_hot, and
+stands in the pending list. The power-down current at the fast hot crossings is
+leakage; the row holds it at tt only.
 
 Mismatch yield
 --------------
