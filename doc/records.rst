@@ -44,14 +44,36 @@ signoff/odel.toml trim --corner tt`` and ``--corner ss_cold`` on the final desig
      - 34.1
      - 14.8
      - 15.4
+   * - ss_hot
+     - 17.1
+     - 23.3
+     - 40.4
+     - 56.8
+     - 60.5
+     - 44.4
+     - 17.1
+     - 15.7
+   * - ff_cold
+     - 57.9
+     - 56.5
+     - 55.6
+     - 51.6
+     - 50.2
+     - 50.7
+     - 49.8
+     - 51.3
 
 At tt the window procedure finds the edges at codes 2.42 and 3.50 and picks code
 3, the frozen code; the steps are 41.3 to 49.0 ps. At ss_cold it finds 3.78 and
 4.07 and picks code 4; the steps are 72.3 to 83.5 ps. The trim_window row reads
 6.01 dB at tt and 35.0 dB at ss_cold against 3 dB, unmet (see the design notes,
 Trim window on the skewed die). Every code between 2 and 6 at tt and between 2 and
-4 at ss_cold keeps the image rejection above 40 dBc. The sweep was not run at
-ss_hot, ff_cold and ff_hot in this version.
+4 at ss_cold keeps the image rejection above 40 dBc. At ss_hot (``make trim-corners``, run
+folder build/trim-corners/ss_hot) the steps are 65.1 to 87.1 ps and the procedure
+would pick code 4; at ff_cold the steps are 26.0 to 30.3 ps, every code reads
+49.8 dBc or more, and the window runs off the low end of the range (clipped low,
+code 1). The frozen code 3 gives 56.8 dBc at ss_hot and 51.6 dBc at ff_cold. The
+sweep at ff_hot had not finished when this version was closed.
 
 Crossed corners
 ---------------
