@@ -378,3 +378,45 @@ gives no value is no catch (sign-off run in a clean clone). The planted fault is
 now an input pair drawn 4 and 2 um wide, which leaves the loop working with an
 offset and moves the master-LO duty by 5.7 to 9.5 ps at every corner (LO-chain
 bench, extracted core).
+
+Duty-loop start-up over 20 ns at the slow corners
+-------------------------------------------------
+
+Not fixed. The duty-loop bench at ss_cold reads 26.8 ns against 20 ns. Runs of the
+same deck at ss_cold with more nodes saved, on netlist copies changed by hand
+(extracted core, the rest schematic), show three causes:
+
+- The loop is not an integrator. The correction resistor loads the amplifier's
+  output, so the loop's dc gain is about 2.8: after the 26 mV step on the negative
+  sense node the positive one follows by 19.2 mV. A change in what the chain needs
+  then shows as error, and the chain's need moves for about 15 ns after start.
+- The chain itself settles slowly. With the loop node held at its settled 0.760 V
+  the sensed error falls from 54 mV at 3.3 ns to within 2 mV of its final value
+  only after about 14 ns, as the converters' self-bias nodes and the sense filters
+  settle, so the loop's crossover cannot rise far above 25 MHz with 50 degrees
+  left.
+- The loop amplifier's tail is in triode at ss_cold: the sense nodes sit at
+  0.80 V and the tail node at 0.135 V, so the amplifier's current, and with it
+  its mirror node, moves with the sense common mode during start-up, and the loop
+  node starts 61 mV from its settled value.
+
+Attempts, each the duty-loop bench at ss_cold (start-up, phase margin):
+
+- loop capacitor 0.5 pF: 15.8 degrees; 0.7 pF: 26.2 ns and 61 degrees (21.9 ns at
+  ss_hot); 1 pF, the design as built: 26.8 ns and 72.8 degrees;
+- the negative converter's bias node tied by a matching 50 kohm to a self-biased
+  replica converter, so that both networks are alike: 26.8 ns, 72.2 degrees;
+- 10 kohm pull-ups on the first sense-filter nodes (through an enable switch), so
+  that the amplifier's tail stays in saturation: 24.0 ns, 66.2 degrees, with
+  7.8 mV of residual error, because the loop's gain halves;
+- an integrating correction, a differential pair of 0.42/1 lvt devices on a
+  5 uA tail drawing from the two bias nodes, with its reference at the
+  amplifier's mirror node and a 0.5 pF loop capacitor, with the pull-ups: 21.9 ns,
+  64.5 degrees, residual error 1.8 mV; with 2/0.5 pair devices: 25.7 ns and
+  35.9 degrees;
+- amplifier input pair 8/0.5 in place of 4/1: 26.8 ns, 60.6 degrees, 8.1 mV of
+  residual error.
+
+None of these landed. The integrating correction with faster converter bias
+networks (lower self-bias resistors) is the next step; it moves the master-LO
+edges against the divider's and needs the trim sweep again.
