@@ -43,11 +43,13 @@ crossed:
 	done
 
 yield:
-	mkdir -p build/yield
+	mkdir -p build/yield doc/data
 	signoff sim $(CONFIG) modulator --corner tt --samples 100 --out build/yield/tt > build/yield/tt.log 2>&1; \
 		echo "exit status $$?" >> build/yield/tt.log; cat build/yield/tt.log
 	signoff sim $(CONFIG) modulator --corner ss_cold --samples 16 --out build/yield/ss_cold > build/yield/ss_cold.log 2>&1; \
 		echo "exit status $$?" >> build/yield/ss_cold.log; cat build/yield/ss_cold.log
+	tclsh benches/yield_stats.tcl build/yield/tt tt doc/data/yield_tt.csv
+	tclsh benches/yield_stats.tcl build/yield/ss_cold ss_cold doc/data/yield_ss_cold.csv
 
 trim-corners:
 	mkdir -p build/trim-corners
