@@ -178,9 +178,42 @@ leakage; the row holds it at tt only.
 Mismatch yield
 --------------
 
-``make yield`` runs 100 fixed-seed mismatch samples at tt and 16 at ss_cold. It
-was not run to the end in this version: 100 runs on the extracted core take about
-25 minutes of the whole machine, which did not fit beside the sign-off run. The
-16-sample run at tt (``signoff sim signoff/odel.toml modulator --corner tt
---samples 16``, run folder build/s2mm, the samples that CI draws) gives image
-rejection from 39.0 to 58.6 dBc and carrier from -47.9 to -32.0 dBc.
+``make yield`` runs 100 fixed-seed mismatch samples at tt and 16 at ss_cold on the
+extracted core (the other blocks as schematics, frozen code 3), then
+benches/yield_stats.tcl writes one row a sample to doc/data/yield_tt.csv and
+doc/data/yield_ss_cold.csv (generated files, made by that script from the run
+folders build/yield/tt and build/yield/ss_cold). The 100 samples at tt took 57
+minutes of wall time with eight runs at once, together with the 16 at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Image rejection, worst
+     - mean
+     - sigma
+     - Carrier, worst
+     - mean
+     - sigma
+   * - tt, 100 samples
+     - 38.93 dBc (sample 42)
+     - 47.77 dBc
+     - 6.65 dB
+     - -30.66 dBc (sample 27)
+     - -39.40 dBc
+     - 5.61 dB
+   * - ss_cold, 16 samples
+     - 31.86 dBc (sample 4)
+     - 42.07 dBc
+     - 6.49 dB
+     - -30.77 dBc (sample 1)
+     - -37.06 dBc
+     - 3.91 dB
+
+Every sample meets the specification's limits (image rejection at least 30 dBc,
+carrier at most -30 dBc), the worst by 8.9 dB and 0.66 dB at tt and by 1.86 dB and
+0.77 dB at ss_cold. The aims of this version, 40 dBc and -36 dBc at the worst of
+16, are missed: 6 of the 100 tt samples read below 40 dBc, all between 38.9 and
+39.6 dBc, and 29 read above -36 dBc. Samples 1 to 16 of these read the same worst
+figures as the 16-sample run of CI (39.0 dBc, sample 14, and -32.0 dBc, sample 1). The nominal runs in the same
+folders read 51.22 dBc and -70.6 dBc at tt, 54.7 dBc and -71.2 dBc at ss_cold.
