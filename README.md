@@ -75,7 +75,10 @@ core row, the duty loop's unequal input pair by lo2_duty at every corner.
 
 The worst image rejection over 16 mismatch samples went from 31.6 dBc (first cut,
 schematic) to 39.0 dBc, and the worst carrier from -31.9 to -32.0 dBc; both miss
-the aims of 40 and -36 dBc set for this version. One modulator run at tt on the
+the aims of 40 and -36 dBc set for this version. Over 100 samples at tt (`make
+yield`, extracted core) image rejection reads 38.93 dBc worst, 47.77 dBc mean and
+6.65 dB sigma, carrier -30.66 dBc worst, -39.40 dBc mean and 5.61 dB sigma; over
+16 samples at ss_cold 31.86 dBc and -30.77 dBc worst, each within its limit. One modulator run at tt on the
 extracted core took 83 s of CPU on one thread on an idle machine (an earlier
 variant of this layout, under /usr/bin/time) and 173 s with the sign-off run
 beside it, against a budget of 3 minutes. Headroom by device and the gate levels
