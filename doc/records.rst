@@ -62,6 +62,15 @@ signoff/odel.toml trim --corner tt`` and ``--corner ss_cold`` on the final desig
      - 50.7
      - 49.8
      - 51.3
+   * - ff_hot
+     - 44.8
+     - 52.7
+     - 58.7
+     - 56.6
+     - 54.7
+     - 52.9
+     - 51.9
+     - 53.5
 
 At tt the window procedure finds the edges at codes 2.42 and 3.50 and picks code
 3, the frozen code; the steps are 41.3 to 49.0 ps. At ss_cold it finds 3.78 and
@@ -72,8 +81,15 @@ Trim window on the skewed die). Every code between 2 and 6 at tt and between 2 a
 folder build/trim-corners/ss_hot) the steps are 65.1 to 87.1 ps and the procedure
 would pick code 4; at ff_cold the steps are 26.0 to 30.3 ps, every code reads
 49.8 dBc or more, and the window runs off the low end of the range (clipped low,
-code 1). The frozen code 3 gives 56.8 dBc at ss_hot and 51.6 dBc at ff_cold. The
-sweep at ff_hot had not finished when this version was closed.
+code 1). The frozen code 3 gives 56.8 dBc at ss_hot and 51.6 dBc at ff_cold. At ff_hot
+(``make trim-corners``, run folder build/trim-corners/ff_hot, 4 min 41 s of wall
+time with eight runs at once) the steps are 25.1 to 37.8 ps, the procedure finds
+the edges at codes 1.50 and 3.48 and picks code 2 (58.7 dBc), and the frozen code 3
+reads 56.6 dBc; the window loss reads 4.0 dB there. Every code from 1 to 7 keeps
+the image rejection above 50 dBc at ff_hot, and the edge margin falls to 9.1 ps
+at code 7. The specification holds the trim window at tt and ss_cold and the
+project's step and frozen-code rows at tt; the figures at the other corners are
+records.
 
 Crossed corners
 ---------------
