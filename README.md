@@ -79,9 +79,9 @@ the aims of 40 and -36 dBc set for this version. Over 100 samples at tt (`make
 yield`, extracted core) image rejection reads 38.93 dBc worst, 47.77 dBc mean and
 6.65 dB sigma, carrier -30.66 dBc worst, -39.40 dBc mean and 5.61 dB sigma; over
 16 samples at ss_cold 31.86 dBc and -30.77 dBc worst, each within its limit. One modulator run at tt on the
-extracted core took 83 s of CPU on one thread on an idle machine (an earlier
-variant of this layout, under /usr/bin/time) and 173 s with the sign-off run
-beside it, against a budget of 3 minutes. Headroom by device and the gate levels
+extracted core took 172 s of CPU on one thread on an idle machine (`signoff sim
+signoff/odel.toml modulator --corner tt --samples 0 -j 1` under /usr/bin/time,
+run folder build/cpu_tt), against a budget of 3 minutes. Headroom by device and the gate levels
 are in doc/operating_point.rst, the trim sweeps and crossed corners in
 doc/records.rst.
 
