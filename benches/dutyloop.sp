@@ -15,7 +15,7 @@ RGQN GM_S GATE_QN 1k
 XCORE VDD VDD GATE_IP GATE_IN GATE_QP GATE_QN SRC_IP SRC_IN SRC_QP SRC_QN
 + LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N 0 odel_core
 
-* step into the negative sense node, about 40 mV through its filter, or 6 ps of duty
+* step into the negative sense node, about 26 mV through its 13 kohm filter before the loop answers
 ISTEP 0 xlo.xlobuf.s_n pwl(0 0 30n 0 30.05n 2u)
 
 .ic v(xlo.xdiv.m_p)={vdd} v(xlo.xdiv.m_n)={vdd - 0.4}

@@ -14,6 +14,8 @@ RLOAD RF_P RF_N 100
 * Each shadow sees its core device's terminal voltages through unity-gain sources
 * and loads nothing, so its BSIM saturation voltage is that of the core device on
 * the schematic and on the extracted core alike. Sizes follow odel_core.
+* The @m probes below name only these shadows, never a device inside odel_core,
+* whose devices extraction renumbers.
 .subckt shadow D G S w=1 l=0.15 nf=1
 ED DS 0 D 0 1
 EG GS 0 G 0 1

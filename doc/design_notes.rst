@@ -384,21 +384,21 @@ Duty-loop start-up over 20 ns at the slow corners
 
 Not fixed. The duty-loop bench at ss_cold reads 26.8 ns against 20 ns. Runs of the
 same deck at ss_cold with more nodes saved, on netlist copies changed by hand
-(extracted core, the rest schematic), show three causes:
+(extracted core, the rest schematic), show two causes:
 
-- The loop is not an integrator. The correction resistor loads the amplifier's
-  output, so the loop's dc gain is about 2.8: after the 26 mV step on the negative
-  sense node the positive one follows by 19.2 mV. A change in what the chain needs
-  then shows as error, and the chain's need moves for about 15 ns after start.
 - The chain itself settles slowly. With the loop node held at its settled 0.760 V
   the sensed error falls from 54 mV at 3.3 ns to within 2 mV of its final value
   only after about 14 ns, as the converters' self-bias nodes and the sense filters
-  settle, so the loop's crossover cannot rise far above 25 MHz with 50 degrees
-  left.
-- The loop amplifier's tail is in triode at ss_cold: the sense nodes sit at
-  0.80 V and the tail node at 0.135 V, so the amplifier's current, and with it
-  its mirror node, moves with the sense common mode during start-up, and the loop
-  node starts 61 mV from its settled value.
+  settle, which leaves the loop 6 ns of the 20 ns for its own settling.
+- The loop node starts far from where it settles. The loop amplifier's tail is in
+  triode at ss_cold (sense nodes at 0.80 V, tail node at 0.135 V), so the
+  amplifier's current, and with it its balanced output, differs between the dc
+  operating point, where both sense nodes sit at the supply, and the running
+  chain. The loop node starts at 0.699 V and settles at 0.760 V, and the sensed
+  error peaks at 123 mV on the way.
+
+The loop itself follows a disturbance fully: after the bench's step the two sense
+nodes end within 1.2 mV of their error before it.
 
 Attempts, each the duty-loop bench at ss_cold (start-up, phase margin):
 
@@ -408,15 +408,15 @@ Attempts, each the duty-loop bench at ss_cold (start-up, phase margin):
   replica converter, so that both networks are alike: 26.8 ns, 72.2 degrees;
 - 10 kohm pull-ups on the first sense-filter nodes (through an enable switch), so
   that the amplifier's tail stays in saturation: 24.0 ns, 66.2 degrees, with
-  7.8 mV of residual error, because the loop's gain halves;
-- an integrating correction, a differential pair of 0.42/1 lvt devices on a
-  5 uA tail drawing from the two bias nodes, with its reference at the
-  amplifier's mirror node and a 0.5 pF loop capacitor, with the pull-ups: 21.9 ns,
-  64.5 degrees, residual error 1.8 mV; with 2/0.5 pair devices: 25.7 ns and
-  35.9 degrees;
+  7.8 mV of error left before the step;
+- correction by a differential pair of 0.42/1 lvt devices on a 5 uA tail drawing
+  from the two bias nodes, in place of the correction resistor, with its reference
+  at the amplifier's mirror node and a 0.5 pF loop capacitor, with the pull-ups:
+  21.9 ns, 64.5 degrees, 1.8 mV of error left before the step; with 2/0.5 pair
+  devices: 25.7 ns and 35.9 degrees;
 - amplifier input pair 8/0.5 in place of 4/1: 26.8 ns, 60.6 degrees, 8.1 mV of
-  residual error.
+  error left before the step.
 
-None of these landed. The integrating correction with faster converter bias
-networks (lower self-bias resistors) is the next step; it moves the master-LO
-edges against the divider's and needs the trim sweep again.
+None of these landed. The pair correction with faster converter bias networks
+(lower self-bias resistors) is the next step; it moves the master-LO edges against
+the divider's and needs the trim sweep again.

@@ -40,8 +40,9 @@ PASS (DRC, LVS, extraction, the core row and its layout fault). The sign-off
 configuration ended SIGNOFF OPEN: every row that has a bench was met except
 trim_window and duty_loop_startup, which stand in signoff/pending as measured
 misses, and the six rows of the model and the control logic have no bench yet.
-The whole CI run took 1766 s of wall time on 8 cores, with the 97 Tcl tests
-passing; the crossed-corner record ran beside it for its last three minutes.
+The last clean-clone CI run (commit 7693c7c) took 2316 s of wall time on 8
+cores with nothing beside it, over the 30-minute aim, with the 103 Tcl tests
+passing; the previous one, on the same design, took 1766 s.
 
 | row | limit | figure | where |
 | --- | --- | --- | --- |
@@ -78,12 +79,13 @@ schematic) to 39.0 dBc, and the worst carrier from -31.9 to -32.0 dBc; both miss
 the aims of 40 and -36 dBc set for this version. Over 100 samples at tt (`make
 yield`, extracted core) image rejection reads 38.93 dBc worst, 47.77 dBc mean and
 6.65 dB sigma, carrier -30.66 dBc worst, -39.40 dBc mean and 5.61 dB sigma; over
-16 samples at ss_cold 31.86 dBc and -30.77 dBc worst, each within its limit. One modulator run at tt on the
-extracted core took 172 s of CPU on one thread on an idle machine (`signoff sim
-signoff/odel.toml modulator --corner tt --samples 0 -j 1` under /usr/bin/time,
-run folder build/cpu_tt), against a budget of 3 minutes. Headroom by device and the gate levels
-are in doc/operating_point.rst, the trim sweeps and crossed corners in
-doc/records.rst.
+16 samples at ss_cold 31.86 dBc and -30.77 dBc worst, each within its limit.
+
+One modulator run at tt on the extracted core took 172 s of CPU on one thread on
+an idle machine (`signoff sim signoff/odel.toml modulator --corner tt --samples 0
+-j 1` under /usr/bin/time, run folder build/cpu_tt), against a budget of 3
+minutes. Headroom by device and the gate levels are in doc/operating_point.rst,
+the trim sweeps, crossed corners and mismatch yield in doc/records.rst.
 
 ## Blocks
 
