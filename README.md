@@ -40,9 +40,9 @@ PASS (DRC, LVS, extraction, the core row and its layout fault). The sign-off
 configuration ended SIGNOFF OPEN: every row that has a bench was met except
 trim_window and duty_loop_startup, which stand in signoff/pending as measured
 misses, and the six rows of the model and the control logic have no bench yet.
-The last clean-clone CI run (commit 7693c7c) took 2316 s of wall time on 8
+The last clean-clone CI run (commit 905fa34) took 2040 s of wall time on 8
 cores with nothing beside it, over the 30-minute aim, with the 103 Tcl tests
-passing; the previous one, on the same design, took 1766 s.
+passing; earlier runs on the same design took 1766 s and 2316 s.
 
 | row | limit | figure | where |
 | --- | --- | --- | --- |
