@@ -2,7 +2,7 @@ CONFIG := signoff/odel.toml
 CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: typical corners mismatch trim stability startup currents powerdown crossed yield trim-corners test unit signoff core core-gds core-png
+.PHONY: typical corners mismatch trim stability startup currents powerdown crossed yield trim-corners test unit signoff core core-gds core-png model model-records qpsk datasheet
 
 typical:
 	signoff sim $(CONFIG) modulator --corner tt --samples 0
@@ -28,6 +28,26 @@ currents:
 
 powerdown:
 	signoff sim $(CONFIG) powerdown --corner $(CORNER)
+
+model: core-gds
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model
+
+qpsk:
+	signoff sim $(CONFIG) qpsk --corner tt --samples 0 --out build/qpsk
+
+# model bench variants: terms at 50 % for the model's defaults, the other divider
+# start state, and the transistor runs at half the maximum time step
+MODEL_RECORDS := nominal:ODEL_MODEL_DUTY=nominal start_low:ODEL_DIVIDER_START=low half_step:ODEL_MODEL_STEP=half
+
+model-records: core-gds
+	mkdir -p build/model-records
+	for record in $(MODEL_RECORDS); do \
+		name=$${record%%:*}; \
+		env $${record#*:} signoff sim $(CONFIG) model --corner tt --samples 0 \
+			--out build/model-records/$$name > build/model-records/$$name.log 2>&1; \
+		echo "exit status $$?" >> build/model-records/$$name.log; \
+		cat build/model-records/$$name.log; \
+	done
 
 # records outside CI: each run keeps its log beside its folder, failures too
 CROSSINGS := ss_cold_hv ff_hot_lv ff_hot_rhigh ss_cold_rlow

@@ -3,6 +3,7 @@
 .param tlo2 = {1 / 1830.4e6}
 .param vlo = 0.3
 .param tedge = 100p
+.param lo_duty = 0.5
 .param trim_b0 = {trim_code - 2 * floor(trim_code / 2)}
 .param trim_b1 = {floor(trim_code / 2) - 2 * floor(trim_code / 4)}
 .param trim_b2 = {floor(trim_code / 4)}
@@ -10,20 +11,21 @@
 * supply, held or ramped from supply_start over 10 ns
 VSUP VDD 0 pwl(0 {supply_start} 10n {vdd})
 
-* baseband, I leads Q, 0.30 V common mode, bb_peak a side
-VBIP BB_IP_S 0 sin(0.3 {bb_peak} 14.3meg 0 0 90)
-VBIN BB_IN_S 0 sin(0.3 {-bb_peak} 14.3meg 0 0 90)
-VBQP BB_QP_S 0 sin(0.3 {bb_peak} 14.3meg 0 0 0)
-VBQN BB_QN_S 0 sin(0.3 {-bb_peak} 14.3meg 0 0 0)
+* baseband, I leads Q, 0.30 V common mode, bb_peak a side, dc steps for the model's block runs
+.param bb_ip_dc = 0 bb_in_dc = 0 bb_qp_dc = 0 bb_qn_dc = 0
+VBIP BB_IP_S 0 sin({0.3 + bb_ip_dc} {bb_peak} 14.3meg 0 0 90)
+VBIN BB_IN_S 0 sin({0.3 + bb_in_dc} {-bb_peak} 14.3meg 0 0 90)
+VBQP BB_QP_S 0 sin({0.3 + bb_qp_dc} {bb_peak} 14.3meg 0 0 0)
+VBQN BB_QN_S 0 sin({0.3 + bb_qn_dc} {-bb_peak} 14.3meg 0 0 0)
 RBIP BB_IP_S BB_IP 50
 RBIN BB_IN_S BB_IN 50
 RBQP BB_QP_S BB_QP 50
 RBQN BB_QN_S BB_QN 50
 
 * master LO, trapezoid with 60 ps 20-80 % edges, starting on a rising ramp at its crossing level
-VLOP LO_P_S 0 pwl(0 0 {tedge/2} {vlo} {tlo2/2 - tedge/2} {vlo} {tlo2/2 + tedge/2} {-vlo}
+VLOP LO_P_S 0 pwl(0 0 {tedge/2} {vlo} {lo_duty*tlo2 - tedge/2} {vlo} {lo_duty*tlo2 + tedge/2} {-vlo}
 + {tlo2 - tedge/2} {-vlo} {tlo2} 0) r=0
-VLON LO_N_S 0 pwl(0 0 {tedge/2} {-vlo} {tlo2/2 - tedge/2} {-vlo} {tlo2/2 + tedge/2} {vlo}
+VLON LO_N_S 0 pwl(0 0 {tedge/2} {-vlo} {lo_duty*tlo2 - tedge/2} {-vlo} {lo_duty*tlo2 + tedge/2} {vlo}
 + {tlo2 - tedge/2} {vlo} {tlo2} 0) r=0
 RLOP LO_P_S LO_P 50
 RLON LO_N_S LO_N 50
