@@ -2,7 +2,7 @@ CONFIG := signoff/odel.toml
 CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: typical corners mismatch trim stability startup currents powerdown crossed yield trim-corners test unit signoff core core-gds core-png
+.PHONY: typical corners mismatch trim stability startup currents powerdown logic crossed yield trim-corners test unit signoff core core-gds core-png
 
 typical:
 	signoff sim $(CONFIG) modulator --corner tt --samples 0
@@ -28,6 +28,9 @@ currents:
 
 powerdown:
 	signoff sim $(CONFIG) powerdown --corner $(CORNER)
+
+logic:
+	tclsh benches/logic.tcl build/logic
 
 # records outside CI: each run keeps its log beside its folder, failures too
 CROSSINGS := ss_cold_hv ff_hot_lv ff_hot_rhigh ss_cold_rlow

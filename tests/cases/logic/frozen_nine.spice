@@ -1,0 +1,1 @@
+.param trim_code = 9

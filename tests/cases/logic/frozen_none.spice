@@ -1,0 +1,1 @@
+.param vdd_nominal = 1.8
