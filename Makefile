@@ -2,7 +2,7 @@ CONFIG := signoff/odel.toml
 CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: typical corners mismatch trim stability startup currents powerdown crossed yield trim-corners test unit signoff core core-gds core-png model model-records qpsk datasheet
+.PHONY: typical corners mismatch trim stability startup currents powerdown logic crossed yield trim-corners test unit signoff core core-gds core-png model model-records qpsk datasheet
 
 typical:
 	signoff sim $(CONFIG) modulator --corner tt --samples 0
@@ -48,6 +48,9 @@ model-records: core-gds
 		echo "exit status $$?" >> build/model-records/$$name.log; \
 		cat build/model-records/$$name.log; \
 	done
+
+logic:
+	tclsh benches/logic.tcl build/logic
 
 # records outside CI: each run keeps its log beside its folder, failures too
 CROSSINGS := ss_cold_hv ff_hot_lv ff_hot_rhigh ss_cold_rlow
