@@ -2,7 +2,7 @@ CONFIG := signoff/odel.toml
 CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: typical corners mismatch trim stability startup currents powerdown logic crossed yield trim-corners test unit signoff core core-gds core-png model model-records qpsk datasheet
+.PHONY: typical corners mismatch trim stability startup currents powerdown logic crossed yield trim-corners test unit signoff core core-gds core-png model model-records lo-start qpsk datasheet
 
 typical:
 	signoff sim $(CONFIG) modulator --corner tt --samples 0
@@ -51,6 +51,11 @@ model-records: core-gds
 
 logic:
 	tclsh benches/logic.tcl build/logic
+
+lo-start: core-gds
+	mkdir -p build
+	signoff sim benches/records.toml lo_start --corner tt --samples 0 --out build/lo-start > build/lo-start.log 2>&1; \
+		echo "exit status $$?" >> build/lo-start.log; cat build/lo-start.log
 
 # records outside CI: each run keeps its log beside its folder, failures too
 CROSSINGS := ss_cold_hv ff_hot_lv ff_hot_rhigh ss_cold_rlow

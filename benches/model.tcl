@@ -134,16 +134,20 @@ set conversion_stop [expr {$settle + $conversion_window}]
 write_deck [file join $dir gm] [gm_deck]
 write_deck [file join $dir conv_zero] [macro_deck "Odel conversion, no baseband" "bb_peak = 0" \
     $conversion_stop $conversion_window]
+set conversion_runs {}
 foreach quarter $quarters {
-    write_deck [file join $dir conv_$quarter] [macro_deck "Odel conversion, quarter $quarter driven" \
-        "bb_peak = 0 bb_${quarter}_dc = $step_dc" $conversion_stop $conversion_window]
+    foreach {sense sign} {up 1 down -1} {
+        write_deck [file join $dir conv_${quarter}_$sense] [macro_deck "Odel conversion, quarter $quarter stepped $sense" \
+            "bb_peak = 0 bb_${quarter}_dc = [expr {$sign * $step_dc}]" $conversion_stop $conversion_window]
+        lappend conversion_runs conv_${quarter}_$sense
+    }
 }
 set tone_window [expr {64.0 / $lo_hz}]
 write_deck [file join $dir transistor] [macro_deck "Odel modulator, single sideband" "bb_peak = 0.15" \
     [expr {$settle + $tone_window}] $tone_window]
 
 set runs {}
-foreach name [list gm conv_zero {*}[lmap quarter $quarters {string cat conv_ $quarter}] transistor] {
+foreach name [list transistor gm conv_zero {*}$conversion_runs] {
     cd [file join $dir $name]
     # the shell's own output is only ngspice's exit status, read once every run has ended
     lappend runs $name [open [list |sh -c {ngspice -b run.sp > run.log 2>&1; echo $?}] r]
@@ -283,16 +287,18 @@ if {[catch {
         set data [read_table [file join $dir gm gm_$quarter.dat] {vin idrain}]
         set us [lmap v [dict get $data vin] {expr {$v - 0.3}}]
         lassign [cubic_fit $us [dict get $data idrain]] i0 g1($quarter) g2 g3($quarter)
-        set delta($quarter) [expr {$g1($quarter) * $step_dc + $g2 * $step_dc ** 2 + $g3($quarter) * $step_dc ** 3}]
+        set delta($quarter) [expr {2.0 * ($g1($quarter) * $step_dc + $g3($quarter) * $step_dc ** 3)}]
         puts [format "quarter %s gain %.4f mA/V cubic %.4f mA/V3 current %.4f mA" \
             $quarter [expr {$g1($quarter) * 1e3}] [expr {$g3($quarter) * 1e3}] [expr {$i0 * 1e3}]]
     }
 
-    # conversion of each quarter's current to the load, against the no-baseband run
+    # conversion of each quarter's current to the load, stepped either side of its
+    # bias so that a conversion that bends with the current cancels as it does in the tone
     set carrier [conversion [file join $dir conv_zero modulator.dat]]
     foreach quarter $quarters {
-        set driven [conversion [file join $dir conv_$quarter modulator.dat]]
-        set convert($quarter) [cscale [csub $driven $carrier] [expr {1.0 / $delta($quarter)}]]
+        set up [conversion [file join $dir conv_${quarter}_up modulator.dat]]
+        set down [conversion [file join $dir conv_${quarter}_down modulator.dat]]
+        set convert($quarter) [cscale [csub $up $down] [expr {1.0 / $delta($quarter)}]]
         puts [format "quarter %s conversion %.2f ohm at %.2f deg" $quarter [cabs $convert($quarter)] \
             [expr {atan2([lindex $convert($quarter) 1], [lindex $convert($quarter) 0]) * 180.0 / acos(-1.0)}]]
     }
@@ -418,8 +424,9 @@ set model_irr [expr {20.0 * log10([cabs $model(1)] / [cabs $model(-1)])}]
 set transistor_irr [dict get $transistor irr_dbc]
 puts [format "terms a %.5f%+.5fj b %.3e%+.3ej c %.3e%+.3ej d %.4f%+.4fj" \
     {*}$gain {*}$image {*}$carrier {*}$im3]
-puts [format "window margins early %.1f ps late %.1f ps, divider start %s" $early $late \
-    [expr {$start_high ? "high" : "low"}]]
+puts [format "window margins early %.1f ps late %.1f ps" $early $late]
+puts [format "master LO %s, divider start %s, maximum step %s" \
+    [expr {$nominal ? "50 %" : "49 % with the sense load"}] [expr {$start_high ? "high" : "low"}] $max_step]
 puts [format "master_duty_error_ps = %.2f" $duty_error_ps]
 puts [format "model_pout_dbm = %.2f" [modulator::dbm [cabs $model(1)]]]
 puts [format "transistor_pout_dbm = %.2f" [dict get $transistor pout_dbm]]

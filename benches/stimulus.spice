@@ -22,11 +22,13 @@ RBIN BB_IN_S BB_IN 50
 RBQP BB_QP_S BB_QP 50
 RBQN BB_QN_S BB_QN 50
 
-* master LO, trapezoid with 60 ps 20-80 % edges, starting on a rising ramp at its crossing level
-VLOP LO_P_S 0 pwl(0 0 {tedge/2} {vlo} {lo_duty*tlo2 - tedge/2} {vlo} {lo_duty*tlo2 + tedge/2} {-vlo}
-+ {tlo2 - tedge/2} {-vlo} {tlo2} 0) r=0
-VLON LO_N_S 0 pwl(0 0 {tedge/2} {-vlo} {lo_duty*tlo2 - tedge/2} {-vlo} {lo_duty*tlo2 + tedge/2} {vlo}
-+ {tlo2 - tedge/2} {vlo} {tlo2} 0) r=0
+* master LO, trapezoid with 60 ps 20-80 % edges, starting on a rising ramp from
+* lo_start, its crossing level unless a record sets it to either extreme
+.param lo_start = 0
+VLOP LO_P_S 0 pwl(0 {lo_start} {tedge/2} {vlo} {lo_duty*tlo2 - tedge/2} {vlo} {lo_duty*tlo2 + tedge/2} {-vlo}
++ {tlo2 - tedge/2} {-vlo} {tlo2 + tedge/2} {vlo}) r={tedge/2}
+VLON LO_N_S 0 pwl(0 {-lo_start} {tedge/2} {-vlo} {lo_duty*tlo2 - tedge/2} {-vlo} {lo_duty*tlo2 + tedge/2} {vlo}
++ {tlo2 - tedge/2} {vlo} {tlo2 + tedge/2} {-vlo}) r={tedge/2}
 RLOP LO_P_S LO_P 50
 RLON LO_N_S LO_N 50
 

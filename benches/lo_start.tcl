@@ -1,0 +1,67 @@
+# modulator deck with the master-LO source starting at its crossing level and at
+# either extreme, side by side; image rejection must agree within 0.5 dB
+
+set root [pwd]
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    if {![info exists env($name)]} {
+        puts stderr "lo_start: $name is not set"
+        exit 2
+    }
+}
+set dir $env(SIGNOFF_DIR)
+
+set handle [open [file join $root benches/modulator.sp]]
+set deck [read $handle]
+close $handle
+set lines [split $deck \n]
+set stimulus [lsearch -exact $lines ".include benches/stimulus.spice"]
+if {$stimulus < 0} {
+    puts stderr "lo_start: benches/modulator.sp no longer includes benches/stimulus.spice"
+    exit 2
+}
+
+set starts {crossing 0 high 0.3 low -0.3}
+set runs {}
+foreach {name level} $starts {
+    set text [lreplace $lines $stimulus $stimulus \
+        ".include [file join $root benches/stimulus.spice]" ".param lo_start = $level"]
+    set text [lreplace $text 0 0 "Odel modulator, master LO starting at $level V" \
+        ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
+    set text [string map [list ".include spice/" ".include $root/spice/" ".include trim/" ".include $root/trim/"] \
+        [join $text \n]]
+    set folder [file join $dir $name]
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $folder run.sp] w]
+    puts $handle $text
+    close $handle
+    cd $folder
+    lappend runs $name [open [list |sh -c {ngspice -b run.sp > run.log 2>&1; echo $?}] r]
+    cd $root
+}
+set failed 0
+foreach {name pipe} $runs {
+    set status [string trim [read $pipe]]
+    if {[catch {close $pipe} message] || $status ne "0"} {
+        puts stderr "lo_start: ngspice failed for the $name start (status '$status'), see $name/run.log"
+        set failed 1
+    }
+}
+if {$failed} {
+    exit 1
+}
+
+set values {}
+foreach {name level} $starts {
+    if {[catch {exec tclsh [file join $root benches/modulator_post.tcl] [file join $dir $name modulator.dat]} output]} {
+        puts stderr "lo_start: the post failed for the $name start: $output"
+        exit 1
+    }
+    if {![regexp -line {^irr_dbc = (\S+)$} $output -> irr]} {
+        puts stderr "lo_start: no irr_dbc for the $name start"
+        exit 1
+    }
+    puts "start $name ($level V): irr $irr dBc"
+    lappend values $irr
+}
+puts [format "lo_start_spread_db = %.2f" [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]]
