@@ -2,7 +2,7 @@ CONFIG := signoff/odel.toml
 CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: typical corners mismatch trim stability startup currents powerdown crossed yield trim-corners test unit signoff core core-gds core-png
+.PHONY: typical corners mismatch trim stability startup currents powerdown crossed yield trim-corners test unit signoff core core-gds core-png flow
 
 typical:
 	signoff sim $(CONFIG) modulator --corner tt --samples 0
@@ -61,6 +61,9 @@ trim-corners:
 
 unit:
 	tclsh tests/run.tcl
+
+flow:
+	tclsh benches/flow.tcl build/flow
 
 signoff: core-gds
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
