@@ -36,6 +36,9 @@ module odel_ctrl #(
     end
 
     // apply
+    // The CSN rise that loads this register also starts the clear of count and
+    // shift. The load holds because the clear reaches their outputs later than
+    // CSN reaches this clock, which the flow times with its clear arcs enabled.
     always_ff @(posedge csn or negedge rst_n) begin
         if (!rst_n) begin
             en    <= 1'b0;
