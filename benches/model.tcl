@@ -422,7 +422,7 @@ foreach bin {1 -1 0 -3} {
 # figures
 set model_irr [expr {20.0 * log10([cabs $model(1)] / [cabs $model(-1)])}]
 set transistor_irr [dict get $transistor irr_dbc]
-puts [format "terms a %.5f%+.5fj b %.3e%+.3ej c %.3e%+.3ej d %.4f%+.4fj" \
+puts [format "terms a %.6e%+.6ej b %.6e%+.6ej c %.6e%+.6ej d %.6e%+.6ej" \
     {*}$gain {*}$image {*}$carrier {*}$im3]
 puts [format "window margins early %.1f ps late %.1f ps" $early $late]
 puts [format "master LO %s, divider start %s, maximum step %s" \

@@ -2,6 +2,9 @@ module odel_ctrl_tb #(
     parameter int TRIM_FROZEN = -1
 );
 
+    // pure gain, so that any image comes from the trim window
+    localparam real GAIN      = 0.3;
+
     // window narrowed so that a code two steps from the frozen one leaves it
     localparam real SKEW_PS   = 10.0;
     localparam real MARGIN_PS = 60.0;
@@ -45,6 +48,10 @@ module odel_ctrl_tb #(
     );
 
     odel_model #(
+        .GAIN_RE(GAIN), .GAIN_IM(0.0),
+        .IMAGE_RE(0.0), .IMAGE_IM(0.0),
+        .CARRIER_RE(0.0), .CARRIER_IM(0.0),
+        .IM3_RE(0.0), .IM3_IM(0.0),
         .TRIM_FROZEN(TRIM_FROZEN),
         .TRIM_STEP_PS(STEP_PS),
         .EARLY_MARGIN_PS(MARGIN_PS),
@@ -60,6 +67,10 @@ module odel_ctrl_tb #(
     );
 
     odel_model #(
+        .GAIN_RE(GAIN), .GAIN_IM(0.0),
+        .IMAGE_RE(0.0), .IMAGE_IM(0.0),
+        .CARRIER_RE(0.0), .CARRIER_IM(0.0),
+        .IM3_RE(0.0), .IM3_IM(0.0),
         .TRIM_FROZEN(TRIM_FROZEN),
         .TRIM_STEP_PS(STEP_PS),
         .EARLY_MARGIN_PS(MARGIN_PS),

@@ -14,17 +14,51 @@ module model_terms;
     real sum_re[COUNT][4], sum_im[COUNT][4];
     int offsets[4] = '{1, -1, 0, -3};
 
-    odel_model #(.GAIN_RE(0.3), .GAIN_IM(0.1)) gain (
+    odel_model #(
+        .GAIN_RE(0.3), .GAIN_IM(0.1),
+        .IMAGE_RE(0.0), .IMAGE_IM(0.0),
+        .CARRIER_RE(0.0), .CARRIER_IM(0.0),
+        .IM3_RE(0.0), .IM3_IM(0.0)
+    ) gain (
         .en(enable), .trim(3'd3), .x_i(x_i), .x_q(x_q), .y_i(y_i[0]), .y_q(y_q[0]));
-    odel_model #(.GAIN_RE(0.0), .IMAGE_RE(0.02), .IMAGE_IM(-0.01)) image (
+    odel_model #(
+        .GAIN_RE(0.0), .GAIN_IM(0.0),
+        .IMAGE_RE(0.02), .IMAGE_IM(-0.01),
+        .CARRIER_RE(0.0), .CARRIER_IM(0.0),
+        .IM3_RE(0.0), .IM3_IM(0.0)
+    ) image (
         .en(enable), .trim(3'd3), .x_i(x_i), .x_q(x_q), .y_i(y_i[1]), .y_q(y_q[1]));
-    odel_model #(.GAIN_RE(0.0), .CARRIER_RE(1e-3), .CARRIER_IM(2e-3)) carrier (
+    odel_model #(
+        .GAIN_RE(0.0), .GAIN_IM(0.0),
+        .IMAGE_RE(0.0), .IMAGE_IM(0.0),
+        .CARRIER_RE(1e-3), .CARRIER_IM(2e-3),
+        .IM3_RE(0.0), .IM3_IM(0.0)
+    ) carrier (
         .en(enable), .trim(3'd3), .x_i(x_i), .x_q(x_q), .y_i(y_i[2]), .y_q(y_q[2]));
-    odel_model #(.GAIN_RE(0.0), .IM3_RE(0.5), .IM3_IM(0.25)) im3 (
+    odel_model #(
+        .GAIN_RE(0.0), .GAIN_IM(0.0),
+        .IMAGE_RE(0.0), .IMAGE_IM(0.0),
+        .CARRIER_RE(0.0), .CARRIER_IM(0.0),
+        .IM3_RE(0.5), .IM3_IM(0.25)
+    ) im3 (
         .en(enable), .trim(3'd3), .x_i(x_i), .x_q(x_q), .y_i(y_i[3]), .y_q(y_q[3]));
-    odel_model #(.DIE_SKEW_PS(10.0), .EARLY_MARGIN_PS(60.0), .LATE_MARGIN_PS(60.0)) in_window (
+    odel_model #(
+        .GAIN_RE(0.3), .GAIN_IM(0.0),
+        .IMAGE_RE(0.0), .IMAGE_IM(0.0),
+        .CARRIER_RE(0.0), .CARRIER_IM(0.0),
+        .IM3_RE(0.0), .IM3_IM(0.0),
+        .DIE_SKEW_PS(10.0), .EARLY_MARGIN_PS(60.0),
+        .LATE_MARGIN_PS(60.0)
+    ) in_window (
         .en(enable), .trim(3'd4), .x_i(x_i), .x_q(x_q), .y_i(y_i[4]), .y_q(y_q[4]));
-    odel_model #(.DIE_SKEW_PS(10.0), .EARLY_MARGIN_PS(60.0), .LATE_MARGIN_PS(60.0)) past_window (
+    odel_model #(
+        .GAIN_RE(0.3), .GAIN_IM(0.0),
+        .IMAGE_RE(0.0), .IMAGE_IM(0.0),
+        .CARRIER_RE(0.0), .CARRIER_IM(0.0),
+        .IM3_RE(0.0), .IM3_IM(0.0),
+        .DIE_SKEW_PS(10.0), .EARLY_MARGIN_PS(60.0),
+        .LATE_MARGIN_PS(60.0)
+    ) past_window (
         .en(enable), .trim(code), .x_i(x_i), .x_q(x_q), .y_i(y_i[5]), .y_q(y_q[5]));
 
     task automatic measure(input string label);
