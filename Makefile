@@ -2,7 +2,7 @@ CONFIG := signoff/odel.toml
 CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: typical corners mismatch trim stability startup currents powerdown logic crossed yield trim-corners test unit signoff core core-gds core-png model model-records lo-start qpsk datasheet flow
+.PHONY: typical corners mismatch trim stability startup currents powerdown logic crossed yield trim-corners test unit signoff core core-gds core-png model model-records lo-start qpsk datasheet datasheet-data flow
 
 typical:
 	signoff sim $(CONFIG) modulator --corner tt --samples 0
@@ -56,6 +56,19 @@ lo-start: core-gds
 	mkdir -p build
 	signoff sim benches/records.toml lo_start --corner tt --samples 0 --out build/lo-start > build/lo-start.log 2>&1; \
 		echo "exit status $$?" >> build/lo-start.log; cat build/lo-start.log
+
+# plots from the recorded data in doc/data; the data come from datasheet-data
+datasheet:
+	command -v gnuplot >/dev/null || (apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox)
+	gnuplot doc/plots.gp
+
+datasheet-data: core-gds
+	mkdir -p build/datasheet
+	signoff sim $(CONFIG) modulator --samples 0 --out build/datasheet/corners
+	signoff sim $(CONFIG) trim --corner tt --out build/datasheet/trim_tt
+	signoff sim $(CONFIG) trim --corner ss_cold --out build/datasheet/trim_ss_cold
+	signoff sim $(CONFIG) qpsk --corner tt --out build/datasheet/qpsk
+	tclsh benches/datasheet_data.tcl
 
 # records outside CI: each run keeps its log beside its folder, failures too
 CROSSINGS := ss_cold_hv ff_hot_lv ff_hot_rhigh ss_cold_rlow
