@@ -1,5 +1,9 @@
 # modulator deck with the master-LO source starting at its crossing level and at
 # either extreme, side by side; image rejection must agree within 0.5 dB
+#
+# The runs hold the master LO at 49 % at the core's gates, as the model bench
+# does, so that the image sits near 37 dBc. At 50 % it sits near the simulation's
+# floor, where a change of breakpoints alone moves it by a few dB.
 
 set root [pwd]
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
@@ -24,7 +28,8 @@ set starts {crossing 0 high 0.3 low -0.3}
 set runs {}
 foreach {name level} $starts {
     set text [lreplace $lines $stimulus $stimulus \
-        ".include [file join $root benches/stimulus.spice]" ".param lo_start = $level"]
+        ".include [file join $root benches/stimulus.spice]" ".param lo_start = $level" \
+        ".param lo_duty = 0.49" "RDUTY xdut.xlo.xlobuf.s_n 0 240k"]
     set text [lreplace $text 0 0 "Odel modulator, master LO starting at $level V" \
         ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
     set text [string map [list ".include spice/" ".include $root/spice/" ".include trim/" ".include $root/trim/"] \

@@ -2,10 +2,11 @@ Design notes
 ============
 
 Each entry is a design failure met while building Odel, with its cause and the fix
-that went into the circuit. Figures name the run that showed them, and every one
-is from a schematic run: a sign-off bench, the development deck
+that went into the circuit. Figures name the run that showed them. Up to the
+drawn core they are from schematic runs: a sign-off bench, the development deck
 benches/lochain.sp, or a scratch run of the core and tank with ideal op-amps and
-ideal LO sources where that is said.
+ideal LO sources where that is said. Runs of the model bench and the LO start
+record use the extracted core, with the other blocks as schematics.
 
 Top switches in triode at the output trough
 -------------------------------------------
@@ -420,3 +421,52 @@ Attempts, each the duty-loop bench at ss_cold (start-up, phase margin):
 None of these landed. The pair correction with faster converter bias networks
 (lower self-bias resistors) is the next step; it moves the master-LO edges against
 the divider's and needs the trim sweep again.
+
+Model bench steps read as zero
+------------------------------
+
+The first model bench set each quarter's baseband step on a .param line ahead of
+the stimulus file, which declares the same parameters as zero. ngspice keeps the
+last definition of a parameter, so every quarter read a conversion of 0 ohm
+(model bench at tt, run folder build/model1, first attempt). The bench's own
+parameters now follow the stimulus file.
+
+Model conversion from a one-sided step
+--------------------------------------
+
+With each quarter stepped 150 mV up from its bias and compared with the run
+without baseband, the model read 37.76 dBc against 36.79 dBc on transistors, a
+difference of 0.97 dB (model bench at tt, build/model1). The conversion of a
+quarter bends with its current, and a one-sided step takes the bend's first-order
+part into the slope, while the tone swings evenly about the bias. Each quarter is
+now stepped 150 mV either side of its bias, and the difference reads 0.31 dB
+(build/model2).
+
+A 49 % source duty reaches the gates as 50 %
+--------------------------------------------
+
+The model comparison needs a stated master-LO duty well away from 50 %. A source
+at 49 % read only -0.38 ps of duty error at the core's gates (LO-chain bench
+copy at tt, build/duty/run49), because the duty loop corrects the source. The
+model bench and the LO start record therefore also load the loop's negative sense
+node with 240 kohm to ground, which holds the gates at -5.65 ps (model bench,
+build/model2). 320 and 640 kohm gave -4.22 and -2.35 ps.
+
+LO start record near the numerical floor
+----------------------------------------
+
+With a 50 % master LO, the modulator deck started at the LO's crossing level and
+at either extreme read 52.47, 54.02 and 51.18 dBc, a spread of 2.84 dB against the
+0.5 dB that the start must stay within (``make lo-start``, build/lo-start-50).
+The image there is about 0.2 ps of I/Q timing, at the simulation's floor. The same
+rewrite of the LO source's repetition, which leaves the waveform unchanged to
+1e-14 V, moved the typical image rejection from 51.22 to 52.47 dBc. The record now
+runs at the model bench's 49 % duty, where the image sits near 37 dBc.
+
+Clear net balanced as a clock
+-----------------------------
+
+In the first flow run the clock-tree builder took the shift register's clear net
+(CSN through a gate) for a clock and balanced it with 258 delay buffers, and
+placement then failed. The flow now keeps reset nets out of the tree and
+buffers the clear net itself before the tree is built (flow/cts.tcl).

@@ -80,22 +80,30 @@ pending list under the same name.
      - Every bench starts the LO at its crossing level, every coupling time
        constant is 7 ns or less, and the post fails when a coupled gate's average
        moves by more than 5 mV across the window.
-     - Settling check in the modulator post, startup row.
+     - Settling check in the modulator post, startup row, and the LO start record
+       (``make lo-start``), which starts the master LO at its crossing level and at
+       either extreme.
    * - DR-9
      - A one-quarter model run can land the divider in the other state and swap
        wanted and image, and the symmetric circuit's image sits at the numerical
        floor.
      - medium
      - Every bench sets the divider's start state with an initial condition on the
-       master latch. The model comparison runs at a master-LO duty of 49 %.
-     - Pending: the model bench.
+       master latch. The model comparison runs at a master-LO duty of 49 %, held
+       at the core's gates by a bench load on the duty loop's sense node. Each
+       quarter's conversion phase is taken against the I top-gate LO of its own
+       run.
+     - model_irr and model_image rows, and the model records (``make
+       model-records``) with the other start state and at half the maximum time
+       step.
    * - DR-10
      - A host that raises CSN after three bits leaves a shifted word, which clears
        EN or moves TRIM.
      - medium
      - A one-byte word, applied on the CSN rise only after exactly eight SCLK
        edges.
-     - Pending: the logic bench.
+     - logic_bench (CSN raised after 0, 3, 7, 8 and 9 edges, every word, reset
+       inside a word), logic_reset, and the planted seventh-edge fault.
    * - DR-11
      - The top-gate crossing belongs 137 ps after a master-LO edge. Using the other
        latch only moves it to 137 ps before an edge, so the two paths can never be

@@ -1,0 +1,477 @@
+Odel datasheet
+==============
+
+Odel is a 915 MHz quadrature upconverter macro for a sub-GHz IoT transmitter on
+SKY130 (sky130A, 1.8 V devices). It converts a differential I/Q baseband into a
+single sideband at the LO on a tank that drives a 100 ohm differential load, and
+holds at least 30 dBc of image rejection from -40 to 125 C and 1.62 to 1.98 V
+after one production trim.
+
+Each baseband current passes a pair driven by the 1830.4 MHz master LO and then
+one of two pairs driven by a divide-by-two. A divider-driven pair changes state
+only while the master-LO device below it is off, so every output edge is a
+master-LO edge and the divider's skew and jitter do not reach the output. The I
+quarters commutate on the master LO's rising edges and the Q quarters on its
+falling edges, so quadrature rests on the master LO's duty cycle, which a duty
+loop in the LO buffer holds. The divider only has to place its edges inside a
+window, which a three-bit trim code sets once at typical.
+
+Block diagram
+-------------
+
+::
+
+                +------------------------- odel_rf --------------------------+
+     BB_IP..QN -+-> odel_opamp x4 --gate--> odel_core --OUT_P/N--> odel_tank -+-> RF_P/RF_N
+                |        ^ source sense <--  gm + res_high_po, master-LO pair,  |
+                |                            two divider-driven pairs a quarter |
+                +----------------------------------^----------^-----------------+
+                                       LO2_P/LO2_N |          | LOI, LOQ
+                +------------------------- odel_lo ----------------------------+
+     LO_P/LO_N -+-> odel_lobuf (RC-CR split, --CK--> odel_div2 (CML latches,    |
+                |   duty loop, drivers)              trim chains, drivers) <----+- TRIM[2:0]
+     IBIAS, EN -+-> odel_bias --> mirror line, gate biases                      |
+                +---------------------------------------------------------------+
+
+     SCLK, SDI, CSN, RST_N --> odel_ctrl --> EN, TRIM[2:0], attenuator bits
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.8 V nominal, 1.62 to 1.98 V
+   * - BB_IP, BB_IN, BB_QP, BB_QN
+     - input
+     - baseband, 0.30 V common mode, 150 mV peak a side, DC-coupled
+   * - LO_P, LO_N
+     - input
+     - master LO at 1830.4 MHz, 300 mV peak a side, AC-coupled inside
+   * - IBIAS
+     - input
+     - 50 uA into the pin
+   * - EN
+     - input
+     - CMOS, high is on
+   * - TRIM[2:0]
+     - input
+     - static CMOS trim code, frozen at 3
+   * - RF_P, RF_N
+     - output
+     - load side of the tap, no DC, for a 100 ohm differential load
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Master LO frequency
+     -
+     - 1830.4
+     -
+     - MHz
+   * - Master LO level, a side, from 50 ohm
+     -
+     - 300
+     -
+     - mV peak
+   * - Baseband level, a side
+     -
+     - 150
+     -
+     - mV peak
+   * - Bias current
+     -
+     - 50
+     -
+     - uA
+   * - Load, differential
+     -
+     - 100
+     -
+     - ohm
+   * - SCLK
+     -
+     -
+     - 10
+     - MHz
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
+125 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 125 C), with the kit's
+resistor and capacitor corner high at the slow corners and low at the fast ones.
+
+Electrical characteristics
+--------------------------
+
+The master LO runs at 1830.4 MHz, the baseband is a 14.3 MHz single-sideband
+tone at 150 mV peak a side, the load is 100 ohm differential and the trim code
+is 3. Min and max are taken over the five corners, typ at tt. Every figure comes
+from transistors in ngspice with the extracted core (capacitance only) and the
+other blocks as schematics with junction areas and estimated wire loads. The
+figures over the corners are from ``make datasheet-data`` (run folder
+build/datasheet/corners), the mismatch figures from ``make yield`` (build/yield)
+and the block figures from the sign-off run in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+   * - Output power at 915.2 + 14.3 MHz
+     - -15.76 (ss_hot)
+     - -13.48
+     - -11.57 (ff_cold)
+     - at least -18
+     - dBm
+   * - Image rejection
+     - 50.12 (ff_hot)
+     - 52.47
+     - 54.28 (ss_cold)
+     - at least 30
+     - dBc
+   * - Image rejection, worst of 100 mismatch samples at tt
+     -
+     - 47.77 (mean)
+     -
+     - at least 30
+     - dBc
+   * - Carrier, nominal
+     - -74.06 (ff_cold)
+     - -70.65
+     - -70.36 (ss_hot)
+     -
+     - dBc
+   * - Carrier, worst of 100 mismatch samples at tt, untrimmed
+     -
+     - -39.40 (mean)
+     - -30.66
+     - at most -30
+     - dBc
+   * - Counter-IM3 at 915.2 - 42.9 MHz
+     -
+     - -68.46
+     - -62.21 (ff_hot)
+     - at most -35
+     - dBc
+   * - Supply power
+     - 17.81 (ss_cold)
+     - 22.11
+     - 28.11 (ff_hot)
+     - at most 30 at tt
+     - mW
+   * - LO buffer and divider current
+     -
+     - 6.72
+     -
+     - at most 7 at tt
+     - mA
+   * - Supply current with EN low, LO running
+     -
+     - 0.072
+     - 41.7 (ff_hot)
+     - at most 10 at tt
+     - uA
+   * - Master-LO duty error at the core's gates
+     -
+     -
+     - 1.16 (ff_hot)
+     - at most 2
+     - ps
+   * - Start-up of the bias and LO chain
+     -
+     -
+     - 24.1 (ss_hot)
+     - at most 100
+     - ns
+
+The worst mismatch sample reads 38.93 dBc of image rejection. The image
+rejection at typical sits close to the simulation's numerical floor, so its
+value moves by one to three dB with the solver's breakpoints (see Model below,
+where the comparison runs at a 49 % master LO for that reason). The LO buffer
+current, the power-down current, the duty error and the start-up are from the
+sign-off run in CI. The power-down current at the hot fast corner is leakage of
+the 125 C devices and misses the 10 uA that the project set as a stretch goal
+for every corner. It is listed as unmet.
+
+.. image:: spectrum_tt.png
+
+.. image:: corners.png
+
+Trim
+----
+
+The trim code delays both divider phases together in steps of 41 to 49 ps at
+tt. A die with I/Q skew between the divider phases loses image rejection when
+a divider edge leaves its window. The production procedure sweeps the eight
+codes on the tester, reads image rejection per code, and passes the log to
+``tclsh trim/window.tcl``. The procedure finds where the rejection falls 3 dB
+below its best on each side, interpolating between codes, and picks the centre
+code. A window that runs off the code range is reported as clipped, and a
+truncated or garbled log fails. The code is then frozen at 3.
+
+On a die with about 11 ps of divider I/Q skew (trim bench, extracted core,
+``make datasheet-data``), the procedure picks code 3 at tt. The specification
+asks for image rejection within 3 dB of its best at the chosen code and its two
+neighbours at tt and ss_cold. This is unmet: the loss is 6.01 dB at tt and
+35.0 dB at ss_cold, where the step grows to 72 to 84 ps. Every code from 2 to 6
+at tt, and from 2 to 4 at ss_cold, keeps the image rejection above 40 dBc.
+
+.. image:: trim_sweep.png
+
+Mismatch
+--------
+
+``make yield`` runs 100 fixed-seed mismatch samples at tt and 16 at ss_cold
+(extracted core, frozen code 3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Image rejection, worst
+     - mean
+     - sigma
+     - Carrier, worst
+     - mean
+     - sigma
+   * - tt, 100 samples
+     - 38.93 dBc
+     - 47.77 dBc
+     - 6.65 dB
+     - -30.66 dBc
+     - -39.40 dBc
+     - 5.61 dB
+   * - ss_cold, 16 samples
+     - 31.86 dBc
+     - 42.07 dBc
+     - 6.49 dB
+     - -30.77 dBc
+     - -37.06 dBc
+     - 3.91 dB
+
+Every sample meets the limits. The carrier margin is thin, 0.66 dB at tt and
+0.77 dB at ss_cold, because the op-amp offset and the degeneration resistors'
+mismatch are not trimmed.
+
+.. image:: yield.png
+
+Crossed corners
+---------------
+
+``make crossed`` runs the short benches at four crossings that the locked corners
+leave out (extracted core): ss at 1.98 V and -40 C with resistors and capacitors
+high, ff at 1.62 V and 125 C with them low, ff at 1.98 V and 125 C with them high,
+and ss at 1.62 V and -40 C with them low. Every device of the stack stays
+saturated (29.2 mV of margin at the worst), image rejection reads 49.9 to
+53.9 dBc, output power -15.7 to -11.6 dBm and counter-IM3 -58.1 dBc at the worst.
+The duty loop's start-up takes 20.2 and 24.0 ns at the two fast hot crossings
+against the project's 20 ns, and the power-down current reads 20.4 and 41.8 uA
+there. The figures by crossing are in the Records, under Crossed corners.
+
+Model
+-----
+
+The real-number model (model/odel.sv, module odel_model) serves the radio's
+top-level simulations. It works at complex baseband as
+
+.. math::
+
+   y = a x + b \bar{x} + c + d \bar{x}^3
+
+where x is the baseband in volts differential (I plus j Q), y the envelope at
+the 100 ohm load, a the gain, b the image term, c the carrier and d the
+counter-IM3 term. EN low gives no output. TRIM moves each divider phase by the
+trim step, and a phase whose edge leaves the master-LO window turns its
+conversion by the overrun, which adds to the image term as the trim sweep does.
+The die's divider skew is a parameter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - GAIN_RE, GAIN_IM
+     - -0.30842, -0.07746
+     - a, V/V
+   * - IMAGE_RE, IMAGE_IM
+     - 5.886e-4, 5.007e-4
+     - b, V/V
+   * - CARRIER_RE, CARRIER_IM
+     - 9.510e-6, -3.503e-5
+     - c, V
+   * - IM3_RE, IM3_IM
+     - 4.237e-4, 1.065e-4
+     - d, V/V\ :sup:`3`
+   * - TRIM_FROZEN, TRIM_STEP_PS
+     - 3, 45.0
+     - frozen code, step a code in ps
+   * - EARLY_MARGIN_PS, LATE_MARGIN_PS
+     - 143.1, 129.8
+     - distance of the divider edge from the window's ends at the frozen code
+   * - DIE_SKEW_PS
+     - 0
+     - divider I/Q skew of the die
+
+The defaults are the terms at tt with a 50 % master LO, measured on the
+extracted core (``make model-records``, run folder build/model-records/nominal).
+Phases are referred to the I top-gate LO.
+
+The model bench (benches/model.tcl, ``make model``) measures the terms from
+block runs at the corner. The four transconductors are swept at DC with the LO
+stopped and their drains held at the supply, which gives each quarter's gain and
+cubic term. Each quarter's conversion through the LO chain, the commutator and
+the tank comes from two runs with the quarter stepped 150 mV either side of its
+bias, its output phasor at the LO referred to the I top-gate LO of the same run.
+A run with no baseband gives the carrier. The bench then runs the model in
+Verilator with the single-sideband tone and the whole modulator on transistors,
+both with the master LO at 49 % at the core's gates, so that the image sits near
+37 dBc, well above the simulation's floor. The duty loop would pull a 49 %
+source back to 50 %, so the bench also loads one sense node of the loop with
+240 kohm. The divider's start state is set by an initial condition on the
+master latch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (tt, extracted core)
+     - Duty error
+     - Transistors
+     - Model
+     - Difference
+   * - model bench, build/model2
+     - -5.65 ps
+     - 36.79 dBc
+     - 37.10 dBc
+     - 0.31 dB
+   * - other divider start state, build/model-records/start_low
+     - -5.58 ps
+     - 36.82 dBc
+     - 37.11 dBc
+     - 0.29 dB
+   * - half the maximum time step, build/model-records/half_step
+     - -5.56 ps
+     - 36.73 dBc
+     - 37.03 dBc
+     - 0.30 dB
+   * - 50 % master LO, build/model-records/nominal
+     - -0.43 ps
+     - 52.47 dBc
+     - 52.29 dBc
+     - 0.18 dB
+
+The specification allows 2 dB between model and transistors at typical. Halving
+the maximum time step moves the transistors' image rejection by 0.06 dB. The
+model's output power agrees within 0.06 dB. Its counter-IM3 term comes from the
+transconductors' DC cubic alone and reads -78.2 dBc against -68.5 dBc on
+transistors, so the model underestimates counter-IM3 by about 10 dB. Its carrier
+reads -68.4 dBc against -71.3 dBc.
+
+A filtered QPSK baseband (1 Msymbol/s, root-raised cosine with roll-off 0.35, a
+PRBS9 symbol stream, peak of 300 mV) run through the model with its default
+terms (``make qpsk``) reads @QPSK_ACPR@ dBc of adjacent-channel power in 1 MHz
+at 2 MHz spacing, against a stretch limit of -40 dBc. The baseband alone reads
+@QPSK_INPUT@ dBc, which is the floor of the filter and the estimate.
+
+.. image:: qpsk_spectrum.png
+
+Serial control word
+-------------------
+
+The control logic (rtl/odel_ctrl.sv, module odel_ctrl) is a three-wire serial
+register that sets EN and TRIM. SDI is sampled on the SCLK rise while CSN is
+low, first bit first. The word is applied on the CSN rise only when exactly
+eight SCLK rises came in between, so a short or long word leaves the applied
+setting unchanged. RST_N low gives EN low and the frozen trim code 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit, in order sent
+     - Name
+     - Reset
+     - Function
+   * - 1
+     - EN
+     - 0
+     - macro on
+   * - 2 to 4
+     - TRIM[2:0]
+     - 3
+     - trim code, most significant bit first
+   * - 5 to 7
+     - ATTEN[2:0]
+     - 0
+     - reserved for the output attenuator
+   * - 8
+     - SPARE
+     - 0
+     - spare
+
+.. list-table::
+   :header-rows: 1
+
+   * - Timing
+     - Value
+   * - SCLK period
+     - 100 ns at least
+   * - SDI setup to the SCLK rise, and hold
+     - 50 ns, 0 ns
+   * - CSN fall before the first SCLK rise
+     - half an SCLK period
+   * - CSN rise after the last SCLK rise
+     - half an SCLK period
+   * - CSN high between words
+     - one SCLK period at least
+   * - RST_N release
+     - while CSN is high
+
+The logic bench (benches/logic.tcl) runs the register around the model in
+Verilator: every word, words of 0, 3, 7, 8 and 9 edges, reset inside a word,
+and EN low silencing the model. It reports 0 failures, and the Icarus reset
+test reports 0 unknown outputs. The register goes through the kit's stock
+OpenROAD flow on sky130hd (flow/, benches/flow.tcl). It is routed with no
+violation, and with a 5 % derate and each corner timed on its own the worst setup
+slack is 45.661 ns at the slow corner (ss, 1.60 V, -40 C) and the worst hold slack
+0.220 ns at the fast corner (ff, 1.95 V, -40 C) (``make flow``, run folder
+build/flow). The block has 135 cells, 46 of them taps, in 3,416 um2 of core area
+on an 80 by 80 um die. The CSN rise that applies the word also starts the clear of
+the shift register and the edge count, which the flow times with the clear arcs
+enabled.
+
+Layout
+------
+
+The drawn core (layout/core.tcl) splits every device of a quarter into two
+halves placed in the column order I, Q, IB, QB, QB, IB, Q, I between dummy
+columns. Each LO net drives its row of gates across the quarters, and every
+output track runs between VSS shields. The core measures 134 by 78 um and
+passes DRC and LVS in the core configuration.
+
+.. image:: core_layout.png
