@@ -233,3 +233,56 @@ carrier at most -30 dBc), the worst by 8.9 dB and 0.66 dB at tt and by 1.86 dB a
 39.6 dBc, and 29 read above -36 dBc. Samples 1 to 16 of these read the same worst
 figures as the 16-sample run of CI (39.0 dBc, sample 14, and -32.0 dBc, sample 1). The nominal runs in the same
 folders read 51.22 dBc and -70.6 dBc at tt, 54.7 dBc and -71.2 dBc at ss_cold.
+
+Model records
+-------------
+
+``make model-records`` runs the model bench at tt on the extracted core three more
+times (run folders under build/model-records). Image rejection of the whole
+modulator on transistors and of the model with its terms from the same bench's
+block runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Master-LO duty error
+     - Transistors
+     - Model
+     - Difference
+   * - model bench as in sign-off (``make model``, build/model2)
+     - -5.65 ps
+     - 36.79 dBc
+     - 37.10 dBc
+     - 0.31 dB
+   * - divider started in the other state (start_low)
+     - -5.58 ps
+     - 36.82 dBc
+     - 37.11 dBc
+     - 0.29 dB
+   * - maximum time step halved to 5 ps (half_step)
+     - -5.56 ps
+     - 36.73 dBc
+     - 37.03 dBc
+     - 0.30 dB
+   * - 50 % master LO without the sense load (nominal)
+     - -0.43 ps
+     - 52.47 dBc
+     - 52.29 dBc
+     - 0.18 dB
+
+The other start state gives the same difference within 0.02 dB. Halving the
+maximum time step moves the transistors' image rejection by 0.06 dB, under the
+0.5 dB allowed. The nominal run's terms are the model's default parameters.
+
+LO start
+--------
+
+``make lo-start`` runs the modulator deck at tt on the extracted core with the
+master-LO source starting at its crossing level, at +300 mV and at -300 mV, with
+the master LO held at 49 % as in the model bench (run folder build/lo-start). It
+reads 36.82, 36.95 and 36.72 dBc, a spread of 0.23 dB against the 0.5 dB allowed,
+and every coupled gate passes the post's settling check. At a 50 % master LO the
+same three starts read 52.47, 54.02 and 51.18 dBc (build/lo-start-50), where the
+image is at the simulation's floor (see the design notes, LO start record near
+the numerical floor).

@@ -98,6 +98,8 @@ the trim sweeps, crossed corners and mismatch yield in doc/records.rst.
 | odel_tank | spice/odel_tank.spice | centre-tapped 43.2 nH inductor of Q 8 (the only element outside the kit), tuning and a series-capacitor tap to RF_P/RF_N |
 | odel_bias | spice/odel_bias.spice | mirror line from IBIAS, master-LO gate bias, top-gate bias with a clamp at high supply, power-down on EN |
 | odel_lo, odel_rf, odel | spice/odel.spice | wiring only |
+| odel_model | model/odel.sv | real-number model at complex baseband, y = a x + b conj(x) + c + d conj(x)^3, with EN and TRIM |
+| odel_ctrl | rtl/odel_ctrl.sv, flow/ | three-wire serial register for EN and TRIM, applied on the CSN rise after exactly eight SCLK edges; stock OpenROAD flow on sky130hd |
 
 The drawn core (layout/core.tcl, `make core-gds`) splits every device of a
 quarter into two halves, placed in the column order I, Q, IB, QB, QB, IB, Q, I
@@ -132,6 +134,14 @@ shields, so each LO net couples equally into OUT_P and OUT_N. The core measures
 | `make crossed` | the short benches at the four crossed corners of benches/crossed.toml, outside CI |
 | `make yield` | 100 fixed-seed mismatch samples at tt and 16 at ss_cold, outside CI |
 | `make trim-corners` | the trim sweep at all five corners, outside CI |
+| `make model` | the model bench at tt: block runs for the model's terms, the model in Verilator and the whole modulator on transistors, at a 49 % master LO |
+| `make model-records` | the model bench with a 50 % master LO (the model's default terms), with the other divider start state, and at half the maximum time step, outside CI |
+| `make lo-start` | the modulator at tt with the master LO starting at its crossing level and at either extreme, outside CI |
+| `make qpsk` | a filtered QPSK baseband through the model, printing the adjacent-channel power |
+| `make logic` | the control register's Verilator bench around the model and its Icarus reset test |
+| `make flow` | the control register through the stock OpenROAD flow on sky130hd, with its slack at the slow and fast corners |
+| `make datasheet` | the datasheet's plots from doc/data with gnuplot (installs gnuplot-nox if it is missing) |
+| `make datasheet-data` | the runs behind the plots (corners, trim at tt and ss_cold, QPSK), written to doc/data, outside CI |
 | `make test` | the Tcl tests, then `signoff run` whole on every configuration in signoff/ |
 
 The LO-chain bench (benches/lochain.sp) drives the drawn core's gates from odel_lo
@@ -141,8 +151,9 @@ the loop's sense node and reads its phase margin from the overshoot and its
 start-up time.
 
 `make test` is the project's test command, and CI runs it through `.ci/run`.
-`make model` and `make datasheet` come with the real-number model and the
-datasheet, which are not built yet.
+The datasheet is doc/datasheet.rst. `make model datasheet` works on a fresh clone:
+the model bench builds the drawn core first, and the plots are drawn from the
+recorded data in doc/data.
 
 Sign-off uses `signoff`, a tool that the project needs and does not contain. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
