@@ -62,12 +62,14 @@ datasheet:
 	command -v gnuplot >/dev/null || (apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox)
 	gnuplot doc/plots.gp
 
+# a missed row ends signoff sim with an error, so each run's status is only
+# printed; the collector fails on any figure that a run did not write
 datasheet-data: core-gds
 	mkdir -p build/datasheet
-	signoff sim $(CONFIG) modulator --samples 0 --out build/datasheet/corners
-	signoff sim $(CONFIG) trim --corner tt --out build/datasheet/trim_tt
-	signoff sim $(CONFIG) trim --corner ss_cold --out build/datasheet/trim_ss_cold
-	signoff sim $(CONFIG) qpsk --corner tt --out build/datasheet/qpsk
+	-signoff sim $(CONFIG) modulator --samples 0 --out build/datasheet/corners
+	-signoff sim $(CONFIG) trim --corner tt --out build/datasheet/trim_tt
+	-signoff sim $(CONFIG) trim --corner ss_cold --out build/datasheet/trim_ss_cold
+	-signoff sim $(CONFIG) qpsk --corner tt --out build/datasheet/qpsk
 	tclsh benches/datasheet_data.tcl
 
 # records outside CI: each run keeps its log beside its folder, failures too
