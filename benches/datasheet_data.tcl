@@ -94,6 +94,6 @@ foreach line $lines {
     }
     lappend rows [join $line ,]
 }
-write_file qpsk_spectrum.csv "the QPSK bench on the model, dB against the output's peak density" $rows
+write_file qpsk_spectrum.csv "the QPSK bench on the model, each spectrum in dB against its own peak density" $rows
 
 puts "datasheet data written to doc/data"

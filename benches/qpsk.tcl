@@ -273,12 +273,14 @@ proc qpsk::main {arguments} {
     set spectrum [spectrum $output $rate $segment]
     set input_spectrum [spectrum $data $rate $segment]
 
+    # each spectrum against its own peak
     set peak [tcl::mathfunc::max {*}[lmap {frequency power} $spectrum {set power}]]
+    set input_peak [tcl::mathfunc::max {*}[lmap {frequency power} $input_spectrum {set power}]]
     set handle [open [file join $dir qpsk_spectrum.dat] w]
     puts $handle "offset_mhz output_db input_db"
     foreach {frequency power} $spectrum {- input} $input_spectrum {
         puts $handle [format "%.4f %.2f %.2f" [expr {$frequency / 1e6}] \
-            [expr {10.0 * log10(max($power, 1e-30) / $peak)}] [expr {10.0 * log10(max($input, 1e-30) / $peak)}]]
+            [expr {10.0 * log10(max($power, 1e-30) / $peak)}] [expr {10.0 * log10(max($input, 1e-30) / $input_peak)}]]
     }
     close $handle
 

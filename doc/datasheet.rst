@@ -236,11 +236,13 @@ code. A window that runs off the code range is reported as clipped, and a
 truncated or garbled log fails. The code is then frozen at 3.
 
 On a die with about 11 ps of divider I/Q skew (trim bench, extracted core,
-``make datasheet-data``), the procedure picks code 3 at tt. The specification
-asks for image rejection within 3 dB of its best at the chosen code and its two
-neighbours at tt and ss_cold. This is unmet: the loss is 6.01 dB at tt and
-35.0 dB at ss_cold, where the step grows to 72 to 84 ps. Every code from 2 to 6
-at tt, and from 2 to 4 at ss_cold, keeps the image rejection above 40 dBc.
+``make datasheet-data``, run folders build/datasheet/trim_tt and trim_ss_cold),
+the procedure picks code 3 at tt, the frozen code, and code 4 at ss_cold, where
+the step grows to 73 to 84 ps. The specification asks for image rejection within
+3 dB of its best at the chosen code and its two neighbours at tt and ss_cold.
+This is unmet: the loss reads 6.65 dB at tt and 31.19 dB at ss_cold in these runs.
+Every code from 1 to 6 at tt, and from 2 to 4 at ss_cold, keeps the image
+rejection above 40 dBc.
 
 .. image:: trim_sweep.png
 
@@ -395,9 +397,9 @@ reads -68.4 dBc against -71.3 dBc.
 
 A filtered QPSK baseband (1 Msymbol/s, root-raised cosine with roll-off 0.35, a
 PRBS9 symbol stream, peak of 300 mV) run through the model with its default
-terms (``make qpsk``) reads @QPSK_ACPR@ dBc of adjacent-channel power in 1 MHz
+terms (``make qpsk``) reads -111.38 dBc of adjacent-channel power in 1 MHz
 at 2 MHz spacing, against a stretch limit of -40 dBc. The baseband alone reads
-@QPSK_INPUT@ dBc, which is the floor of the filter and the estimate.
+-114.11 dBc, which is the floor of the filter and the estimate.
 
 .. image:: qpsk_spectrum.png
 

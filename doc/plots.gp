@@ -1,6 +1,8 @@
 # datasheet plots from doc/data, drawn by make datasheet
 set terminal pngcairo size 640,400 font "sans,10"
 set datafile separator ","
+set datafile columnheaders
+set termoption noenhanced
 set grid
 
 set output "doc/spectrum_tt.png"
@@ -8,7 +10,7 @@ set title "Output spectrum at tt, 14.3 MHz single sideband, extracted core"
 set xlabel "offset from 915.2 MHz (MHz)"
 set ylabel "power into 100 ohm (dBm)"
 set yrange [-120:0]
-plot "doc/data/spectrum_tt.csv" using 1:2 with impulses linewidth 3 notitle
+plot "doc/data/spectrum_tt.csv" using 1:(-120):(0):($2 + 120) with vectors nohead linewidth 3 notitle
 
 set output "doc/trim_sweep.png"
 set title "Image rejection against trim code, skewed die, extracted core"
@@ -17,7 +19,7 @@ set ylabel "image rejection (dBc)"
 set yrange [0:80]
 set xtics 1
 plot "doc/data/trim_sweep.csv" using 1:2 with linespoints title "tt", \
-     "" using 1:3 with linespoints title "ss\\_cold", \
+     "" using 1:3 with linespoints title "ss_cold", \
      30 with lines dashtype 2 title "limit"
 set xtics autofreq
 
@@ -29,7 +31,7 @@ set xrange [25:75]
 set yrange [-60:-25]
 set arrow 1 from 30, graph 0 to 30, graph 1 nohead dashtype 2
 plot "doc/data/yield_tt.csv" using 2:3 with points pointtype 7 pointsize 0.6 title "100 samples at tt", \
-     "doc/data/yield_ss_cold.csv" using 2:3 with points pointtype 5 pointsize 0.8 title "16 samples at ss\\_cold", \
+     "doc/data/yield_ss_cold.csv" using 2:3 with points pointtype 5 pointsize 0.8 title "16 samples at ss_cold", \
      -30 with lines dashtype 2 title "limits"
 unset arrow 1
 set xrange [*:*]
