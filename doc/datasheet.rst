@@ -200,7 +200,7 @@ and the block figures from the sign-off run in CI.
    * - Master-LO duty error at the core's gates
      -
      -
-     - 1.16 (ff_hot)
+     - 1.11 (ff_hot)
      - at most 2
      - ps
    * - Start-up of the bias and LO chain
@@ -367,11 +367,11 @@ master latch.
      - Transistors
      - Model
      - Difference
-   * - model bench, build/model2
-     - -5.65 ps
-     - 36.79 dBc
-     - 37.10 dBc
-     - 0.31 dB
+   * - model bench in the sign-off run of CI
+     - -5.58 ps
+     - 36.82 dBc
+     - 37.11 dBc
+     - 0.29 dB
    * - other divider start state, build/model-records/start_low
      - -5.58 ps
      - 36.82 dBc
@@ -388,12 +388,16 @@ master latch.
      - 52.29 dBc
      - 0.18 dB
 
-The specification allows 2 dB between model and transistors at typical. Halving
+The three records ran before the LO source's repetition was rewritten, which
+leaves the waveform unchanged. The specification allows 2 dB between model and
+transistors at typical. Halving
 the maximum time step moves the transistors' image rejection by 0.06 dB. The
 model's output power agrees within 0.06 dB. Its counter-IM3 term comes from the
-transconductors' DC cubic alone and reads -78.2 dBc against -68.5 dBc on
+transconductors' DC cubic alone and reads -78.2 dBc against -68.3 dBc on
 transistors, so the model underestimates counter-IM3 by about 10 dB. Its carrier
-reads -68.4 dBc against -71.3 dBc.
+reads -68.3 dBc against -71.1 dBc. With the Q quarter's degeneration resistor drawn
+short (the planted fault), the model reads 24.50 dBc against 24.41 dBc on
+transistors.
 
 A filtered QPSK baseband (1 Msymbol/s, root-raised cosine with roll-off 0.35, a
 PRBS9 symbol stream, peak of 300 mV) run through the model with its default

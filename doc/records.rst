@@ -250,11 +250,11 @@ block runs:
      - Transistors
      - Model
      - Difference
-   * - model bench as in sign-off (``make model``, build/model2)
-     - -5.65 ps
-     - 36.79 dBc
-     - 37.10 dBc
-     - 0.31 dB
+   * - model bench in the sign-off run of CI (commit 0b8966c)
+     - -5.58 ps
+     - 36.82 dBc
+     - 37.11 dBc
+     - 0.29 dB
    * - divider started in the other state (start_low)
      - -5.58 ps
      - 36.82 dBc
@@ -271,7 +271,9 @@ block runs:
      - 52.29 dBc
      - 0.18 dB
 
-The other start state gives the same difference within 0.02 dB. Halving the
+The three records ran before the LO source's repetition was rewritten (same
+waveform), the sign-off run after it. The other start state gives the same
+difference within 0.02 dB. Halving the
 maximum time step moves the transistors' image rejection by 0.06 dB, under the
 0.5 dB allowed. The nominal run's terms are the model's default parameters.
 

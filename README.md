@@ -32,39 +32,46 @@ three-bit trim sets once at typical.
 ## Results
 
 Every figure below was made by `signoff run` on signoff/odel.toml and
-signoff/core.toml through `.ci/run` in a clean clone of this version, with an
+signoff/core.toml through `.ci/run` in a clean clone of commit 0b8966c, with an
 empty HOME, one ngspice thread a run and the trim code frozen at 3. odel_core is
 the extracted layout (capacitance only); the other blocks are schematics with
-junction areas and estimated wire loads. The core configuration ended SIGNOFF
-PASS (DRC, LVS, extraction, the core row and its layout fault). The sign-off
-configuration ended SIGNOFF OPEN: every row that has a bench was met except
-trim_window and duty_loop_startup, which stand in signoff/pending as measured
-misses, and the six rows of the model and the control logic have no bench yet.
-The last clean-clone CI run (commit 905fa34) took 2040 s of wall time on 8
-cores with nothing beside it, over the 30-minute aim, with the 103 Tcl tests
-passing; earlier runs on the same design took 1766 s and 2316 s.
+junction areas and estimated wire loads. The model and logic rows come from the
+model in Verilator, the control register in Verilator and Icarus, and its routed
+netlist in OpenROAD. The core configuration ended SIGNOFF PASS (DRC, LVS,
+extraction, the core row and its layout fault). The sign-off configuration ended
+SIGNOFF OPEN with 31 of 33 rows met: trim_window and duty_loop_startup stand in
+signoff/pending as measured misses. Its three planted faults were caught (the
+duty loop's unequal pair by lo2_duty, the short Q resistor by model_image, the
+seventh-edge word by logic_bench). The run took 2150 s of wall time on 8 cores
+with nothing beside it, over the 30-minute aim, with the 157 Tcl tests passing.
 
 | row | limit | figure | where |
 | --- | --- | --- | --- |
-| irr_typical | at least 30 dBc | 51.2 dBc | modulator, tt |
-| irr | at least 30 dBc | 49.6 dBc worst at ff_hot (49.6 to 54.7 over the corners) | modulator, every corner |
+| irr_typical | at least 30 dBc | 52.5 dBc | modulator, tt |
+| irr | at least 30 dBc | 50.1 dBc worst at ff_hot (50.1 to 54.3 over the corners) | modulator, every corner |
 | irr_mismatch | at least 30 dBc | 39.0 dBc worst of 16 (39.0 to 58.6) | modulator, tt samples |
-| trim_window | at most 3 dB | unmet: 6.01 dB at tt, 35.0 dB at ss_cold | trim, skewed die |
-| pout | at least -18 dBm | -15.75 dBm worst at ss_hot (tt -13.5) | modulator, every corner |
+| trim_window | at most 3 dB | unmet: 6.65 dB at tt, 31.19 dB at ss_cold | trim, skewed die |
+| pout | at least -18 dBm | -15.76 dBm worst at ss_hot (tt -13.48) | modulator, every corner |
 | carrier_mismatch | at most -30 dBc | -32.0 dBc worst of 16 | modulator, tt samples |
-| cim3 | at most -35 dBc | -62.1 dBc worst at ss_cold | modulator, every corner |
+| cim3 | at most -35 dBc | -62.2 dBc worst at ff_hot | modulator, every corner |
 | power | at most 30 mW | 22.1 mW | modulator, tt |
 | stability | at least 45 deg | 49.1 deg worst at ff_hot | stability, every corner |
 | startup | at most 100 ns | 24.1 ns worst at ss_hot | startup, every corner |
-| edge_margin (project) | at least 50 ps | 122.2 ps worst at ss_cold | modulator, every corner |
-| headroom (project) | at least 0 mV | 59.7 mV worst at ss_hot (gm device) | modulator, every corner |
-| edge_top, edge_lo2 (project) | at most 50 ps | 40.9 ps and 31.4 ps | modulator, ss_cold |
-| trim_step_min, trim_step_max (project) | 40 to 50 ps | 41.3 ps and 49.0 ps | trim, tt |
+| model_irr | at most 2 dB | 0.29 dB (model 37.11 dBc, transistors 36.82 dBc at a 49 % master LO) | model, tt |
+| acpr (stretch) | at most -40 dBc | -111.38 dBc | qpsk, model |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic, Verilator and Icarus |
+| flow_setup, flow_hold | at least 0 ns | 45.661 ns (slow corner), 0.220 ns (fast corner) | flow, routed control register |
+| flow_violations | 0 | 0 | flow |
+| model_image (project) | at least 30 dBc | 37.11 dBc | model, tt |
+| edge_margin (project) | at least 50 ps | 122.0 ps worst at ss_cold | modulator, every corner |
+| headroom (project) | at least 0 mV | 60.0 mV worst at ss_hot (gm device) | modulator, every corner |
+| edge_top, edge_lo2 (project) | at most 50 ps | 41.0 ps and 31.6 ps | modulator, ss_cold |
+| trim_step_min, trim_step_max (project) | 40 to 50 ps | 41.2 ps and 49.2 ps | trim, tt |
 | trim_frozen (project) | 0 | 0 | trim, tt |
 | tank_pout (project) | -15.7 to -13.7 dBm | -14.77 dBm | tank, tt |
 | lo_current (project) | at most 7 mA | 6.72 mA | currents, tt |
 | powerdown (project) | at most 10 uA | 0.072 uA; 41.7 uA of leakage at ff_hot (printed) | powerdown, tt and every corner |
-| lo2_duty, lo2_skew (project) | at most 2 ps | 1.16 ps (ff_hot) and 0.51 ps (ss_cold) worst | LO chain, every corner |
+| lo2_duty, lo2_skew (project) | at most 2 ps | 1.11 ps (ff_hot) and 0.51 ps (ss_cold) worst | LO chain, every corner |
 | lo2_duty_mismatch, lo2_skew_mismatch (project) | at most 3.5 and 5 ps | 2.90 ps and 3.56 ps worst of 16 | LO chain, tt samples |
 | duty_loop_margin (project) | at least 50 deg | 66.9 deg worst at tt | duty loop, every corner |
 | duty_loop_startup (project) | at most 20 ns | unmet: 26.8 ns at ss_cold, 25.1 ns at ss_hot | duty loop, every corner |
@@ -72,7 +79,9 @@ passing; earlier runs on the same design took 1766 s and 2316 s.
 
 The drawn core is 10,564 um2 with 1,921 fF of extracted wiring (core
 configuration). The planted faults were caught: the core's short resistor by the
-core row, the duty loop's unequal input pair by lo2_duty at every corner.
+core row, the duty loop's unequal input pair by lo2_duty at every corner, the Q
+quarter's short resistor by model_image (the model reads 24.50 dBc), and the word
+applied on the seventh SCLK edge by logic_bench.
 
 The worst image rejection over 16 mismatch samples went from 31.6 dBc (first cut,
 schematic) to 39.0 dBc, and the worst carrier from -31.9 to -32.0 dBc; both miss
@@ -85,7 +94,14 @@ One modulator run at tt on the extracted core took 172 s of CPU on one thread on
 an idle machine (`signoff sim signoff/odel.toml modulator --corner tt --samples 0
 -j 1` under /usr/bin/time, run folder build/cpu_tt), against a budget of 3
 minutes. Headroom by device and the gate levels are in doc/operating_point.rst,
-the trim sweeps, crossed corners and mismatch yield in doc/records.rst.
+the trim sweeps, crossed corners, mismatch yield, model records and LO start in
+doc/records.rst. The datasheet is doc/datasheet.rst.
+
+The LO source's repetition was rewritten in this version so that a record can
+start the LO at either extreme. The waveform is unchanged to 1e-14 V, but the
+solver's breakpoints moved, and the image rejection at tt, which sits at the
+simulation's floor, went from 51.2 to 52.5 dBc and the trim window from 6.01 to
+6.65 dB at tt and from 35.0 to 31.19 dB at ss_cold.
 
 ## Blocks
 
