@@ -1,4 +1,4 @@
-# collects the datasheet's plot data from the runs of make datasheet-data into doc/data
+# datasheet plot data
 
 package require Tcl 8.6
 package require csv

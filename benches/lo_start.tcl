@@ -1,6 +1,4 @@
-# modulator deck with the master-LO source starting at its crossing level and at
-# either extreme, side by side; image rejection must agree within 0.5 dB
-#
+# master-LO start levels
 # The runs hold the master LO at 49 % at the core's gates, as the model bench
 # does, so that the image sits near 37 dBc. At 50 % it sits near the simulation's
 # floor, where a change of breakpoints alone moves it by a few dB.

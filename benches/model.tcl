@@ -1,5 +1,4 @@
-# model bench: the model's terms from block runs at the corner, the model in
-# Verilator with the single-sideband tone, and the whole modulator on transistors
+# model against the transistors
 
 package require Tcl 8.6
 

@@ -1,4 +1,4 @@
-# filtered QPSK through the model: adjacent-channel power at 2 MHz spacing
+# filtered QPSK through the model
 
 package require Tcl 8.6
 
