@@ -3,6 +3,8 @@
 # does, so that the image sits near 37 dBc. At 50 % it sits near the simulation's
 # floor, where a change of breakpoints alone moves it by a few dB.
 
+package require Tcl 8.6
+
 set root [pwd]
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists env($name)]} {
@@ -11,6 +13,7 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     }
 }
 set dir $env(SIGNOFF_DIR)
+source [file join $root benches/common.tcl]
 
 set handle [open [file join $root benches/modulator.sp]]
 set deck [read $handle]
@@ -23,11 +26,10 @@ if {$stimulus < 0} {
 }
 
 set starts {crossing 0 high 0.3 low -0.3}
-set runs {}
 foreach {name level} $starts {
     set text [lreplace $lines $stimulus $stimulus \
         ".include [file join $root benches/stimulus.spice]" ".param lo_start = $level" \
-        ".param lo_duty = 0.49" "RDUTY xdut.xlo.xlobuf.s_n 0 240k"]
+        {*}[bench::duty_49 xdut.xlo.xlobuf]]
     set text [lreplace $text 0 0 "Odel modulator, master LO starting at $level V" \
         ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]
     set text [string map [list ".include spice/" ".include $root/spice/" ".include trim/" ".include $root/trim/"] \
@@ -38,19 +40,12 @@ foreach {name level} $starts {
     set handle [open [file join $folder run.sp] w]
     puts $handle $text
     close $handle
-    cd $folder
-    lappend runs $name [open [list |sh -c {ngspice -b run.sp > run.log 2>&1; echo $?}] r]
-    cd $root
 }
-set failed 0
-foreach {name pipe} $runs {
-    set status [string trim [read $pipe]]
-    if {[catch {close $pipe} message] || $status ne "0"} {
-        puts stderr "lo_start: ngspice failed for the $name start (status '$status'), see $name/run.log"
-        set failed 1
-    }
+set failed [bench::side_by_side $dir [dict keys $starts]]
+foreach name $failed {
+    puts stderr "lo_start: ngspice failed for the $name start, see $name/run.log"
 }
-if {$failed} {
+if {[llength $failed] > 0} {
     exit 1
 }
 

@@ -3,22 +3,13 @@ package require Tcl 8.6
 namespace eval logic {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
+source [file join $logic::root benches common.tcl]
 
 proc logic::read_file {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
     return $text
-}
-
-proc logic::frozen_code {path} {
-    if {![regexp -line {^\s*\.param\s+trim_code\s*=\s*(\S+)\s*$} [read_file $path] -> code]} {
-        error "no trim_code in $path"
-    }
-    if {![string is digit -strict $code] || [scan $code %d] > 7} {
-        error "trim_code $code in $path is not a code from 0 to 7"
-    }
-    return [scan $code %d]
 }
 
 # the whole output goes to the log, which is returned
@@ -96,7 +87,7 @@ proc logic::main {arguments} {
     if {[catch {
         file mkdir $dir
         set dir [file normalize $dir]
-        set frozen [frozen_code [file join $root trim frozen.spice]]
+        set frozen [bench::frozen_code [file join $root trim frozen.spice]]
         lassign [parse [bench $dir $frozen] failures failed:] failures failure_lines
         lassign [parse [reset_test $dir $frozen] unknown_outputs unknown:] unknown unknown_lines
     } message]} {

@@ -11,18 +11,11 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
 }
 set dir $env(SIGNOFF_DIR)
 source [file join $root benches/modulator_post.tcl]
+source [file join $root benches/common.tcl]
 
-# master-LO duty
-# The duty loop would pull a 49 % source back to 50 % at the core's gates, so the
-# bench also loads one sense node of the loop; 240 kohm there holds the gates at
-# about 49 % at tt. ODEL_MODEL_DUTY=nominal runs 50 % without the load, for the
-# model's default terms.
+# master LO at 49 %, or at 50 % with ODEL_MODEL_DUTY=nominal for the model's default terms
 set nominal [expr {[info exists env(ODEL_MODEL_DUTY)] && $env(ODEL_MODEL_DUTY) eq "nominal"}]
-if {$nominal} {
-    set duty_lines {}
-} else {
-    set duty_lines [list ".param lo_duty = 0.49" "RDUTY xlo.xlobuf.s_n 0 240k"]
-}
+set duty_lines [expr {$nominal ? {} : [bench::duty_49 xlo.xlobuf]}]
 
 # divider start state, master latch output high unless ODEL_DIVIDER_START=low
 set start_high [expr {!([info exists env(ODEL_DIVIDER_START)] && $env(ODEL_DIVIDER_START) eq "low")}]
@@ -35,12 +28,8 @@ if {$start_high} {
 # maximum time step, halved by ODEL_MODEL_STEP=half for the step check
 set max_step [expr {[info exists env(ODEL_MODEL_STEP)] && $env(ODEL_MODEL_STEP) eq "half" ? "5p" : "10p"}]
 
-# frozen code
-set handle [open [file join $root trim/frozen.spice]]
-set text [read $handle]
-close $handle
-if {![regexp {\.param\s+trim_code\s*=\s*(\d+)} $text -> frozen]} {
-    puts stderr "model: no trim_code in trim/frozen.spice"
+if {[catch {bench::frozen_code [file join $root trim/frozen.spice]} frozen]} {
+    puts stderr "model: $frozen"
     exit 2
 }
 
@@ -145,22 +134,11 @@ set tone_window [expr {64.0 / $lo_hz}]
 write_deck [file join $dir transistor] [macro_deck "Odel modulator, single sideband" "bb_peak = 0.15" \
     [expr {$settle + $tone_window}] $tone_window]
 
-set runs {}
-foreach name [list transistor gm conv_zero {*}$conversion_runs] {
-    cd [file join $dir $name]
-    # the shell's own output is only ngspice's exit status, read once every run has ended
-    lappend runs $name [open [list |sh -c {ngspice -b run.sp > run.log 2>&1; echo $?}] r]
-    cd $root
+set failed [bench::side_by_side $dir [list transistor gm conv_zero {*}$conversion_runs]]
+foreach name $failed {
+    puts stderr "model: ngspice failed in $name, see $name/run.log"
 }
-set failed 0
-foreach {name pipe} $runs {
-    set status [string trim [read $pipe]]
-    if {[catch {close $pipe} message] || $status ne "0"} {
-        puts stderr "model: ngspice failed in $name (status '$status'), see $name/run.log"
-        set failed 1
-    }
-}
-if {$failed} {
+if {[llength $failed] > 0} {
     exit 1
 }
 

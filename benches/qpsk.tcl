@@ -1,6 +1,7 @@
 # filtered QPSK through the model
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval qpsk {
     variable symbol_rate 1e6
@@ -217,12 +218,8 @@ proc qpsk::main {arguments} {
     }
     file mkdir $dir
 
-    # frozen code
-    set handle [open [file join $root trim/frozen.spice]]
-    set text [read $handle]
-    close $handle
-    if {![regexp {\.param\s+trim_code\s*=\s*(\d+)} $text -> frozen]} {
-        puts stderr "qpsk: no trim_code in trim/frozen.spice"
+    if {[catch {bench::frozen_code [file join $root trim/frozen.spice]} frozen]} {
+        puts stderr "qpsk: $frozen"
         exit 2
     }
 

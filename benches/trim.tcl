@@ -9,13 +9,10 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
     }
 }
 set dir $env(SIGNOFF_DIR)
+source [file join $root benches/common.tcl]
 
-# frozen code
-set handle [open [file join $root trim/frozen.spice]]
-set text [read $handle]
-close $handle
-if {![regexp {\.param\s+trim_code\s*=\s*(\d+)} $text -> frozen]} {
-    puts stderr "trim: no trim_code in trim/frozen.spice"
+if {[catch {bench::frozen_code [file join $root trim/frozen.spice]} frozen]} {
+    puts stderr "trim: $frozen"
     exit 2
 }
 
@@ -72,7 +69,7 @@ proc figures {text} {
 }
 
 # eight codes side by side
-set runs {}
+set folders {}
 for {set code 0} {$code < 8} {incr code} {
     set folder [file join $dir code$code]
     file delete -force $folder
@@ -80,20 +77,13 @@ for {set code 0} {$code < 8} {incr code} {
     set handle [open [file join $folder run.sp] w]
     puts $handle [deck $code]
     close $handle
-    cd $folder
-    # the shell's own output is only ngspice's exit status, read once every run has ended
-    lappend runs $code [open [list |sh -c {ngspice -b run.sp > run.log 2>&1; echo $?}] r]
-    cd $root
+    lappend folders code$code
 }
-set failed 0
-foreach {code pipe} $runs {
-    set status [string trim [read $pipe]]
-    if {[catch {close $pipe} message] || $status ne "0"} {
-        puts stderr "trim: ngspice failed at code $code (status '$status'), see code$code/run.log"
-        set failed 1
-    }
+set failed [bench::side_by_side $dir $folders]
+foreach folder $failed {
+    puts stderr "trim: ngspice failed in $folder, see $folder/run.log"
 }
-if {$failed} {
+if {[llength $failed] > 0} {
     exit 1
 }
 

@@ -75,15 +75,15 @@ proc figures_in {text} {
 # frozen code
 
 test logic-frozen-1 {the trim code is read from a deck line among others} -body {
-    logic::frozen_code [file join $cases frozen_five.spice]
+    bench::frozen_code [file join $cases frozen_five.spice]
 } -result 5
 
 test logic-frozen-2 {a deck without trim_code is an error} -body {
-    logic::frozen_code [file join $cases frozen_none.spice]
+    bench::frozen_code [file join $cases frozen_none.spice]
 } -returnCodes error -match glob -result {no trim_code in *}
 
 test logic-frozen-3 {a code outside 0 to 7 is an error} -body {
-    logic::frozen_code [file join $cases frozen_nine.spice]
+    bench::frozen_code [file join $cases frozen_nine.spice]
 } -returnCodes error -match glob -result {trim_code 9 in * is not a code from 0 to 7}
 
 # bench log
@@ -143,7 +143,7 @@ test logic-main-2 {failure lines are passed on ahead of the figures} -body {
 
 test logic-main-3 {the frozen code from trim/frozen.spice reaches both simulators} -body {
     lassign [run_script bench_pass.log reset_pass.log] code output run
-    set frozen [logic::frozen_code [file join $root trim frozen.spice]]
+    set frozen [bench::frozen_code [file join $root trim frozen.spice]]
     list $code \
         [expr {"-GTRIM_FROZEN=$frozen" in [logic::read_file [file join $run verilator.args]]}] \
         [expr {"odel_ctrl_reset.TRIM_FROZEN=$frozen" in [logic::read_file [file join $run iverilog.args]]}]
