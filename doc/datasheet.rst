@@ -215,7 +215,8 @@ rejection at typical sits close to the simulation's numerical floor, so its
 value moves by one to three dB with the solver's breakpoints (see Model below,
 where the comparison runs at a 49 % master LO for that reason). The LO buffer
 current, the power-down current, the duty error and the start-up are from the
-sign-off run in CI. The power-down current at the hot fast corner is leakage of
+sign-off run in CI on commit 0b8966c (extracted core, the other blocks as
+schematics). The power-down current at the hot fast corner is leakage of
 the 125 C devices and misses the 10 uA that the project set as a stretch goal
 for every corner. It is listed as unmet.
 
@@ -226,8 +227,8 @@ for every corner. It is listed as unmet.
 Trim
 ----
 
-The trim code delays both divider phases together in steps of 41 to 49 ps at
-tt. A die with I/Q skew between the divider phases loses image rejection when
+The trim code delays both divider phases together in steps of 41.2 to 49.2 ps
+at tt (trim bench, extracted core, sign-off run in CI on commit 0b8966c). A die with I/Q skew between the divider phases loses image rejection when
 a divider edge leaves its window. The production procedure sweeps the eight
 codes on the tester, reads image rejection per code, and passes the log to
 ``tclsh trim/window.tcl``. The procedure finds where the rejection falls 3 dB
@@ -401,7 +402,8 @@ transistors.
 
 A filtered QPSK baseband (1 Msymbol/s, root-raised cosine with roll-off 0.35, a
 PRBS9 symbol stream, peak of 300 mV) run through the model with its default
-terms (``make qpsk``) reads -111.38 dBc of adjacent-channel power in 1 MHz
+terms (``make qpsk``, and the sign-off run in CI on commit 0b8966c) reads
+-111.38 dBc of adjacent-channel power in 1 MHz
 at 2 MHz spacing, against a stretch limit of -40 dBc. The baseband alone reads
 -114.11 dBc, which is the floor of the filter and the estimate.
 
@@ -460,8 +462,8 @@ setting unchanged. RST_N low gives EN low and the frozen trim code 3.
 
 The logic bench (benches/logic.tcl) runs the register around the model in
 Verilator: every word, words of 0, 3, 7, 8 and 9 edges, reset inside a word,
-and EN low silencing the model. It reports 0 failures, and the Icarus reset
-test reports 0 unknown outputs. The register goes through the kit's stock
+and EN low silencing the model. In the sign-off run in CI on commit 0b8966c it
+reports 0 failures, and the Icarus reset test reports 0 unknown outputs. The register goes through the kit's stock
 OpenROAD flow on sky130hd (flow/, benches/flow.tcl). It is routed with no
 violation, and with a 5 % derate and each corner timed on its own the worst setup
 slack is 45.661 ns at the slow corner (ss, 1.60 V, -40 C) and the worst hold slack
@@ -477,7 +479,8 @@ Layout
 The drawn core (layout/core.tcl) splits every device of a quarter into two
 halves placed in the column order I, Q, IB, QB, QB, IB, Q, I between dummy
 columns. Each LO net drives its row of gates across the quarters, and every
-output track runs between VSS shields. The core measures 134 by 78 um and
-passes DRC and LVS in the core configuration.
+output track runs between VSS shields. The core measures 134 by 78 um
+(10,564 um2 in the core configuration) and passes DRC and LVS there, in the
+sign-off run in CI on commit 0b8966c.
 
 .. image:: core_layout.png

@@ -5,8 +5,9 @@ Each entry is a design failure met while building Odel, with its cause and the f
 that went into the circuit. Figures name the run that showed them. Up to the
 drawn core they are from schematic runs: a sign-off bench, the development deck
 benches/lochain.sp, or a scratch run of the core and tank with ideal op-amps and
-ideal LO sources where that is said. Runs of the model bench and the LO start
-record use the extracted core, with the other blocks as schematics.
+ideal LO sources where that is said. Runs of the model bench, the LO start
+record and the LO-chain copies under build/duty use the extracted core, with the
+other blocks as schematics.
 
 Top switches in triode at the output trough
 -------------------------------------------
@@ -450,7 +451,8 @@ at 49 % read only -0.38 ps of duty error at the core's gates (LO-chain bench
 copy at tt, build/duty/run49), because the duty loop corrects the source. The
 model bench and the LO start record therefore also load the loop's negative sense
 node with 240 kohm to ground, which holds the gates at -5.65 ps (model bench,
-build/model2). 320 and 640 kohm gave -4.22 and -2.35 ps.
+build/model2). 320 and 640 kohm gave -4.22 and -2.35 ps (LO-chain bench copies
+at tt, build/duty/r320 and build/duty/r640).
 
 LO start record near the numerical floor
 ----------------------------------------
@@ -470,3 +472,31 @@ In the first flow run the clock-tree builder took the shift register's clear net
 (CSN through a gate) for a clock and balanced it with 258 delay buffers, and
 placement then failed. The flow now keeps reset nets out of the tree and
 buffers the clear net itself before the tree is built (flow/cts.tcl).
+
+Logic bench tied to the model's defaults
+----------------------------------------
+
+The logic bench checked that a code inside the trim window leaves no image, with
+the model at its default terms. Once those defaults took the measured image term
+of the model bench, the bench read 59 failures on a correct register (``make
+logic``, build/logic). The bench now sets every term of its model instances
+itself, a pure gain with no image, carrier or counter-IM3, so that any image comes
+from the trim window. The model's known-answer tests set every term the same way.
+
+Planted faults written against older files
+------------------------------------------
+
+The seventh-edge fault was cut before a comment was added to the control
+register, and the short-resistor layout fault before the core script last
+changed. Both still applied, the first with an offset of three lines and the
+second only with fuzz, so a later edit nearby could have left a fault that no
+longer applies. Both patches were cut again against the current files, and every
+patch in tests/faults now passes ``git apply --check``.
+
+Datasheet data stopped at a missed row
+--------------------------------------
+
+``signoff sim`` exits with an error when a row misses, so ``make datasheet-data``
+stopped after the trim sweep at tt, whose window row is unmet. Each run's status is
+now printed and the recipe goes on, and benches/datasheet_data.tcl fails on any
+figure or file that a run did not write.

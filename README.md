@@ -101,7 +101,8 @@ The LO source's repetition was rewritten in this version so that a record can
 start the LO at either extreme. The waveform is unchanged to 1e-14 V, but the
 solver's breakpoints moved, and the image rejection at tt, which sits at the
 simulation's floor, went from 51.2 to 52.5 dBc and the trim window from 6.01 to
-6.65 dB at tt and from 35.0 to 31.19 dB at ss_cold.
+6.65 dB at tt and from 35.0 to 31.19 dB at ss_cold (sign-off runs in CI on
+commits 905fa34 and 0b8966c, extracted core).
 
 ## Blocks
 
