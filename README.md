@@ -44,6 +44,9 @@ signoff/pending as measured misses. Its three planted faults were caught (the
 duty loop's unequal pair by lo2_duty, the short Q resistor by model_image, the
 seventh-edge word by logic_bench). The run took 2150 s of wall time on 8 cores
 with nothing beside it, over the 30-minute aim, with the 157 Tcl tests passing.
+After the benches' shared helper (benches/common.tcl) came in, `.ci/run` was run
+again in a clean clone of commit 92a10b2, on a machine without gnuplot, which it
+installed. It gave the same figures with 162 Tcl tests passing, in 2479 s.
 
 | row | limit | figure | where |
 | --- | --- | --- | --- |
