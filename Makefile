@@ -4,29 +4,29 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 .PHONY: typical corners mismatch trim stability startup currents powerdown logic crossed yield trim-corners test unit signoff core core-gds core-png model model-records lo-start qpsk datasheet datasheet-data flow
 
-typical:
+typical: core-gds
 	signoff sim $(CONFIG) modulator --corner tt --samples 0
 	grep '^spectrum' build/signoff/odel.sim.modulator/spec/modulator/tt/post.log
 
-corners:
+corners: core-gds
 	for corner in $(CORNERS); do signoff sim $(CONFIG) modulator --corner $$corner --samples 0 || exit 1; done
 
-mismatch:
+mismatch: core-gds
 	signoff sim $(CONFIG) modulator --corner tt --samples 16
 
-trim:
+trim: core-gds
 	signoff sim $(CONFIG) trim --corner $(CORNER)
 
-stability:
+stability: core-gds
 	signoff sim $(CONFIG) stability --corner $(CORNER)
 
-startup:
+startup: core-gds
 	signoff sim $(CONFIG) startup --corner $(CORNER)
 
-currents:
+currents: core-gds
 	signoff sim $(CONFIG) currents --corner $(CORNER)
 
-powerdown:
+powerdown: core-gds
 	signoff sim $(CONFIG) powerdown --corner $(CORNER)
 
 model: core-gds
@@ -76,7 +76,7 @@ datasheet-data: core-gds
 CROSSINGS := ss_cold_hv ff_hot_lv ff_hot_rhigh ss_cold_rlow
 CROSSED_BENCHES := modulator lochain dutyloop stability startup powerdown
 
-crossed:
+crossed: core-gds
 	mkdir -p build/crossed
 	for corner in $(CROSSINGS); do \
 		signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $$corner --samples 0 \
@@ -85,7 +85,7 @@ crossed:
 		cat build/crossed/$$corner.log; \
 	done
 
-yield:
+yield: core-gds
 	mkdir -p build/yield doc/data
 	signoff sim $(CONFIG) modulator --corner tt --samples 100 --out build/yield/tt > build/yield/tt.log 2>&1; \
 		echo "exit status $$?" >> build/yield/tt.log; cat build/yield/tt.log
@@ -94,7 +94,7 @@ yield:
 	tclsh benches/yield_stats.tcl build/yield/tt tt doc/data/yield_tt.csv
 	tclsh benches/yield_stats.tcl build/yield/ss_cold ss_cold doc/data/yield_ss_cold.csv
 
-trim-corners:
+trim-corners: core-gds
 	mkdir -p build/trim-corners
 	for corner in $(CORNERS); do \
 		signoff sim $(CONFIG) trim --corner $$corner --out build/trim-corners/$$corner > build/trim-corners/$$corner.log 2>&1; \

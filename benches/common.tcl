@@ -25,19 +25,53 @@ proc bench::duty_49 {lobuf} {
     list ".param lo_duty = 0.49" "RDUTY $lobuf.s_n 0 240k"
 }
 
-# one ngspice run a folder, run.sp to run.log, all at once; returns the folders
-# whose run failed
-proc bench::side_by_side {dir names} {
-    set root [pwd]
-    set runs {}
-    foreach name $names {
-        cd [file join $dir $name]
-        # the shell's own output is only ngspice's exit status, read once every run has ended
-        lappend runs $name [open [list |sh -c {ngspice -b run.sp > run.log 2>&1; echo $?}] r]
-        cd $root
+# runs in flight at most: ODEL_JOBS when set, otherwise the machine's cores
+proc bench::jobs {} {
+    global env
+    if {[info exists env(ODEL_JOBS)]} {
+        set jobs $env(ODEL_JOBS)
+        if {![string is digit -strict $jobs] || $jobs < 1} {
+            error "ODEL_JOBS is '$jobs', not a count of at least 1"
+        }
+        return [scan $jobs %d]
     }
+    if {[catch {exec nproc} cores] || ![string is digit -strict $cores] || $cores < 1} {
+        error "cannot count the machine's cores: $cores"
+    }
+    return $cores
+}
+
+# one ngspice run a folder, run.sp to run.log, no more than jobs at once; returns
+# the folders whose run failed
+proc bench::side_by_side {dir names {jobs {}}} {
+    if {$jobs eq {}} {
+        set jobs [bench::jobs]
+    }
+    set root [pwd]
+    set waiting $names
+    set running {}
     set failed {}
-    foreach {name pipe} $runs {
+    while {[llength $waiting] > 0 || [llength $running] > 0} {
+        while {[llength $waiting] > 0 && [llength $running] / 2 < $jobs} {
+            set name [lindex $waiting 0]
+            set waiting [lrange $waiting 1 end]
+            cd [file join $dir $name]
+            # the shell's own output is only ngspice's exit status
+            set pipe [open [list |sh -c {ngspice -b run.sp > run.log 2>&1; echo $?}] r]
+            cd $root
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list set ::bench::ready $pipe]
+            lappend running $name $pipe
+        }
+
+        # wait for any run to end
+        vwait ::bench::ready
+        set pipe $::bench::ready
+        set index [lsearch -exact $running $pipe]
+        set name [lindex $running [expr {$index - 1}]]
+        set running [lreplace $running [expr {$index - 1}] $index]
+        fileevent $pipe readable {}
+        fconfigure $pipe -blocking 1
         set status [string trim [read $pipe]]
         if {[catch {close $pipe}] || $status ne "0"} {
             lappend failed $name

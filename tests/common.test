@@ -33,6 +33,28 @@ test side-by-side-missing {a folder without its deck counts as failed} -body {
     bench::side_by_side $scratch {good empty}
 } -result empty -cleanup {file delete -force $scratch}
 
+test side-by-side-bounded {one run at a time still runs every folder and names the failure} -body {
+    folders {good bad}
+    file mkdir [file join $scratch again]
+    file copy -force [file join $cases good.sp] [file join $scratch again run.sp]
+    list [bench::side_by_side $scratch {good bad again} 1] \
+        [file exists [file join $scratch again run.log]]
+} -result {bad 1} -cleanup {file delete -force $scratch}
+
+test jobs-from-environment {ODEL_JOBS sets the bound} -body {
+    set env(ODEL_JOBS) 3
+    bench::jobs
+} -result 3 -cleanup {unset env(ODEL_JOBS)}
+
+test jobs-garbled {a bound that is not a count is an error} -body {
+    set env(ODEL_JOBS) two
+    bench::jobs
+} -returnCodes error -match glob -result {ODEL_JOBS is 'two'*} -cleanup {unset env(ODEL_JOBS)}
+
+test jobs-cores {without ODEL_JOBS the bound is the machine's core count} -body {
+    expr {[bench::jobs] == [exec nproc]}
+} -result 1
+
 test duty-49 {the 49 % lines load the named buffer's sense node} -body {
     bench::duty_49 xdut.xlo.xlobuf
 } -result {{.param lo_duty = 0.49} {RDUTY xdut.xlo.xlobuf.s_n 0 240k}}
