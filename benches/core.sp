@@ -6,13 +6,14 @@ Odel core into its tank, ideal LO and baseband sources
 .param tedge = 100p
 .param vlo2 = 0.21
 .param vtop = 0.39
+.param vreset = 0.5
 .param vgate = 1.06
 .param bb_peak = 0.15
 
 VSUP VDD 0 {vdd}
 
 XDUT OUT_P OUT_N GATE_IP GATE_IN GATE_QP GATE_QN SRC_IP SRC_IN SRC_QP SRC_QN
-+ LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N 0 odel_core
++ LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N RST_A RST_B VDD 0 odel_core
 XTANK VDD OUT_P OUT_N RF_P RF_N 0 odel_tank
 RLOAD RF_P RF_N 100
 
@@ -33,6 +34,14 @@ VL2N LO2_N_S 0 pwl(0 {vdd - 0.15} {tedge/2} {vdd - 0.15 - vlo2} {tlo2/2 - tedge/
 + {tlo2/2 + tedge/2} {vdd - 0.15 + vlo2} {tlo2 - tedge/2} {vdd - 0.15 + vlo2} {tlo2} {vdd - 0.15}) r=0
 RL2P LO2_P_S LO2_P 50
 RL2N LO2_N_S LO2_N 50
+
+* reset lines with the opposite master-LO gates, above the top-gate high
+VRA RST_A_S 0 pwl(0 {vdd} {tedge/2} {vdd - vreset} {tlo2/2 - tedge/2} {vdd - vreset}
++ {tlo2/2 + tedge/2} {vdd + vreset} {tlo2 - tedge/2} {vdd + vreset} {tlo2} {vdd}) r=0
+VRB RST_B_S 0 pwl(0 {vdd} {tedge/2} {vdd + vreset} {tlo2/2 - tedge/2} {vdd + vreset}
++ {tlo2/2 + tedge/2} {vdd - vreset} {tlo2 - tedge/2} {vdd - vreset} {tlo2} {vdd}) r=0
+RRA RST_A_S RST_A 50
+RRB RST_B_S RST_B 50
 
 * top gates at half the master rate, crossing a quarter master period after it
 VLIP LOI_P_S 0 pwl(0 {vdd} {tedge/2} {vdd + vtop} {tlo2 - tedge/2} {vdd + vtop}

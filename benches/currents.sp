@@ -10,14 +10,14 @@ VDDDIV VDD_DIV 0 {vdd}
 VDDOPAMP VDD_OPAMP 0 {vdd}
 VDDCORE VDD_CORE 0 {vdd}
 XBIAS VDD_BIAS 0 IBIAS EN VBN VB_LO2 VB_TOP ENB odel_bias
-XLOBUF VDD_LOBUF 0 LO_P LO_N VBN VB_LO2 ENB CK_P CK_N LO2_P LO2_N odel_lobuf
+XLOBUF VDD_LOBUF 0 LO_P LO_N VBN VB_LO2 VB_TOP ENB CK_P CK_N LO2_P LO2_N RST_A RST_B odel_lobuf
 XDIV VDD_DIV 0 CK_P CK_N VBN VB_TOP ENB TRIM0 TRIM1 TRIM2 LOI_P LOI_N LOQ_P LOQ_N odel_div2
 XOPIP VDD_OPAMP 0 BB_IP SRC_IP GATE_IP VBN ENB odel_opamp
 XOPIN VDD_OPAMP 0 BB_IN SRC_IN GATE_IN VBN ENB odel_opamp
 XOPQP VDD_OPAMP 0 BB_QP SRC_QP GATE_QP VBN ENB odel_opamp
 XOPQN VDD_OPAMP 0 BB_QN SRC_QN GATE_QN VBN ENB odel_opamp
 XCORE OUT_P OUT_N GATE_IP GATE_IN GATE_QP GATE_QN SRC_IP SRC_IN SRC_QP SRC_QN
-+ LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N 0 odel_core
++ LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N RST_A RST_B VDD_CORE 0 odel_core
 XTANK VDD_CORE OUT_P OUT_N RF_P RF_N 0 odel_tank
 RLOAD RF_P RF_N 100
 .ic v(xdiv.m_p)={vdd} v(xdiv.m_n)={vdd - 0.4}

@@ -4,7 +4,7 @@ Odel master-LO duty loop, step response on the core's gate loads
 .param supply_start = {vdd} bb_peak = 0
 .include benches/stimulus.spice
 
-XLO VDD 0 LO_P LO_N IBIAS EN TRIM0 TRIM1 TRIM2 LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N VBN ENB odel_lo
+XLO VDD 0 LO_P LO_N IBIAS EN TRIM0 TRIM1 TRIM2 LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N RST_A RST_B VBN ENB odel_lo
 
 * core as the gate load, as in the LO-chain bench
 VGM GM_S 0 0.9
@@ -13,7 +13,7 @@ RGIN GM_S GATE_IN 1k
 RGQP GM_S GATE_QP 1k
 RGQN GM_S GATE_QN 1k
 XCORE VDD VDD GATE_IP GATE_IN GATE_QP GATE_QN SRC_IP SRC_IN SRC_QP SRC_QN
-+ LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N 0 odel_core
++ LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N RST_A RST_B VDD 0 odel_core
 
 * step into the negative sense node, about 26 mV through its 13 kohm filter before the loop answers
 ISTEP 0 xlo.xlobuf.s_n pwl(0 0 30n 0 30.05n 2u)

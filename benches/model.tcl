@@ -57,13 +57,13 @@ proc gm_deck {} {
     global quarters
     set lines [common "Odel transconductors, LO stopped" "bb_peak = 0 vlo = 0"]
     lappend lines \
-        "XLO VDD 0 LO_P LO_N IBIAS EN TRIM0 TRIM1 TRIM2 LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N VBN ENB odel_lo" \
+        "XLO VDD 0 LO_P LO_N IBIAS EN TRIM0 TRIM1 TRIM2 LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N RST_A RST_B VBN ENB odel_lo" \
         "XOPIP VDD 0 BB_IP SRC_IP GATE_IP VBN ENB odel_opamp" \
         "XOPIN VDD 0 BB_IN SRC_IN GATE_IN VBN ENB odel_opamp" \
         "XOPQP VDD 0 BB_QP SRC_QP GATE_QP VBN ENB odel_opamp" \
         "XOPQN VDD 0 BB_QN SRC_QN GATE_QN VBN ENB odel_opamp" \
         "XCORE OUT_P OUT_N GATE_IP GATE_IN GATE_QP GATE_QN SRC_IP SRC_IN SRC_QP SRC_QN" \
-        "+ LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N 0 odel_core" \
+        "+ LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N RST_A RST_B VDD 0 odel_core" \
         "VOUTP VDD OUT_P 0" \
         "VOUTN VDD OUT_N 0" \
         ".control"
@@ -85,8 +85,8 @@ proc macro_deck {title params stop window} {
     global start_ic max_step
     set lines [common $title $params]
     lappend lines \
-        "XLO VDD 0 LO_P LO_N IBIAS EN TRIM0 TRIM1 TRIM2 LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N VBN ENB odel_lo" \
-        "XRF VDD 0 BB_IP BB_IN BB_QP BB_QN RF_P RF_N LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N VBN ENB odel_rf" \
+        "XLO VDD 0 LO_P LO_N IBIAS EN TRIM0 TRIM1 TRIM2 LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N RST_A RST_B VBN ENB odel_lo" \
+        "XRF VDD 0 BB_IP BB_IN BB_QP BB_QN RF_P RF_N LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N RST_A RST_B VBN ENB odel_rf" \
         "RLOAD RF_P RF_N 100" \
         $start_ic \
         ".save v(RF_P) v(RF_N) v(VDD) i(VSUP) v(LO2_P) v(LO2_N) v(LOI_P) v(LOI_N) v(LOQ_P) v(LOQ_N)" \

@@ -19,6 +19,8 @@ VLOIP LOI_P 0 {vdd+0.35}
 VLOIN LOI_N 0 {vdd-0.35}
 VLOQP LOQ_P 0 {vdd+0.35}
 VLOQN LOQ_N 0 {vdd-0.35}
+VRSTA RST_A 0 {vdd-0.5}
+VRSTB RST_B 0 {vdd+0.45}
 
 * tank and load
 XTANK VDD OUT_P OUT_N RF_P RF_N 0 odel_tank
@@ -49,7 +51,7 @@ VPROBE_QB GATE_QB OPOUT_QB dc 0 ac 0
 IPROBE_QB 0 GATE_QB dc 0 ac 0
 
 XCORE OUT_P OUT_N GATE_I GATE_IB GATE_Q GATE_QB SRC_I SRC_IB SRC_Q SRC_QB
-+ LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N 0 odel_core
++ LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N RST_A RST_B VDD 0 odel_core
 
 .control
 set num_threads=1

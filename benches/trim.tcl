@@ -30,8 +30,8 @@ proc deck {code} {
         ".include [file join $root spice/odel.spice]" \
         ".param trim_code = $code supply_start = \{vdd\} bb_peak = 0.15" \
         ".include [file join $root benches/stimulus.spice]" \
-        "XLO VDD 0 LO_P LO_N IBIAS EN TRIM0 TRIM1 TRIM2 LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N VBN ENB odel_lo" \
-        "XRF VDD 0 BB_IP BB_IN BB_QP BB_QN RF_P RF_N LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N VBN ENB odel_rf" \
+        "XLO VDD 0 LO_P LO_N IBIAS EN TRIM0 TRIM1 TRIM2 LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N RST_A RST_B VBN ENB odel_lo" \
+        "XRF VDD 0 BB_IP BB_IN BB_QP BB_QN RF_P RF_N LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N RST_A RST_B VBN ENB odel_rf" \
         "XSKEWP xlo.xdiv.i9_p 0 $skew_cap" \
         "XSKEWN xlo.xdiv.i9_n 0 $skew_cap" \
         "RLOAD RF_P RF_N 100" \

@@ -8,13 +8,16 @@ set master_nf 6
 set switch_w 30
 set switch_l 0.15
 set switch_nf 6
+set reset_w 30
+set reset_l 0.15
+set reset_nf 6
 set res_w 16
 set res_l 18.5
 
 set gds_path build/core/odel_core.gds
 
 # floorplan, in um
-set column_pitch 13.5
+set column_pitch 14.2
 set slot_pitch 0.65
 set slot_width 0.35
 set device_gap 0.6
@@ -27,11 +30,11 @@ set columns {dummy I Q IB QB QB IB Q I dummy}
 # vertical metal3 slots of a column; each output sits between shields
 # The lo nets need no slot: each drives one row of gates, so its gate bars run
 # across the array on metal2, and a slot per column would add about 200 fF.
-set slots {VSS OUT_P VSS OUT_N VSS - - - - - - - - VSS TA CS TB VSS GATE SRC}
-set lo_nets {LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N}
+set slots {VSS OUT_P VSS OUT_N VSS - - - - - - - - VSS TA CS TB VSS GATE SRC VDD}
+set lo_nets {LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N RST_A RST_B}
 
 # horizontal metal4 buses, bottom to top; each net has one shield and one partner beside it
-set buses {VSS VSS OUT_P VSS OUT_N VSS VSS
+set buses {VSS VDD VSS OUT_P VSS OUT_N VSS VSS
     SRC_IP SRC_IN VSS SRC_QP SRC_QN VSS GATE_IP GATE_IN VSS GATE_QP GATE_QN VSS
     CS_I CS_IB VSS CS_Q CS_QB VSS TA_I TA_IB VSS TA_Q TA_QB VSS TB_I TB_IB VSS TB_Q TB_QB VSS}
 
@@ -77,6 +80,8 @@ set switch_finger [expr {double($switch_w) / $switch_nf}]
 set gm_half [expr {$gm_nf / 2}]
 set master_half [expr {$master_nf / 2}]
 set switch_half [expr {$switch_nf / 2}]
+set reset_finger [expr {double($reset_w) / $reset_nf}]
+set reset_half [expr {$reset_nf / 2}]
 
 set gm_size [device odel_core_gm sky130_fd_pr__nfet_01v8_lvt \
     [list w $gm_finger l $gm_l nf $gm_half viagl 100]]
@@ -84,6 +89,8 @@ set master_size [device odel_core_master sky130_fd_pr__nfet_01v8_lvt \
     [list w $master_finger l $master_l nf $master_half viagl 100]]
 set switch_size [device odel_core_switch sky130_fd_pr__nfet_01v8_lvt \
     [list w $switch_finger l $switch_l nf $switch_half viagl 100]]
+set reset_size [device odel_core_reset sky130_fd_pr__nfet_01v8_lvt \
+    [list w $reset_finger l $reset_l nf $reset_half viagl 100]]
 # the kit's 5.73 um generator draws any width, which extracts as the generic res_high_po
 set res_size [device odel_core_res sky130_fd_pr__res_high_po_5p73 \
     [list w [expr {$res_w / 2.0}] l $res_l viagl 100]]
@@ -188,11 +195,12 @@ proc resistor {column y size length top bottom} {
 array set row_device [list gm [list $gm_size $gm_finger $gm_half] \
     ma [list $master_size $master_finger $master_half] mb [list $master_size $master_finger $master_half] \
     t1 [list $switch_size $switch_finger $switch_half] t2 [list $switch_size $switch_finger $switch_half] \
-    t3 [list $switch_size $switch_finger $switch_half] t4 [list $switch_size $switch_finger $switch_half]]
+    t3 [list $switch_size $switch_finger $switch_half] t4 [list $switch_size $switch_finger $switch_half] \
+    ra [list $reset_size $reset_finger $reset_half] rb [list $reset_size $reset_finger $reset_half]]
 set res_y [expr {[lindex $res_size 1] / 2.0}]
 set row_y [expr {[lindex $res_size 1]}]
 set rows {}
-foreach role {gm ma mb t1 t2 t3 t4} {
+foreach role {gm ma mb ra rb t1 t2 t3 t4} {
     set height [lindex $row_device($role) 0 1]
     lappend rows $role [expr {$row_y + $device_gap + $height / 2.0}]
     set row_y [expr {$row_y + $device_gap + $height}]
@@ -203,7 +211,7 @@ set top $row_y
 set column 0
 foreach quarter $columns {
     if {$quarter eq "dummy"} {
-        set nets [lrepeat 23 VSS]
+        set nets [lrepeat 29 VSS]
     } else {
         lassign $outputs($quarter) out1 out2 out3 out4
         set cs CS_$quarter
@@ -211,7 +219,7 @@ foreach quarter $columns {
         set tb TB_$quarter
         set nets [list $source_port($quarter) VSS \
             $gate_port($quarter) $cs $source_port($quarter) \
-            LO2_P $ta $cs  LO2_N $tb $cs \
+            LO2_P $ta $cs  LO2_N $tb $cs  RST_A VDD $ta  RST_B VDD $tb \
             LOI_P $out1 $ta  LOI_N $out2 $ta  LOQ_P $out3 $tb  LOQ_N $out4 $tb]
     }
     resistor $column $res_y $res_size $res_l {*}[lrange $nets 0 1]
@@ -324,7 +332,7 @@ foreach bus $buses {
 # ports in schematic order
 set order 1
 foreach port {OUT_P OUT_N GATE_IP GATE_IN GATE_QP GATE_QN SRC_IP SRC_IN SRC_QP SRC_QN
-        LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N VSS} {
+        LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N RST_A RST_B VDD VSS} {
     select clear
     findlabel $port
     port make $order

@@ -112,8 +112,8 @@ commits 905fa34 and 0b8966c, extracted core).
 | block | file | contents |
 | --- | --- | --- |
 | odel_opamp | spice/odel_opamp.spice | two-stage Miller op-amp with a 300/0.8 low-Vt PMOS input pair, one a quarter, closing the loop through the gm device; output held low and bias off in power-down |
-| odel_core | spice/odel_core.spice, layout/core.tcl | four quarters: 120/0.25 gm device, 400 ohm res_high_po of 16/18.5 um, 30/0.15 master-LO pair and two 30/0.15 divider-driven pairs; drawn common-centroid in Magic |
-| odel_lobuf | spice/odel_lobuf.spice | AC-coupled input, RC-CR split into two phases 90 degrees apart, limiters, replica latch and trim chain at the frozen code, master-LO gate drivers with keepers, duty-cycle loop on the driver outputs |
+| odel_core | spice/odel_core.spice, layout/core.tcl | four quarters: 120/0.25 gm device, 400 ohm res_high_po of 16/18.5 um, 30/0.15 master-LO pair, two 30/0.15 divider-driven pairs and a 30/0.15 reset device from VDD on each master-LO drain; drawn common-centroid in Magic |
+| odel_lobuf | spice/odel_lobuf.spice | AC-coupled input, RC-CR split into two phases 90 degrees apart, limiters, replica latch and trim chain at the frozen code, master-LO gate drivers with keepers, duty-cycle loop on the driver outputs, reset-line drivers coupled onto the top-gate bias |
 | odel_div2 | spice/odel_div2.spice | CML master-slave divide-by-two, CMOS converters, binary trim spread over buffered stages, top-gate drivers with keepers |
 | odel_tank | spice/odel_tank.spice | centre-tapped 43.2 nH inductor of Q 8 (the only element outside the kit), tuning and a series-capacitor tap to RF_P/RF_N |
 | odel_bias | spice/odel_bias.spice | mirror line from IBIAS, master-LO gate bias, top-gate bias with a clamp at high supply, power-down on EN |
@@ -123,10 +123,10 @@ commits 905fa34 and 0b8966c, extracted core).
 
 The drawn core (layout/core.tcl, `make core-gds`) splits every device of a
 quarter into two halves, placed in the column order I, Q, IB, QB, QB, IB, Q, I
-between dummy columns. Each LO net drives its one row of gates on metal2 across
-the quarters, strapped in every column, and every output track sits between VSS
-shields, so each LO net couples equally into OUT_P and OUT_N. The core measures
-134 by 78 um. A picture is in doc/core_layout.png (`make core-png`).
+between dummy columns. Each LO net and each reset line drives its one row of
+gates on metal2 across the quarters, strapped in every column, and every output
+track sits between VSS shields, so each of them couples equally into OUT_P and
+OUT_N. The core measures 142 by 94 um. A picture is in doc/core_layout.png (`make core-png`).
 
 ## Ports
 
