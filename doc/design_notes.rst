@@ -500,3 +500,49 @@ Datasheet data stopped at a missed row
 stopped after the trim sweep at tt, whose window row is unmet. Each run's status is
 now printed and the recipe goes on, and benches/datasheet_data.tcl fails on any
 figure or file that a run did not write.
+
+Released master-LO drain charged from the outputs
+-------------------------------------------------
+
+After a master-LO device turned off, its drain (TA or TB of a quarter) went on
+charging through the top device that was still on, in weak inversion, and the
+divider edge then moved that current from one output to the other. The trim
+bench's divider skew therefore reached the image: 10.5, 7.2 and 4.7 % of the
+image that the same skew gives without retiming, at codes 2, 3 and 4 at tt
+(build/leak_base_tt), and 15.7, 3.6 and 3.5 % at ss_cold
+(build/base_src/build/leak_base_ss and leak_base_ss34). Each figure is the
+change of the complex image between paired skewed and clean runs over
+pi x 915.2 MHz x the added I/Q top-gate delay, extracted core. Each TA and TB
+net now has a 30/0.15 reset device from VDD. Its gate follows the opposite
+master-LO gate and is coupled onto the top-gate bias with more swing than the
+top gates, so the reset device, not the top pair, charges a released drain.
+
+Reset line late on the master-LO predriver
+------------------------------------------
+
+The first reset drive was an inverter on each predriver output of the master-LO
+drive, coupled through 151 fF. Codes 3 and 4 read 0.50 and 0.54 % at tt, but
+code 2 read 3.6 % (build/leak_r1_tt). The reset line rose about 60 ps after the
+master-LO crossing and 0.05 V above the top-gate high, so early in the window
+the top device still carried a large share of the drain's charge. 250 fF gave
+1.7 % at code 2 (build/varA_tt), and an inverter pair from the taper 2.3 %
+(build/varC_tt). The drive now starts from the last trim stage, one stage
+ahead of the master-LO drivers, so that the reset line is high when the drain
+is released. With 250 fF the codes read 1.2, 1.4 and 1.0 % at tt
+(build/varF_tt and build/varF_tt34). With 350 fF and 0.17 V above the top-gate
+high they read 1.7, 1.6 and 0.9 % (build/leak_r2_tt), so a higher reset line
+alone does not bring the figure under 1 %, and the remaining part is not yet
+traced.
+
+Reset drive delays the master LO
+--------------------------------
+
+Every tap on the master-LO drive chain moved the master-LO crossing 20 to 23 ps
+later against an unchanged divider edge (the predriver, the taper and the last
+trim stage alike, paired runs at tt above). The top-gate edges therefore sit
+closer to the master-LO crossing at every code, 80 ps at code 2 at tt against
+100 ps before. At ss_cold code 2 moved from 68 to 44 ps, inside the master-LO
+edge itself, and its skew leakage is 10.0 % (build/varF_ss2), where the window
+edge and not the drain dominates. The delay must be taken back in the replica
+trim load of the master-LO path, or the tap made lighter, before the ss_cold
+codes can meet the 1 % aim.

@@ -57,6 +57,14 @@ bias sits at VDD except where the supply is high and the threshold low, where a
 clamp of four diode-connected low-Vt devices holds it about 110 mV under VDD, so
 that the top pairs keep their margin at ff_hot.
 
+The reset lines are coupled onto the top-gate bias with more swing than the top
+gates, so their high level follows the top-gate high over the corners. They
+swing from 1.19 to 2.32 V at tt and from 1.08 to 2.17 V at ss_cold, 0.14 and
+0.17 V above the top-gate high (paired leak runs on the extracted core, run
+folders build/varF_tt34 and build/varF_ss2). The reset gates reach further
+above VSS than the top gates, which makes theirs the largest gate-to-body voltage
+in the core, while gate to source and gate to drain stay well under 1.98 V.
+
 Edges at the gates
 ------------------
 
