@@ -539,7 +539,10 @@ Reset drive delays the master LO
 
 Every tap on the master-LO drive chain moved the master-LO crossing 20 to 23 ps
 later against an unchanged divider edge (the predriver, the taper and the last
-trim stage alike, paired runs at tt above). The top-gate edges therefore sit
+trim stage alike, paired runs at tt above). The drive from the last trim stage
+on the previous core, with a dummy load in place of the reset gates, moved the
+top-gate edge at code 2 from 100 to 79 ps (build/base_src/build/tapload), so
+the delay is the tap's load and not the core. The top-gate edges therefore sit
 closer to the master-LO crossing at every code, 80 ps at code 2 at tt against
 100 ps before. At ss_cold code 2 moved from 68 to 44 ps, inside the master-LO
 edge itself, and its skew leakage is 10.0 % (build/varF_ss2), where the window
