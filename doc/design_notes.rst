@@ -545,7 +545,13 @@ top-gate edge at code 2 from 100 to 79 ps (build/base_src/build/tapload), so
 the delay is the tap's load and not the core. The top-gate edges therefore sit
 closer to the master-LO crossing at every code, 80 ps at code 2 at tt against
 100 ps before. At ss_cold code 2 moved from 68 to 44 ps, inside the master-LO
-edge itself, and its skew leakage is 10.0 % (build/varF_ss2), where the window
-edge and not the drain dominates. The delay must be taken back in the replica
-trim load of the master-LO path, or the tap made lighter, before the ss_cold
-codes can meet the 1 % aim.
+edge itself, and its skew leakage read 10.0 % (build/varF_ss2), where the window
+edge and not the drain dominates. The drive now taps the sixth stage through a
+minimum inverter, three stages to the reset line against four to the master-LO
+gates, and the top-gate edge at code 2 sits 95 ps after the master-LO crossing
+at tt and 62 ps at ss_cold. The skew leakage at codes 2, 3 and 4 reads 1.16,
+1.14 and 0.85 % at tt (build/varH_tt, build/varH_tt4) and 2.78, 0.67 and 1.24 %
+at ss_cold (build/varH_ss), extracted core. The 1 % aim is not yet met at codes
+2 and 3 at tt and at codes 2 and 4 at ss_cold. At ss_cold code 2 still sits
+within two master-LO edge times of the crossing, so part of its figure may come
+from the window edge rather than the drain. The two were not separated.

@@ -59,9 +59,9 @@ that the top pairs keep their margin at ff_hot.
 
 The reset lines are coupled onto the top-gate bias with more swing than the top
 gates, so their high level follows the top-gate high over the corners. They
-swing from 1.19 to 2.32 V at tt and from 1.08 to 2.17 V at ss_cold, 0.14 and
-0.17 V above the top-gate high (paired leak runs on the extracted core, run
-folders build/varF_tt34 and build/varF_ss2). The reset gates reach further
+swing from 1.20 to 2.33 V at tt and from 1.04 to 2.13 V at ss_cold, 0.14 and
+0.13 V above the top-gate high (trim-bench copies at code 3 on the extracted
+core, run folders build/varH_tt and build/varH_ss). The reset gates reach further
 above VSS than the top gates, which makes theirs the largest gate-to-body voltage
 in the core, while gate to source and gate to drain stay well under 1.98 V.
 
