@@ -79,3 +79,41 @@ proc bench::side_by_side {dir names {jobs {}}} {
     }
     return $failed
 }
+
+# skew leakage of a code from its clean and skewed runs, each a dict of the
+# modulator post's figures
+# b0 is the clean die's image over the wanted tone, b1 what the skew adds to it,
+# and the leakage is |b1| over the image that the same I/Q skew would give on
+# its own, tan(pi f tau); both b are also given as the I/Q timing, in ps, whose
+# own image they equal
+proc bench::skew_leakage {clean skewed lo_hz} {
+    foreach run {clean skewed} {
+        foreach name {image_re_ppm image_im_ppm td_loi_ps td_loq_ps} {
+            if {![dict exists [set $run] $name]} {
+                error "no $name in the $run run"
+            }
+            if {![string is double -strict [dict get [set $run] $name]]} {
+                error "$name of the $run run is '[dict get [set $run] $name]', not a number"
+            }
+        }
+    }
+    set pi [expr {acos(-1.0)}]
+    set tau_ps [expr {([dict get $skewed td_loi_ps] - [dict get $skewed td_loq_ps]) \
+        - ([dict get $clean td_loi_ps] - [dict get $clean td_loq_ps])}]
+    if {abs($tau_ps) < 0.1} {
+        error [format "the skew moved the I edge against the Q edge by %.3f ps, too little to judge" $tau_ps]
+    }
+    set ps_image [expr {tan($pi * $lo_hz * 1e-12)}]
+    set b0_re [expr {[dict get $clean image_re_ppm] * 1e-6}]
+    set b0_im [expr {[dict get $clean image_im_ppm] * 1e-6}]
+    set b1_re [expr {[dict get $skewed image_re_ppm] * 1e-6 - $b0_re}]
+    set b1_im [expr {[dict get $skewed image_im_ppm] * 1e-6 - $b0_im}]
+    set degrees [expr {180.0 / $pi}]
+    dict create \
+        tau_ps $tau_ps \
+        b0_ps [expr {hypot($b0_re, $b0_im) / $ps_image}] \
+        b0_deg [expr {atan2($b0_im, $b0_re) * $degrees}] \
+        b1_ps [expr {hypot($b1_re, $b1_im) / $ps_image}] \
+        b1_deg [expr {atan2($b1_im, $b1_re) * $degrees}] \
+        leak_pct [expr {100.0 * hypot($b1_re, $b1_im) / tan($pi * $lo_hz * abs($tau_ps) * 1e-12)}]
+}

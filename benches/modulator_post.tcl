@@ -146,8 +146,8 @@ proc modulator::settling {data count} {
     return $moved
 }
 
-# single-sided peak amplitude per bin
-proc modulator::amplitudes {values bins} {
+# single-sided peak phasor per bin as {real imaginary}, cosine phase at the first sample
+proc modulator::phasors {values bins} {
     set count [llength $values]
     set omega [expr {2.0 * acos(-1.0) / $count}]
     set cosines {}
@@ -167,7 +167,16 @@ proc modulator::amplitudes {values bins} {
             set imaginary [expr {$imaginary - $value * [lindex $sines $index]}]
             set index [expr {($index + $bin) % $count}]
         }
-        dict set result $bin [expr {2.0 * hypot($real, $imaginary) / $count}]
+        dict set result $bin [list [expr {2.0 * $real / $count}] [expr {2.0 * $imaginary / $count}]]
+    }
+    return $result
+}
+
+# single-sided peak amplitude per bin
+proc modulator::amplitudes {values bins} {
+    set result {}
+    foreach {bin phasor} [phasors $values $bins] {
+        dict set result $bin [expr {hypot([lindex $phasor 0], [lindex $phasor 1])}]
     }
     return $result
 }
@@ -303,10 +312,24 @@ proc modulator::measure {path} {
         lappend spectrum_list $bin
     }
     set load [lrange [dict get $data vload] 0 [expr {$count - 1}]]
-    set amplitude [amplitudes $load $spectrum_list]
+    set phasor [phasors $load $spectrum_list]
+    set amplitude {}
+    foreach {bin value} $phasor {
+        dict set amplitude $bin [expr {hypot([lindex $value 0], [lindex $value 1])}]
+    }
     foreach {name bin} $bins {
         set power($name) [dbm [dict get $amplitude $bin]]
     }
+
+    # image over wanted as a complex ratio, for paired runs of one deck
+    lassign [dict get $phasor [dict get $bins wanted]] wanted_re wanted_im
+    lassign [dict get $phasor [dict get $bins image]] image_re image_im
+    set wanted_square [expr {$wanted_re * $wanted_re + $wanted_im * $wanted_im}]
+    if {$wanted_square == 0.0} {
+        error "no wanted tone, so the image has no reference"
+    }
+    set ratio_re [expr {($image_re * $wanted_re + $image_im * $wanted_im) / $wanted_square}]
+    set ratio_im [expr {($image_im * $wanted_re - $image_re * $wanted_im) / $wanted_square}]
 
     # supply power
     set supply [lmap voltage [lrange [dict get $data vsup] 0 [expr {$count - 1}]] \
@@ -342,7 +365,9 @@ proc modulator::measure {path} {
         td_loi_ps [expr {[mean $delay(loi)] * 1e12}] \
         td_loq_ps [expr {[mean $delay(loq)] * 1e12}] \
         edge_lo2_ps [expr {$edge(lo2) * 1e12}] \
-        edge_top_ps [expr {max($edge(loi), $edge(loq)) * 1e12}]]
+        edge_top_ps [expr {max($edge(loi), $edge(loq)) * 1e12}] \
+        image_re_ppm [expr {$ratio_re * 1e6}] \
+        image_im_ppm [expr {$ratio_im * 1e6}]]
     set spectrum {}
     foreach bin $spectrum_list {
         lappend spectrum $bin [dbm [dict get $amplitude $bin]]

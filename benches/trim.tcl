@@ -1,5 +1,6 @@
-# trim sweep on a die with divider I/Q skew: eight codes side by side, then the
-# production window procedure on the resulting image rejection
+# trim sweep on a die with divider I/Q skew, then the production window
+# procedure on its image rejection; a clean die at the frozen code and its
+# neighbours gives the skew leakage
 
 set root [pwd]
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
@@ -21,10 +22,24 @@ if {[catch {bench::frozen_code [file join $root trim/frozen.spice]} frozen]} {
 # dividing down the top-gate swing
 set skew_cap "sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7"
 
-proc deck {code} {
-    global env root skew_cap
+# records only: ODEL_TRIM_VARIANT runs the frozen code and its neighbours at half
+# the maximum time step (half_step) or with the window 10 ns later (late_window)
+set variant [expr {[info exists env(ODEL_TRIM_VARIANT)] ? $env(ODEL_TRIM_VARIANT) : "sweep"}]
+array set transient {
+    sweep {tran 2p 94.9301n 25n 10p}
+    half_step {tran 1p 94.9301n 25n 5p}
+    late_window {tran 2p 104.9301n 35n 10p}
+}
+if {![info exists transient($variant)]} {
+    puts stderr "trim: ODEL_TRIM_VARIANT is '$variant', not one of [lsort [array names transient]]"
+    exit 2
+}
+
+proc deck {code skewed} {
+    global env root skew_cap transient variant
+    set skew [expr {$skewed ? [list "XSKEWP xlo.xdiv.i9_p 0 $skew_cap" "XSKEWN xlo.xdiv.i9_n 0 $skew_cap"] : {}}]
     return [join [list \
-        "Odel trim sweep, code $code, divider I/Q skew" \
+        "Odel trim sweep, code $code, [expr {$skewed ? {divider I/Q skew} : {clean die}}]" \
         ".include $env(SIGNOFF_HEADER)" \
         ".include $env(SIGNOFF_NETLIST)" \
         ".include [file join $root spice/odel.spice]" \
@@ -32,15 +47,14 @@ proc deck {code} {
         ".include [file join $root benches/stimulus.spice]" \
         "XLO VDD 0 LO_P LO_N IBIAS EN TRIM0 TRIM1 TRIM2 LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N VBN ENB odel_lo" \
         "XRF VDD 0 BB_IP BB_IN BB_QP BB_QN RF_P RF_N LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N VBN ENB odel_rf" \
-        "XSKEWP xlo.xdiv.i9_p 0 $skew_cap" \
-        "XSKEWN xlo.xdiv.i9_n 0 $skew_cap" \
+        {*}$skew \
         "RLOAD RF_P RF_N 100" \
         ".ic v(xlo.xdiv.m_p)=\{vdd\} v(xlo.xdiv.m_n)=\{vdd - 0.4\}" \
         ".save v(RF_P) v(RF_N) v(VDD) i(VSUP) v(LO2_P) v(LO2_N) v(LOI_P) v(LOI_N) v(LOQ_P) v(LOQ_N)" \
         ".option method=gear" \
         ".control" \
         "set num_threads=1" \
-        "tran 2p 94.9301n 25n 10p" \
+        $transient($variant) \
         "let vload = v(rf_p) - v(rf_n)" \
         "let vsup = v(vdd)" \
         "let isup = -i(vsup)" \
@@ -68,16 +82,29 @@ proc figures {text} {
     return $result
 }
 
-# eight codes side by side
+# the skewed die at every code, and a clean die at the frozen code and its neighbours
+set neighbours {}
+foreach code [list [expr {$frozen - 1}] $frozen [expr {$frozen + 1}]] {
+    if {$code >= 0 && $code <= 7} {
+        lappend neighbours $code
+    }
+}
+set codes [expr {$variant eq "sweep" ? {0 1 2 3 4 5 6 7} : $neighbours}]
+set runs {}
+foreach code $codes {
+    lappend runs code$code $code 1
+}
+foreach code $neighbours {
+    lappend runs clean$code $code 0
+}
 set folders {}
-for {set code 0} {$code < 8} {incr code} {
-    set folder [file join $dir code$code]
-    file delete -force $folder
-    file mkdir $folder
-    set handle [open [file join $folder run.sp] w]
-    puts $handle [deck $code]
+foreach {folder code skewed} $runs {
+    file delete -force [file join $dir $folder]
+    file mkdir [file join $dir $folder]
+    set handle [open [file join $dir $folder run.sp] w]
+    puts $handle [deck $code $skewed]
     close $handle
-    lappend folders code$code
+    lappend folders $folder
 }
 set failed [bench::side_by_side $dir $folders]
 foreach folder $failed {
@@ -87,30 +114,62 @@ if {[llength $failed] > 0} {
     exit 1
 }
 
-# measure each code
+# measure each run
 set results [dict create]
-set csv [open [file join $dir sweep.csv] w]
-puts $csv "code,irr_dbc"
-for {set code 0} {$code < 8} {incr code} {
-    set data [file join $dir code$code modulator.dat]
+foreach folder $folders {
+    set data [file join $dir $folder modulator.dat]
     if {[catch {exec tclsh [file join $root benches/modulator_post.tcl] $data} output]} {
-        puts stderr "trim: the post failed at code $code: $output"
+        puts stderr "trim: the post failed in $folder: $output"
         exit 1
     }
     set values [figures $output]
-    foreach name {irr_dbc edge_margin_loi_ps edge_margin_loq_ps td_loi_ps td_loq_ps} {
+    foreach name {irr_dbc edge_margin_loi_ps edge_margin_loq_ps td_loi_ps td_loq_ps image_re_ppm image_im_ppm} {
         if {![dict exists $values $name]} {
-            puts stderr "trim: no $name at code $code"
+            puts stderr "trim: no $name in $folder"
             exit 1
         }
     }
-    dict set results $code $values
+    dict set results $folder $values
+}
+
+proc image_text {values} {
+    set re [expr {[dict get $values image_re_ppm] * 1e-6}]
+    set im [expr {[dict get $values image_im_ppm] * 1e-6}]
+    format "image %.2f dBc at %.1f deg" [expr {20.0 * log10(max(hypot($re, $im), 1e-15))}] \
+        [expr {atan2($im, $re) * 180.0 / acos(-1.0)}]
+}
+
+set csv [open [file join $dir sweep.csv] w]
+puts $csv "code,irr_dbc"
+foreach code $codes {
+    set values [dict get $results code$code]
     puts $csv "$code,[dict get $values irr_dbc]"
-    puts [format "code %d irr %.2f dBc margin loi %.1f loq %.1f ps td loi %.1f loq %.1f ps" $code \
-        [dict get $values irr_dbc] [dict get $values edge_margin_loi_ps] \
+    puts [format "code %d irr %.2f dBc, %s, margin loi %.1f loq %.1f ps, td loi %.1f loq %.1f ps" $code \
+        [dict get $values irr_dbc] [image_text $values] [dict get $values edge_margin_loi_ps] \
         [dict get $values edge_margin_loq_ps] [dict get $values td_loi_ps] [dict get $values td_loq_ps]]
 }
 close $csv
+
+# skew leakage at the frozen code and its neighbours
+set worst_leak {}
+foreach code $neighbours {
+    set clean [dict get $results clean$code]
+    if {[catch {bench::skew_leakage $clean [dict get $results code$code] 915.2e6} leak]} {
+        puts stderr "trim: code $code: $leak"
+        exit 1
+    }
+    puts [format "code %d clean irr %.2f dBc, %s, b0 %.3f ps at %.1f deg, b1 %.3f ps at %.1f deg, skew %.2f ps, leakage %.2f %%" \
+        $code [dict get $clean irr_dbc] [image_text $clean] [dict get $leak b0_ps] [dict get $leak b0_deg] \
+        [dict get $leak b1_ps] [dict get $leak b1_deg] [dict get $leak tau_ps] [dict get $leak leak_pct]]
+    if {$worst_leak eq {} || [dict get $leak leak_pct] > $worst_leak} {
+        set worst_leak [dict get $leak leak_pct]
+    }
+}
+puts [format "skew_leak_pct = %.3f" $worst_leak]
+if {$variant ne "sweep"} {
+    puts "$variant record: the frozen code and its neighbours only, no window or step"
+    exit 0
+}
 
 # production window procedure
 if {[catch {exec tclsh [file join $root trim/window.tcl] [file join $dir sweep.csv]} output]} {
@@ -132,7 +191,7 @@ puts [format "window from %s to %s, clipped %s, chosen code %s, frozen code %s" 
 set worst {}
 foreach code [list [expr {$frozen - 1}] $frozen [expr {$frozen + 1}]] {
     if {$code < 0 || $code > 7} continue
-    set irr [dict get $results $code irr_dbc]
+    set irr [dict get $results code$code irr_dbc]
     if {$worst eq {} || $irr < $worst} {
         set worst $irr
     }
@@ -143,7 +202,7 @@ puts "frozen_code_error = [expr {abs([dict get $window chosen_code] - $frozen)}]
 # trim step from the Q-phase delay, which carries no skew capacitance
 set steps {}
 for {set code 1} {$code < 8} {incr code} {
-    set step [expr {[dict get $results $code td_loq_ps] - [dict get $results [expr {$code - 1}] td_loq_ps]}]
+    set step [expr {[dict get $results code$code td_loq_ps] - [dict get $results code[expr {$code - 1}] td_loq_ps]}]
     # a top-gate crossing repeats every master period, so td wraps by 546.3 ps
     if {$step < -273.2} {
         set step [expr {$step + 546.3}]

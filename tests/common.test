@@ -63,4 +63,50 @@ test frozen-code-missing {an unreadable file is an error} -body {
     bench::frozen_code [file join $scratch nothing.spice]
 } -returnCodes error -match glob -result {cannot read *}
 
+# paired runs for the skew leakage, images in ppm of the wanted tone
+proc pair {clean_re clean_im skewed_re skewed_im skew_ps} {
+    list [dict create image_re_ppm $clean_re image_im_ppm $clean_im td_loi_ps 140.0 td_loq_ps 142.0] \
+        [dict create image_re_ppm $skewed_re image_im_ppm $skewed_im \
+            td_loi_ps [expr {140.0 + $skew_ps}] td_loq_ps 142.0]
+}
+
+set lo_hz 915.2e6
+set per_ps [expr {1e6 * tan(acos(-1.0) * $lo_hz * 1e-12)}]
+set ten_ps [expr {1e6 * tan(acos(-1.0) * $lo_hz * 10e-12)}]
+
+test skew-leakage-known {a b1 of 5 % of a 10 ps skew's image, on a clean image of 0.8 ps at -120 degrees} -body {
+    set b0_re [expr {0.8 * $per_ps * cos(-120.0 / 180 * acos(-1.0))}]
+    set b0_im [expr {0.8 * $per_ps * sin(-120.0 / 180 * acos(-1.0))}]
+    set b1 [expr {0.05 * $ten_ps}]
+    lassign [pair $b0_re $b0_im [expr {$b0_re + $b1 * cos(0.5)}] [expr {$b0_im + $b1 * sin(0.5)}] 10.0] clean skewed
+    set result [bench::skew_leakage $clean $skewed $lo_hz]
+    lmap name {tau_ps b0_ps b0_deg b1_deg leak_pct} {format %.3f [dict get $result $name]}
+} -result {10.000 0.800 -120.000 28.648 5.000}
+
+test skew-leakage-b1-ps {b1 is given as the timing whose own image it equals} -body {
+    lassign [pair 0.0 0.0 [expr {0.3 * $per_ps}] 0.0 10.0] clean skewed
+    format %.3f [dict get [bench::skew_leakage $clean $skewed $lo_hz] b1_ps]
+} -result 0.300
+
+test skew-leakage-sign {a skew that delays Q in place of I gives the same leakage} -body {
+    lassign [pair 100.0 0.0 [expr {100.0 + 0.02 * $ten_ps}] 0.0 -10.0] clean skewed
+    list [format %.3f [dict get [bench::skew_leakage $clean $skewed $lo_hz] leak_pct]] \
+        [format %.3f [dict get [bench::skew_leakage $clean $skewed $lo_hz] tau_ps]]
+} -result {2.000 -10.000}
+
+test skew-leakage-no-skew {a skew that did not land is an error} -body {
+    lassign [pair 100.0 0.0 120.0 0.0 0.05] clean skewed
+    bench::skew_leakage $clean $skewed $lo_hz
+} -returnCodes error -match glob -result {*too little to judge}
+
+test skew-leakage-missing {a run without its image is an error} -body {
+    lassign [pair 100.0 0.0 120.0 0.0 10.0] clean skewed
+    bench::skew_leakage [dict remove $clean image_im_ppm] $skewed $lo_hz
+} -returnCodes error -result {no image_im_ppm in the clean run}
+
+test skew-leakage-garbled {a figure that is not a number is an error} -body {
+    lassign [pair 100.0 0.0 120.0 0.0 10.0] clean skewed
+    bench::skew_leakage $clean [dict set skewed td_loi_ps 14x] $lo_hz
+} -returnCodes error -result {td_loi_ps of the skewed run is '14x', not a number}
+
 cleanupTests

@@ -227,7 +227,22 @@ test post-tones-5 {every figure is printed under its own name} -body {
     lassign [run_post [wave::write $scratch/names.txt]] status figures
     lsort [dict keys $figures]
 } -result [lsort {irr_dbc pout_dbm carrier_dbc cim3_dbc power_mw edge_margin_ps edge_margin_loi_ps
-    edge_margin_loq_ps td_loi_ps td_loq_ps edge_lo2_ps edge_top_ps}]
+    edge_margin_loq_ps td_loi_ps td_loq_ps edge_lo2_ps edge_top_ps image_re_ppm image_im_ppm}]
+
+test post-tones-6 {the image phasor against the wanted tone keeps its magnitude and phase} -body {
+    lassign [run_post [wave::write $scratch/phasor.txt tones $reference_tones]] status figures
+    set ratio [wave::db -35]
+    figure_check $figures [list image_re_ppm [expr {1e6 * $ratio * cos(0.8)}] \
+        image_im_ppm [expr {1e6 * $ratio * sin(0.8)}]] 2.0
+} -result {}
+
+test post-tones-7 {an image lagging the wanted tone gives a negative phase} -body {
+    set tones [list 65 {0.1 1.0} 63 [list [expr {0.1 * [wave::db -50]}] -0.5]]
+    lassign [run_post [wave::write $scratch/lagging.txt tones $tones]] status figures
+    set ratio [wave::db -50]
+    figure_check $figures [list image_re_ppm [expr {1e6 * $ratio * cos(-1.5)}] \
+        image_im_ppm [expr {1e6 * $ratio * sin(-1.5)}]] 0.5
+} -result {}
 
 # supply power
 
@@ -421,6 +436,23 @@ test post-proc-1 {amplitudes returns the single-sided peak of each bin} -body {
     }
     lmap {bin amplitude} [modulator::amplitudes $values {5 8 9}] {format %.6f $amplitude}
 } -result {0.250000 0.000000 0.100000}
+
+test post-proc-3 {phasors returns the cosine phase of each bin} -body {
+    set values {}
+    for {set n 0} {$n < 256} {incr n} {
+        lappend values [expr {0.25 * cos(2.0 * acos(-1.0) * 5 * $n / 256 + 0.4) + 0.1 * sin(2.0 * acos(-1.0) * 9 * $n / 256)}]
+    }
+    set expected [list 5 [list [expr {0.25 * cos(0.4)}] [expr {0.25 * sin(0.4)}]] 9 {0.0 -0.1}]
+    set wrong 0
+    foreach {bin phasor} [modulator::phasors $values {5 9}] {
+        foreach part $phasor known [dict get $expected $bin] {
+            if {![near $part $known 1e-9]} {
+                incr wrong
+            }
+        }
+    }
+    set wrong
+} -result 0
 
 test post-proc-2 {dbm of 1 V peak into 100 ohm} -body {
     format %.3f [modulator::dbm 1.0]
