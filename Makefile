@@ -2,7 +2,7 @@ CONFIG := signoff/odel.toml
 CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: typical corners mismatch trim stability startup currents powerdown logic crossed yield trim-corners test unit signoff core core-gds core-png model model-records lo-start qpsk datasheet datasheet-data flow
+.PHONY: typical corners mismatch trim stability startup currents powerdown logic crossed yield trim-corners trim-records test unit signoff core core-gds core-png model model-records lo-start qpsk datasheet datasheet-data flow
 
 typical: core-gds
 	signoff sim $(CONFIG) modulator --corner tt --samples 0
@@ -101,6 +101,17 @@ trim-corners: core-gds
 		echo "exit status $$?" >> build/trim-corners/$$corner.log; \
 		cat build/trim-corners/$$corner.log; \
 	done
+
+# the frozen code and its neighbours at half the maximum time step and with the
+# window 10 ns later, at tt and ss_cold, to hold against the sweeps of trim-corners
+trim-records: core-gds
+	mkdir -p build/trim-records
+	for corner in tt ss_cold; do for bench in trim_half_step trim_late_window; do \
+		signoff sim benches/records.toml $$bench --corner $$corner \
+			--out build/trim-records/$$corner-$$bench > build/trim-records/$$corner-$$bench.log 2>&1; \
+		echo "exit status $$?" >> build/trim-records/$$corner-$$bench.log; \
+		cat build/trim-records/$$corner-$$bench.log; \
+	done; done
 
 unit:
 	tclsh tests/run.tcl

@@ -22,16 +22,16 @@ if {[catch {bench::frozen_code [file join $root trim/frozen.spice]} frozen]} {
 # dividing down the top-gate swing
 set skew_cap "sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7"
 
-# records only: ODEL_TRIM_VARIANT runs the frozen code and its neighbours at half
-# the maximum time step (half_step) or with the window 10 ns later (late_window)
-set variant [expr {[info exists env(ODEL_TRIM_VARIANT)] ? $env(ODEL_TRIM_VARIANT) : "sweep"}]
+# records only: an argument runs the frozen code and its neighbours at half the
+# maximum time step (half_step) or with the window 10 ns later (late_window)
+set variant [expr {$argc > 0 ? [lindex $argv 0] : "sweep"}]
 array set transient {
     sweep {tran 2p 94.9301n 25n 10p}
     half_step {tran 1p 94.9301n 25n 5p}
     late_window {tran 2p 104.9301n 35n 10p}
 }
 if {![info exists transient($variant)]} {
-    puts stderr "trim: ODEL_TRIM_VARIANT is '$variant', not one of [lsort [array names transient]]"
+    puts stderr "trim: variant '$variant' is not one of [lsort [array names transient]]"
     exit 2
 }
 
