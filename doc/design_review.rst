@@ -214,3 +214,100 @@ pending list under the same name.
        master-LO duty error, skew and top-gate delays.
      - lo2_duty and lo2_skew at every corner and in mismatch, and the
        swapped-sense fault aimed at lo2_duty.
+
+A second review was held once every part of the specification had been built.
+Its cases were measured on copies of the trim and duty-loop decks, extracted core
+and schematic blocks, one run folder a run. In these rows b0 is the complex image
+(image bin over wanted bin) of a die without skew, and b1 the change that the trim
+bench's divider skew adds at the same code. At 915.2 MHz, 1 ps of I/Q timing
+gives an image of -50.8 dBc.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-23
+     - At tt the skewed die read 57.6, 62.0 and 55.3 dBc at codes 2, 3 and 4,
+       against 54.0, 52.5 and 51.7 dBc without skew. b1 (1.14, 0.78 and
+       0.51 ps) lay 141 to 173 degrees from b0 (0.70, 0.83 and 0.90 ps), so code 3
+       kept 35 % of b0 and the window row compared a cancellation peak with its
+       neighbours. At ss_cold code 4 read 72.9 dBc, a near-exact cancellation. A
+       3 dB window needs \|b1\| under about 0.17 \|b0\| at every code that can be
+       best.
+     - high
+     - b1 is cut at its causes (DR-25, DR-26). The trim bench runs a clean die
+       at the frozen code and its neighbours beside the eight skewed codes and
+       prints every code's complex image, b0, b1 and the skew leakage.
+     - trim_window at tt and ss_cold, project row skew_leakage.
+   * - DR-24
+     - At ss_cold a window started 10 ns later moved code 3 by 1.0 dB, because
+       the duty loop was still 4 to 8 mV from its final value at 24 to 26 ns. At
+       tt a half step, a tighter tolerance and a later window each moved the
+       code-3 image by 13 to 18 dB less than the row can see.
+     - medium
+     - The duty loop settles before the window at every corner (DR-27).
+     - Record of codes 2 to 4 at tt and ss_cold at half the maximum time step
+       and with the window 10 ns later, each within 0.5 dB (``make
+       trim-records``).
+   * - DR-25
+     - A master-LO device that turns off leaves its drain to charge through the
+       top device still on, in weak inversion, with a current near C nVt / t.
+       The divider edge then commutates part of it, so 10.2, 7.0 and 4.6 % of
+       the die's divider skew reached the output at codes 2, 3 and 4 at tt, and
+       15 % at code 2 at ss_cold. About 86 fF of each drain's 135 to 150 fF is
+       extracted wiring.
+     - high
+     - A reset device on every master-LO drain, from VDD, takes the released
+       drain's charge. Its gate line follows the opposite master-LO phase and
+       sits above the top-gate high, so the top pair carries only a small share.
+     - Project row skew_leakage (at most 1 %) at tt and ss_cold, then
+       trim_window.
+   * - DR-26
+     - Each trim unit was a MIM capacitor on a minimum inverter, so the step went
+       as C VDD / I: 41 to 49 ps at tt, 72 to 84 ps at ss_cold, 26 to 30 ps at
+       ff_cold. Codes 2 to 4 spanned 175 ps at ss_cold, against about 197 ps of
+       usable half-period, and the early codes fell where the released-drain
+       leak is largest.
+     - high
+     - A trim step that does not follow device strength, with the master-LO
+       replica changed to match.
+     - Project row trim_step_ss_cold (largest step at ss_cold at most 57 ps),
+       the step rows at tt, the sweeps of ``make trim-corners``.
+   * - DR-27
+     - At ss_cold the duty loop integrated the LO chain's start-up kick and then
+       unwound it: the sensed error was +119 mV at 6 ns and -4.2 mV at 26 ns, a
+       start-up of 26.8 ns. The chain alone settles within 2 mV in 11.5 ns. The
+       loop amplifier's tail sat in triode at the running common mode.
+     - medium
+     - The loop is held balanced while the chain starts, released by a timer
+       of kit devices in the buffer, and its amplifier tails stay saturated.
+     - duty_loop_startup at every corner and at the crossings, with
+       duty_loop_margin.
+   * - DR-28
+     - In a fresh clone ``make typical`` stopped because the drawn core had not
+       been built, and so did the other targets that simulate transistors.
+     - medium
+     - Every target that simulates transistors builds the core first.
+     - Each README command run in a fresh clone.
+   * - DR-29
+     - Over 100 samples at tt the worst carrier was -30.66 dBc, 29 samples lay
+       above -36 dBc, and a Rayleigh fit put 0.8 % of dies over -30 dBc. The 16
+       samples at ss_cold reached -30.77 dBc.
+     - medium
+     - Pending (production margins): the offset is to be cut at its largest
+       contributors, keeping the phase margin, with the row untrimmed.
+     - carrier_mismatch, ``make yield``. Pending as carrier_yield.
+   * - DR-30
+     - On a loaded machine CI's trim bench did not finish within its 20
+       minutes, because the trim and model benches started eight to eleven runs
+       each beside the benches of the sign-off run (30 to 38 runs on 8 cores).
+     - high
+     - The benches' own runs are held to the machine's cores, and the trim
+       bench's time-out is 60 minutes. Pending (production margins): the runs
+       of the whole sign-off run bounded together and its CPU time cut.
+     - CI wall time at every landing. Pending as ci_under_load.
