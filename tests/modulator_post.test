@@ -8,151 +8,7 @@ source $post
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] odel-modulator-[pid]]
 file mkdir $scratch
 
-namespace eval wave {
-    variable period [expr {1.0 / 14.3e6}]
-    variable master [expr {1.0 / 14.3e6 / 128}]
-    variable defaults {
-        samples 4096
-        start 25e-9
-        repeat_last 1
-        tones {65 {0.2 0.3}}
-        offset 0.0
-        vsup {1.8 0.0 3}
-        isup {0.012 0.0 3}
-        master_phase -3e-12
-        loi_delay 100e-12
-        loq_delay 200e-12
-        loi_moves {}
-        loq_moves {}
-        lo2_flat 0
-        rise 60e-12
-        lo2_rise {}
-        loi_rise {}
-        loq_rise {}
-        drift {}
-        columns {time vload vsup isup lo2_p lo2_n loi_p loi_n loq_p loq_n}
-        header {}
-    }
-}
-
-proc wave::db {ratio} {
-    expr {pow(10.0, $ratio / 20.0)}
-}
-
-# master-LO crossings as {time direction} pairs
-proc wave::master_edges {options} {
-    variable master
-    set start [dict get $options start]
-    set phase [dict get $options master_phase]
-    set edges {}
-    for {set m -3} {$m <= 131} {incr m} {
-        set rising [expr {$start + $phase + $m * $master}]
-        lappend edges [list $rising 1] [list [expr {$rising + $master / 2.0}] -1]
-    }
-    return $edges
-}
-
-# top-gate crossings after the master crossings of one direction
-proc wave::gate_edges {options opening delay moves} {
-    variable master
-    set start [dict get $options start]
-    set phase [dict get $options master_phase]
-    set edges {}
-    for {set m -3} {$m <= 131} {incr m} {
-        set from [expr {$start + $phase + $m * $master + ($opening < 0 ? $master / 2.0 : 0.0)}]
-        set shift [expr {[dict exists $moves $m] ? [dict get $moves $m] : $delay}]
-        lappend edges [list [expr {$from + $shift}] [expr {$m % 2 == 0 ? 1 : -1}]]
-    }
-    return [lsort -real -index 0 $edges]
-}
-
-# trapezoidal wave of +-1 through the crossings
-proc wave::square {times edges rise} {
-    set half [expr {$rise / 2.0}]
-    set values {}
-    set j 0
-    set last [expr {[llength $edges] - 1}]
-    foreach t $times {
-        while {$j < $last && [lindex $edges $j+1 0] <= $t} {
-            incr j
-        }
-        lassign [lindex $edges $j] at level
-        lassign [lindex $edges $j+1] next next_level
-        if {$t - $at < $half} {
-            lappend values [expr {$level * ($t - $at) / $half}]
-        } elseif {$next - $t < $half} {
-            lappend values [expr {$next_level * ($t - $next) / $half}]
-        } else {
-            lappend values [expr {double($level)}]
-        }
-    }
-    return $values
-}
-
-proc wave::write {path args} {
-    variable defaults
-    variable period
-    set options [dict merge $defaults $args]
-    dict with options {}
-
-    set rows [expr {$repeat_last ? $samples + 1 : $samples}]
-    set step [expr {$period / $samples}]
-    set two_pi [expr {2.0 * acos(-1.0)}]
-    set times {}
-    for {set n 0} {$n < $rows} {incr n} {
-        lappend times [expr {$start + $n * $step}]
-    }
-
-    foreach name {lo2_rise loi_rise loq_rise} {
-        if {[set $name] eq {}} {
-            set $name $rise
-        }
-    }
-    set master_wave [square $times [master_edges $options] $lo2_rise]
-    if {$lo2_flat} {
-        set master_wave [lrepeat $rows 0.5]
-    }
-    set loi_wave [square $times [gate_edges $options -1 $loi_delay $loi_moves] $loi_rise]
-    set loq_wave [square $times [gate_edges $options 1 $loq_delay $loq_moves] $loq_rise]
-
-    set lines [list [join [lmap column $columns {
-        expr {[dict exists $header $column] ? [dict get $header $column] : $column}
-    }] "  "]]
-    for {set n 0} {$n < $rows} {incr n} {
-        set t [lindex $times $n]
-        set fraction [expr {double($n) / $samples}]
-        set value(time) $t
-        set load $offset
-        foreach {bin tone} $tones {
-            lassign $tone amplitude phi
-            set load [expr {$load + $amplitude * cos($two_pi * $bin * $fraction + $phi)}]
-        }
-        set value(vload) $load
-        lassign $vsup dc ripple bin
-        set value(vsup) [expr {$dc + $ripple * cos($two_pi * $bin * $fraction)}]
-        lassign $isup dc ripple bin
-        set value(isup) [expr {$dc + $ripple * cos($two_pi * $bin * $fraction)}]
-        set s [lindex $master_wave $n]
-        set value(lo2_p) [expr {1.6 + 0.15 * $s}]
-        set value(lo2_n) [expr {1.6 - 0.15 * $s}]
-        set s [lindex $loi_wave $n]
-        set value(loi_p) [expr {1.8 + 0.15 * $s}]
-        set value(loi_n) [expr {1.8 - 0.15 * $s}]
-        set s [lindex $loq_wave $n]
-        set value(loq_p) [expr {1.8 + 0.15 * $s}]
-        set value(loq_n) [expr {1.8 - 0.15 * $s}]
-        foreach {gate volts} $drift {
-            set value($gate) [expr {$value($gate) + $volts * $fraction}]
-        }
-        set value(extra) [expr {0.3 + 0.15 * sin($two_pi * 1 * $fraction)}]
-        lappend lines [join [lmap column $columns {format "% .8e" $value($column)}] "  "]
-    }
-
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
-}
+source [file join $root tests wave.tcl]
 
 # returns {status figures spectrum output}
 proc run_post {path} {
@@ -227,7 +83,22 @@ test post-tones-5 {every figure is printed under its own name} -body {
     lassign [run_post [wave::write $scratch/names.txt]] status figures
     lsort [dict keys $figures]
 } -result [lsort {irr_dbc pout_dbm carrier_dbc cim3_dbc power_mw edge_margin_ps edge_margin_loi_ps
-    edge_margin_loq_ps td_loi_ps td_loq_ps edge_lo2_ps edge_top_ps}]
+    edge_margin_loq_ps td_loi_ps td_loq_ps edge_lo2_ps edge_top_ps image_re_ppm image_im_ppm}]
+
+test post-tones-6 {the image phasor against the wanted tone keeps its magnitude and phase} -body {
+    lassign [run_post [wave::write $scratch/phasor.txt tones $reference_tones]] status figures
+    set ratio [wave::db -35]
+    figure_check $figures [list image_re_ppm [expr {1e6 * $ratio * cos(0.8)}] \
+        image_im_ppm [expr {1e6 * $ratio * sin(0.8)}]] 2.0
+} -result {}
+
+test post-tones-7 {an image lagging the wanted tone gives a negative phase} -body {
+    set tones [list 65 {0.1 1.0} 63 [list [expr {0.1 * [wave::db -50]}] -0.5]]
+    lassign [run_post [wave::write $scratch/lagging.txt tones $tones]] status figures
+    set ratio [wave::db -50]
+    figure_check $figures [list image_re_ppm [expr {1e6 * $ratio * cos(-1.5)}] \
+        image_im_ppm [expr {1e6 * $ratio * sin(-1.5)}]] 0.5
+} -result {}
 
 # supply power
 
@@ -421,6 +292,23 @@ test post-proc-1 {amplitudes returns the single-sided peak of each bin} -body {
     }
     lmap {bin amplitude} [modulator::amplitudes $values {5 8 9}] {format %.6f $amplitude}
 } -result {0.250000 0.000000 0.100000}
+
+test post-proc-3 {phasors returns the cosine phase of each bin} -body {
+    set values {}
+    for {set n 0} {$n < 256} {incr n} {
+        lappend values [expr {0.25 * cos(2.0 * acos(-1.0) * 5 * $n / 256 + 0.4) + 0.1 * sin(2.0 * acos(-1.0) * 9 * $n / 256)}]
+    }
+    set expected [list 5 [list [expr {0.25 * cos(0.4)}] [expr {0.25 * sin(0.4)}]] 9 {0.0 -0.1}]
+    set wrong 0
+    foreach {bin phasor} [modulator::phasors $values {5 9}] {
+        foreach part $phasor known [dict get $expected $bin] {
+            if {![near $part $known 1e-9]} {
+                incr wrong
+            }
+        }
+    }
+    set wrong
+} -result 0
 
 test post-proc-2 {dbm of 1 V peak into 100 ohm} -body {
     format %.3f [modulator::dbm 1.0]
