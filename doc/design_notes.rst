@@ -500,3 +500,54 @@ Datasheet data stopped at a missed row
 stopped after the trim sweep at tt, whose window row is unmet. Each run's status is
 now printed and the recipe goes on, and benches/datasheet_data.tcl fails on any
 figure or file that a run did not write.
+
+Trim step followed device strength
+----------------------------------
+
+Each trim unit was a MIM capacitor on the output of a minimum inverter, so the
+step went as C VDD / I and grew from 41 to 49 ps at tt to 72 to 84 ps at ss_cold
+(trim bench, extracted core). Two replacements that keep CMOS stages were tried
+in scratch decks of one drive chain (schematic, build/explore):
+
+- an inverter starved by mirrored IBIAS current, with the capacitors on its
+  output: the node itself moved 33 ps a unit at tt and 45 ps at ss_cold, but the
+  chain moved 43 and 64 ps, because the inverter after it answers the slower ramp
+  with a delay that follows device strength;
+- res_high_po between a strong inverter and the capacitors: 1.4 to 1.6 times the
+  tt step at ss_cold, for the same reason.
+
+The trim now sits on five current-steering stages between the latches and the
+converters. Their outputs cross at their common mode, so no inverter threshold
+enters the step, and the last stage carries no trim, so the converters see the
+same edge at every code. With res_high_po loads the step still grew 1.3 times at
+ss_cold (steps of 43.5 to 50.1 ps at tt and 44.2 to 61.2 ps at ss_cold), because
+the kit's slow corner raises res_high_po by 9.5 % and the MIM capacitance by 18 %.
+The loads are now n diffusion, which falls by 8 % at ss_cold. Figures are from
+the LO-chain bench run once a code (extracted core, LO blocks as schematics,
+build/lc_cml5_tt and build/sweep/cml5_tt, and the same at ss_cold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - steps, codes 0 to 7 (ps)
+     - codes 2, 3, 4 (ps)
+     - duty error (ps)
+   * - tt
+     - 47.8, 43.8, 47.8, 48.6, 41.9, 36.1, 41.6
+     - 130.5, 178.4, 227.0
+     - 0.45
+   * - ss_cold
+     - 51.9, 48.0, 52.1, 53.4, 44.9, 37.9, 44.0
+     - 147.0, 199.0, 252.4
+     - 0.97
+
+Not fixed. The step from code 5 to 6 reads 36.1 ps at tt, under the 40 ps of
+the specification, because a stage that already carries one unit of the upper
+bit gives less delay for its second unit. A 4.2 kohm load with larger capacitors
+did not change that (35.9 ps, build/sweep/cml7_tt) and raised the duty error at
+ss_cold to 2.3 ps. The copy in the master-LO chain runs at 1.83 GHz, where a
+stage's time constant is near a quarter period, so it compresses its load more
+than the divider does and code 3 lands at 178 ps at tt and 199 ps at ss_cold
+instead of 143 and 150 ps. A 13 % larger copy load brought code 3 to 157 and
+175 ps but left the duty loop 3.8 ps off at ss_cold (build/lc_final_ss_cold).
