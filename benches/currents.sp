@@ -7,10 +7,12 @@ Odel supply current of each block, whole macro at the modulator bench's drive
 VDDBIAS VDD_BIAS 0 {vdd}
 VDDLOBUF VDD_LOBUF 0 {vdd}
 VDDDIV VDD_DIV 0 {vdd}
+VDDRESET VDD_RESET 0 {vdd}
 VDDOPAMP VDD_OPAMP 0 {vdd}
 VDDCORE VDD_CORE 0 {vdd}
 XBIAS VDD_BIAS 0 IBIAS EN VBN VB_LO2 VB_TOP ENB odel_bias
-XLOBUF VDD_LOBUF 0 LO_P LO_N VBN VB_LO2 VB_TOP ENB CK_P CK_N LO2_P LO2_N RST_A RST_B odel_lobuf
+XLOBUF VDD_LOBUF 0 LO_P LO_N VBN VB_LO2 ENB CK_P CK_N LO2_P LO2_N CONV_P CONV_N odel_lobuf
+XRESET VDD_RESET 0 CONV_P CONV_N VB_TOP RST_A RST_B odel_reset
 XDIV VDD_DIV 0 CK_P CK_N VBN VB_TOP ENB TRIM0 TRIM1 TRIM2 LOI_P LOI_N LOQ_P LOQ_N odel_div2
 XOPIP VDD_OPAMP 0 BB_IP SRC_IP GATE_IP VBN ENB odel_opamp
 XOPIN VDD_OPAMP 0 BB_IN SRC_IN GATE_IN VBN ENB odel_opamp
@@ -22,15 +24,17 @@ XTANK VDD_CORE OUT_P OUT_N RF_P RF_N 0 odel_tank
 RLOAD RF_P RF_N 100
 .ic v(xdiv.m_p)={vdd} v(xdiv.m_n)={vdd - 0.4}
 
-.save i(VDDBIAS) i(VDDLOBUF) i(VDDDIV) i(VDDOPAMP) i(VDDCORE)
+.save i(VDDBIAS) i(VDDLOBUF) i(VDDDIV) i(VDDRESET) i(VDDOPAMP) i(VDDCORE)
 .option method=gear
 .control
 tran 2p 44.9301n 25n 10p
-foreach source vddbias vddlobuf vdddiv vddopamp vddcore
+foreach source vddbias vddlobuf vdddiv vddreset vddopamp vddcore
 let current = -1000 * mean(i($source))
 echo "block $source $&current mA"
 end
 let lo_ma = -1000 * (mean(i(vddlobuf)) + mean(i(vdddiv)))
 echo "lo_ma = $&lo_ma"
+let reset_ma = -1000 * mean(i(vddreset))
+echo "reset_ma = $&reset_ma"
 .endc
 .end

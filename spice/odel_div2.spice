@@ -31,12 +31,11 @@ XRSN VDD S_N VSS sky130_fd_pr__res_high_po w=2 l=8 $ matches XRSP
 * delay trim
 * Each step is a resistor and a MIM capacitor on a current-steering stage, so it
 * follows R and C rather than device strength, and the outputs cross at their
-* common mode, so no inverter threshold enters it. The code is spread over four
-* stages with at most two units a node, because a node of three units no longer
-* settles within a half period and compresses the step, and the upper bits share
-* stages so that each bit sees the same mix of stages over the corners. The last
-* stage carries no trim, so the converter's input edge does not change with the
-* code. The lobuf master-lo chain carries a copy of these stages.
+* common mode, so no inverter threshold enters it. Every bit has stages of its
+* own, because a unit added to a node that already carries one settles less
+* within a half period and gave a short step. The last stage carries no trim,
+* so the converter's input edge does not change with the code. The lobuf
+* master-lo chain carries a copy of these stages.
 XMIAT IA_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one and a half units, 75 uA
 XMIAP IA_N M_P IA_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switches fully on a latch swing
 XMIAN IA_P M_N IA_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMIAP
@@ -46,10 +45,6 @@ XCT0IAP IA_P T0IA_P sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
 XSW0IAP T0IA_P TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
 XCT0IAN IA_N T0IA_N sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
 XSW0IAN T0IA_N TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
-XCT2IAP IA_P T2IA_P sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
-XSW2IAP T2IA_P TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
-XCT2IAN IA_N T2IA_N sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
-XSW2IAN T2IA_N TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
 XMIBT IB_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one and a half units, 75 uA
 XMIBP IB_N IA_P IB_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switches fully on a latch swing
 XMIBN IB_P IA_N IB_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMIBP
@@ -59,10 +54,6 @@ XCT1IBP IB_P T1IB_P sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
 XSW1IBP T1IB_P TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
 XCT1IBN IB_N T1IB_N sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
 XSW1IBN T1IB_N TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
-XCT2IBP IB_P T2IB_P sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
-XSW2IBP T2IB_P TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
-XCT2IBN IB_N T2IB_N sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
-XSW2IBN T2IB_N TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
 XMICT IC_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one and a half units, 75 uA
 XMICP IC_N IB_P IC_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switches fully on a latch swing
 XMICN IC_P IB_N IC_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMICP
@@ -72,24 +63,29 @@ XCT1ICP IC_P T1IC_P sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
 XSW1ICP T1IC_P TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
 XCT1ICN IC_N T1IC_N sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
 XSW1ICN T1IC_N TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
-XCT2ICP IC_P T2IC_P sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
-XSW2ICP T2IC_P TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
-XCT2ICN IC_N T2IC_N sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
-XSW2ICN T2IC_N TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
 XMIDT ID_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one and a half units, 75 uA
 XMIDP ID_N IC_P ID_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switches fully on a latch swing
 XMIDN ID_P IC_N ID_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMIDP
 XRIDP VDD ID_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ 5.6 kohm of n diffusion, which falls at ss_cold where the MIM capacitance rises
 XRIDN VDD ID_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ matches XRIDP
-XCT2IDP ID_P T2ID_P sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
-XSW2IDP T2ID_P TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
-XCT2IDN ID_N T2ID_N sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
-XSW2IDN T2ID_N TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
+XCT2IDP ID_P T2ID_P sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ two trim units and 8 % for the slower settling of a doubled node
+XSW2IDP T2ID_P TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim switch, two units
+XCT2IEP IE_P T2IE_P sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ two trim units and 8 % for the slower settling of a doubled node
+XSW2IEP T2IE_P TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim switch, two units
+XCT2IDN ID_N T2ID_N sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ two trim units and 8 % for the slower settling of a doubled node
+XSW2IDN T2ID_N TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim switch, two units
+XCT2IEN IE_N T2IE_N sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ two trim units and 8 % for the slower settling of a doubled node
+XSW2IEN T2IE_N TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim switch, two units
 XMIET IE_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one and a half units, 75 uA
 XMIEP IE_N ID_P IE_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switches fully on a latch swing
 XMIEN IE_P ID_N IE_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMIEP
-XRIEP VDD IE_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ 5.6 kohm, full swing into the converters
+XRIEP VDD IE_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ 5.6 kohm of n diffusion, which falls at ss_cold where the MIM capacitance rises
 XRIEN VDD IE_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ matches XRIEP
+XMIFT IF_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one and a half units, 75 uA
+XMIFP IF_N IE_P IF_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switches fully on a latch swing
+XMIFN IF_P IE_N IF_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMIFP
+XRIFP VDD IF_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ 5.6 kohm, full swing into the converters
+XRIFN VDD IF_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ matches XRIFP
 
 XMQAT QA_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one and a half units, 75 uA
 XMQAP QA_N S_P QA_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switches fully on a latch swing
@@ -100,10 +96,6 @@ XCT0QAP QA_P T0QA_P sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
 XSW0QAP T0QA_P TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
 XCT0QAN QA_N T0QA_N sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
 XSW0QAN T0QA_N TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
-XCT2QAP QA_P T2QA_P sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
-XSW2QAP T2QA_P TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
-XCT2QAN QA_N T2QA_N sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
-XSW2QAN T2QA_N TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
 XMQBT QB_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one and a half units, 75 uA
 XMQBP QB_N QA_P QB_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switches fully on a latch swing
 XMQBN QB_P QA_N QB_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMQBP
@@ -113,10 +105,6 @@ XCT1QBP QB_P T1QB_P sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
 XSW1QBP T1QB_P TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
 XCT1QBN QB_N T1QB_N sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
 XSW1QBN T1QB_N TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
-XCT2QBP QB_P T2QB_P sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
-XSW2QBP T2QB_P TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
-XCT2QBN QB_N T2QB_N sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
-XSW2QBN T2QB_N TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
 XMQCT QC_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one and a half units, 75 uA
 XMQCP QC_N QB_P QC_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switches fully on a latch swing
 XMQCN QC_P QB_N QC_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMQCP
@@ -126,27 +114,32 @@ XCT1QCP QC_P T1QC_P sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
 XSW1QCP T1QC_P TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
 XCT1QCN QC_N T1QC_N sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
 XSW1QCN T1QC_N TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
-XCT2QCP QC_P T2QC_P sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
-XSW2QCP T2QC_P TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
-XCT2QCN QC_N T2QC_N sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
-XSW2QCN T2QC_N TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
 XMQDT QD_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one and a half units, 75 uA
 XMQDP QD_N QC_P QD_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switches fully on a latch swing
 XMQDN QD_P QC_N QD_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMQDP
 XRQDP VDD QD_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ 5.6 kohm of n diffusion, which falls at ss_cold where the MIM capacitance rises
 XRQDN VDD QD_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ matches XRQDP
-XCT2QDP QD_P T2QD_P sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
-XSW2QDP T2QD_P TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
-XCT2QDN QD_N T2QD_N sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 $ one trim unit
-XSW2QDN T2QD_N TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, under 5 ps with its capacitor
+XCT2QDP QD_P T2QD_P sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ two trim units and 8 % for the slower settling of a doubled node
+XSW2QDP T2QD_P TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim switch, two units
+XCT2QEP QE_P T2QE_P sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ two trim units and 8 % for the slower settling of a doubled node
+XSW2QEP T2QE_P TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim switch, two units
+XCT2QDN QD_N T2QD_N sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ two trim units and 8 % for the slower settling of a doubled node
+XSW2QDN T2QD_N TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim switch, two units
+XCT2QEN QE_N T2QE_N sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ two trim units and 8 % for the slower settling of a doubled node
+XSW2QEN T2QE_N TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim switch, two units
 XMQET QE_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one and a half units, 75 uA
 XMQEP QE_N QD_P QE_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switches fully on a latch swing
 XMQEN QE_P QD_N QE_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMQEP
-XRQEP VDD QE_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ 5.6 kohm, full swing into the converters
+XRQEP VDD QE_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ 5.6 kohm of n diffusion, which falls at ss_cold where the MIM capacitance rises
 XRQEN VDD QE_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ matches XRQEP
+XMQFT QF_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one and a half units, 75 uA
+XMQFP QF_N QE_P QF_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switches fully on a latch swing
+XMQFN QF_P QE_N QF_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMQFP
+XRQFP VDD QF_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ 5.6 kohm, full swing into the converters
+XRQFN VDD QF_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ matches XRQFP
 
 * in-phase drive, positive side
-XCCIP IE_P CI_P sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
+XCCIP IF_P CI_P sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
 XRCIP CI_P BI_P VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm to a quiet node, as in the master-lo drive
 XRBIP I0_P BI_P VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ 50 kohm, self bias at the trip point
 XCBIP BI_P VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 20 fF, keeps the inverted output off the input
@@ -167,7 +160,7 @@ XCOIP I10_P LOI_P sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 99 fF, the top-gate h
 XROIP LOI_P VB_TOP VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 3.5 ns with the gate load
 
 * in-phase drive, negative side
-XCCIN IE_N CI_N sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
+XCCIN IF_N CI_N sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
 XRCIN CI_N BI_N VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm to a quiet node, as in the master-lo drive
 XRBIN I0_N BI_N VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ 50 kohm, self bias at the trip point
 XCBIN BI_N VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 20 fF, keeps the inverted output off the input
@@ -188,7 +181,7 @@ XCOIN I10_N LOI_N sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 99 fF, the top-gate h
 XROIN LOI_N VB_TOP VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 3.5 ns with the gate load
 
 * quadrature drive, positive side
-XCCQP QE_P CQ_P sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
+XCCQP QF_P CQ_P sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
 XRCQP CQ_P BQ_P VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm to a quiet node, as in the master-lo drive
 XRBQP Q0_P BQ_P VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ 50 kohm, self bias at the trip point
 XCBQP BQ_P VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 20 fF, keeps the inverted output off the input
@@ -209,7 +202,7 @@ XCOQP Q10_P LOQ_P sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 99 fF, the top-gate h
 XROQP LOQ_P VB_TOP VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 3.5 ns with the gate load
 
 * quadrature drive, negative side
-XCCQN QE_N CQ_N sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
+XCCQN QF_N CQ_N sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
 XRCQN CQ_N BQ_N VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm to a quiet node, as in the master-lo drive
 XRBQN Q0_N BQ_N VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ 50 kohm, self bias at the trip point
 XCBQN BQ_N VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 20 fF, keeps the inverted output off the input

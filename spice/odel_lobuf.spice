@@ -1,6 +1,6 @@
 * odel lobuf: master-lo buffer, quadrature split, master-lo gate drivers
 
-.subckt odel_lobuf VDD VSS LO_P LO_N VBN VB_LO2 VB_TOP ENB CK_P CK_N LO2_P LO2_N RST_A RST_B
+.subckt odel_lobuf VDD VSS LO_P LO_N VBN VB_LO2 ENB CK_P CK_N LO2_P LO2_N V0_P V0_N
 
 * local enable
 XMENLP ENL ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
@@ -92,54 +92,70 @@ XCRP REP_P VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ stands for the hold and 
 XCRN REP_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ matches XCRP
 
 * delay trim copy
-* The divider's trim stages with the code 3 load spread evenly over the loaded
+* The divider's trim stages with the code 3 load spread evenly over the trimmed
 * ones, because the copy runs at 1.83 GHz, where whole units on single nodes
-* compress the delay more than in the divider.
+* compress the delay more than in the divider. One stage more than the divider
+* puts the master-LO edge later, so that code 3 sits near the middle of the
+* master-LO half-period, and it follows R and C as the trim step does.
 XMTAT TA_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the divider trim stage
 XMTAP TA_N REP_P TA_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the divider trim stage
 XMTAN TA_P REP_N TA_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMTAP
 XRTAP VDD TA_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ same as the divider trim stage
 XRTAN VDD TA_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ matches XRTAP
-XCTAP TA_P UA_P sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12 $ share of the code 3 load
+XCTAP TA_P UA_P sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ share of the code 3 load
 XSWTAP UA_P VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
-XCTAN TA_N UA_N sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12 $ share of the code 3 load
+XCTAN TA_N UA_N sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ share of the code 3 load
 XSWTAN UA_N VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
 XMTBT TB_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the divider trim stage
 XMTBP TB_N TA_P TB_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the divider trim stage
 XMTBN TB_P TA_N TB_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMTBP
 XRTBP VDD TB_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ same as the divider trim stage
 XRTBN VDD TB_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ matches XRTBP
-XCTBP TB_P UB_P sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12 $ share of the code 3 load
+XCTBP TB_P UB_P sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ share of the code 3 load
 XSWTBP UB_P VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
-XCTBN TB_N UB_N sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12 $ share of the code 3 load
+XCTBN TB_N UB_N sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ share of the code 3 load
 XSWTBN UB_N VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
 XMTCT TC_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the divider trim stage
 XMTCP TC_N TB_P TC_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the divider trim stage
 XMTCN TC_P TB_N TC_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMTCP
 XRTCP VDD TC_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ same as the divider trim stage
 XRTCN VDD TC_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ matches XRTCP
-XCTCP TC_P UC_P sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12 $ share of the code 3 load
+XCTCP TC_P UC_P sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ share of the code 3 load
 XSWTCP UC_P VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
-XCTCN TC_N UC_N sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12 $ share of the code 3 load
+XCTCN TC_N UC_N sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ share of the code 3 load
 XSWTCN UC_N VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
 XMTDT TD_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the divider trim stage
 XMTDP TD_N TC_P TD_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the divider trim stage
 XMTDN TD_P TC_N TD_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMTDP
 XRTDP VDD TD_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ same as the divider trim stage
 XRTDN VDD TD_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ matches XRTDP
-XCTDP TD_P UD_P sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12 $ share of the code 3 load
+XCTDP TD_P UD_P sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ share of the code 3 load
 XSWTDP UD_P VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
-XCTDN TD_N UD_N sky130_fd_pr__cap_mim_m3_1 w=2.12 l=2.12 $ share of the code 3 load
+XCTDN TD_N UD_N sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ share of the code 3 load
 XSWTDN UD_N VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
 XMTET TE_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the divider trim stage
 XMTEP TE_N TD_P TE_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the divider trim stage
 XMTEN TE_P TD_N TE_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMTEP
 XRTEP VDD TE_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ same as the divider trim stage
 XRTEN VDD TE_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ matches XRTEP
+XCTEP TE_P UE_P sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ share of the code 3 load
+XSWTEP UE_P VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
+XCTEN TE_N UE_N sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ share of the code 3 load
+XSWTEN UE_N VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
+XMTFT TF_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the divider trim stage
+XMTFP TF_N TE_P TF_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the divider trim stage
+XMTFN TF_P TE_N TF_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMTFP
+XRTFP VDD TF_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ same as the divider last stage
+XRTFN VDD TF_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ matches XRTFP
+XMTGT TG_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the divider trim stage
+XMTGP TG_N TF_P TG_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one stage more than the divider
+XMTGN TG_P TF_N TG_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMTGP
+XRTGP VDD TG_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ one stage more than the divider
+XRTGN VDD TG_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ matches XRTGP
 
 * master-lo drive, positive side
 * Stage for stage a copy of the divider drive chain.
-XCCVP TE_P CV_P sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
+XCCVP TG_P CV_P sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
 XRCVP CV_P B_P VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm to a quiet node, input pole near 200 MHz
 XRBP V0_P B_P VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ 50 kohm, self bias at the trip point
 XCBP B_P VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 20 fF, keeps the inverted output off the input
@@ -164,7 +180,7 @@ XROVP LO2_P VB_LO2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 4 ns wi
 * Both converter inputs see 10 kohm to a filtered bias node, so the two coupling
 * networks lead alike. A correction resistor on one input alone would lead that
 * side's edges by several ps and skew the pair.
-XCCVN TE_N CV_N sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
+XCCVN TG_N CV_N sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
 XRCVN CV_N B_N VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ matches XRCVP
 XRBN V0_N B_N VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ matches XRBP
 XCBN B_N VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ matches XCBP
@@ -218,32 +234,5 @@ XCDC VC VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, dominant pole of the lo
 * route to the drawn core
 CW_LO2_P LO2_P VSS 20f $ wire load, about 100 um to the core edge
 CW_LO2_N LO2_N VSS 20f $ wire load, about 100 um to the core edge
-
-* released-drain reset drive
-* Each reset line follows the master-LO gate of the opposite side and is coupled
-* onto the top-gate bias with more swing than the top gates, so its high level
-* stays above theirs at every corner and the reset devices, not the top pairs,
-* charge a released master-LO drain. The chain starts one stage ahead of the
-* master-LO drivers, so a reset line is high before its drain is released, and
-* taps the converter with a minimum inverter, because load on the chain delays
-* the master LO against the divider.
-XMTNA RT_A V0_P VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum tap, a light load on the converter
-XMTPA RT_A V0_P VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ minimum tap
-XMSNA RS_A RT_A VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as the taper
-XMSPA RS_A RT_A VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as the taper
-XMRNA RD_A RS_A VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the master-LO driver
-XMRPA RD_A RS_A VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ same as the master-LO driver
-XCRA RD_A RST_A sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 250 fF, about 1.1 V of swing on the reset gates, 0.12 V above the top-gate high at tt
-XRRA RST_A VB_TOP VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm to the top-gate bias, as the top gates
-XMTNB RT_B V0_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XMTNA
-XMTPB RT_B V0_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ matches XMTPA
-XMSNB RS_B RT_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches XMSNA
-XMSPB RS_B RT_B VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XMSPA
-XMRNB RD_B RS_B VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMRNA
-XMRPB RD_B RS_B VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ matches XMRPA
-XCRB RD_B RST_B sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ matches XCRA
-XRRB RST_B VB_TOP VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ matches XRRA
-CW_RST_A RST_A VSS 20f $ wire load, about 100 um to the core edge
-CW_RST_B RST_B VSS 20f $ wire load, about 100 um to the core edge
 
 .ends odel_lobuf
