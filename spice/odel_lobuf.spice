@@ -142,8 +142,6 @@ XROVP LO2_P VB_LO2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 4 ns wi
 XCCVN REP_N CV_N sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
 XRCVN CV_N B_N VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ matches XRCVP
 XRBN V0_N B_N VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ matches XRBP
-XRDVN B_N VR VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ matches XRDVP
-XCDR VR VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ matches XCDC
 XCBN B_N VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ matches XCBP
 XMV0NN V0_N CV_N V0F_N VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ converter, lvt keeps gain at 1.62 V and -40 C
 XMV0FN V0F_N ENL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ power-down footer, three times the converter
@@ -216,14 +214,16 @@ XMEN E_A S_N E_T VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58
 XMEP VR S_P E_T VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMDP
 XMELA E_A E_A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMDLA
 XMELB VR E_A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMDLA
+XCDR VR VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ matches XCDC
+XRDVN B_N VR VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ matches XRDVP, on the negative converter's bias node
 
 * loop hold while the chain starts
-* Until the timer has counted about 8 ns of master LO, the two loop nodes are tied
-* together, where the crossed amplifiers' currents cancel. The loop then starts
-* from no correction once the chain has settled, instead of integrating the
-* chain's start-up. The two driver outputs sit at the same level whenever the LO
-* stands still, so the timer runs only on a running chain, after power-up, enable
-* or a late LO.
+* Until the timer has counted about 8 ns of master LO, the amplifiers' inputs are
+* shorted and the two loop nodes are tied together. The loop then starts from no
+* correction once the chain has settled, instead of integrating the chain's
+* start-up. The two driver outputs sit at the same level whenever the LO stands
+* still, so the timer runs only on a running chain, after power-up, enable or a
+* late LO.
 XMIVP V11_P V10_P VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the driver
 XMIPP V11_P V10_P VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ minimum, light load on the driver
 XMIVN V11_N V10_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XMIVP
@@ -233,7 +233,7 @@ XMTAN TIMER_A V11_N TIMER_F VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 XMTBN TIMER_R V10_N TIMER_B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the other half-period, matches XMTAP
 XMTBP TIMER_B V11_P TIMER_F VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XMTAN
 XMTF TIMER_F ENL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ no current in power-down, where the two sides differ
-XRTD TIMER TIMER_R VSS sky130_fd_pr__res_high_po w=0.35 l=5.75 $ 6 kohm, sets the hold with XCTM and the switches
+XRTD TIMER TIMER_R VSS sky130_fd_pr__res_high_po w=0.35 l=6.7 $ 7 kohm, sets the hold with XCTM and the switches
 XRTU VDD TIMER VSS sky130_fd_pr__res_high_po w=0.35 l=385 $ 400 kohm, resets the timer when the LO stops, 4 uA while running
 XCTM VDD TIMER sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 0.31 pF, to VDD so that power-up starts held
 XMHNB HOLD_B TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
@@ -242,6 +242,8 @@ XMHN HOLD HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XMHP HOLD HOLD_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ static logic
 XMHTN VC HOLD VR VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few kohm against the 1 pF, about 1 mV of injected charge
 XMHTP VC HOLD_B VR VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt, carries the hold near mid-supply at 1.62 V and -40 C
+XMHSN S_P HOLD S_N VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds both amplifiers balanced, so their saturated currents cannot split the tied nodes
+XMHSP S_P HOLD_B S_N VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt, same
 
 * route to the drawn core
 CW_LO2_P LO2_P VSS 20f $ wire load, about 100 um to the core edge
