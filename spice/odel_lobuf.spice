@@ -203,13 +203,13 @@ XRSAN V10_N SA_N VSS sky130_fd_pr__res_high_po w=0.7 l=9.2 $ matches XRSAP
 XCSAN SA_N VSS sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 $ matches XCSAP
 XRSBN SA_N S_N VSS sky130_fd_pr__res_high_po w=0.35 l=7.4 $ matches XRSBP
 XCSBN S_N VSS sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ matches XCSBP
-XMDT D_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter mirror unit, 12.5 uA
+XMDT D_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a sixth of a mirror unit, 8.3 uA, so that the two amplifiers together keep the single amplifier's loop gain
 XMDP D_A S_P D_T VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, 4 um2 for a small offset
 XMDN VC S_N D_T VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMDP
 XMDLA D_A D_A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, lvt so that its diode sits near the output level and the pair stays in saturation at -40 C
 XMDLB VC D_A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMDLA
 XCDC VC VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, dominant pole of the loop
-XMET E_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMDT
+XMET E_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMDT
 XMEN E_A S_N E_T VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMDP, inputs crossed
 XMEP VR S_P E_T VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMDP
 XMELA E_A E_A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMDLA
