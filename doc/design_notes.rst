@@ -384,9 +384,10 @@ bench, extracted core).
 Duty-loop start-up over 20 ns at the slow corners
 -------------------------------------------------
 
-Not fixed. The duty-loop bench at ss_cold reads 26.8 ns against 20 ns. Runs of the
-same deck at ss_cold with more nodes saved, on netlist copies changed by hand
-(extracted core, the rest schematic), show two causes:
+The duty-loop bench read 26.8 ns at ss_cold and 25.1 ns at ss_hot against 20 ns,
+and 20.2 and 24.0 ns at the crossings ff_hot_lv and ff_hot_rhigh (extracted
+core, the rest schematic). Runs of the same deck at ss_cold with more nodes
+saved, on netlist copies changed by hand, showed two causes:
 
 - The chain itself settles slowly. With the loop node held at its settled 0.760 V
   the sensed error falls from 54 mV at 3.3 ns to within 2 mV of its final value
@@ -402,7 +403,8 @@ same deck at ss_cold with more nodes saved, on netlist copies changed by hand
 The loop itself follows a disturbance fully: after the bench's step the two sense
 nodes end within 1.2 mV of their error before it.
 
-Attempts, each the duty-loop bench at ss_cold (start-up, phase margin):
+Attempts that did not land, each the duty-loop bench at ss_cold (start-up, phase
+margin):
 
 - loop capacitor 0.5 pF: 15.8 degrees; 0.7 pF: 26.2 ns and 61 degrees (21.9 ns at
   ss_hot); 1 pF, the design as built: 26.8 ns and 72.8 degrees;
@@ -417,11 +419,122 @@ Attempts, each the duty-loop bench at ss_cold (start-up, phase margin):
   21.9 ns, 64.5 degrees, 1.8 mV of error left before the step; with 2/0.5 pair
   devices: 25.7 ns and 35.9 degrees;
 - amplifier input pair 8/0.5 in place of 4/1: 26.8 ns, 60.6 degrees, 8.1 mV of
-  error left before the step.
+  error left before the step;
+- the loop node tied to the amplifier's mirror diode until a timer released it:
+  27.9 ns, 71.9 degrees (build/h1_ss_cold). The loop node settles about 40 mV above
+  the amplifier's balanced level, so the hold started it no closer;
+- the negative converter's bias node tied by a matching 50 kohm to the mirror
+  diode, with the same hold: 25.1 ns, 70.0 degrees (deck copy, build/x/h2_ssc). The
+  chain's start-up error now died out within 10 ns, so most of it had come from
+  the two converters' unlike bias networks. At ff_hot, however, the diode sits at
+  1.43 V against a converter bias of 0.90 V. The operating point holds both sense
+  nodes at 0 V with the amplifier off, the pull held both converters off, and the
+  master-LO gates never switched (build/x/h2_ffh);
+- a dummy loop node of 1 pF on a matching 50 kohm to the negative converter's bias
+  node, tied to the loop node during the hold, with the amplifier inputs shorted:
+  15.3 ns at ss_cold (build/x/h3_ssc), 18.0 ns at ss_hot (build/h4_ss_hot) and
+  19.7 ns at ff_hot_rhigh (build/h4_ff_hot_rhigh). At the fast hot corners the
+  amplifier's output must sit 0.5 V under its balanced level (0.90 against
+  1.41 V at ff_hot), which costs -9.3 mV of sensed error, and the loop built that
+  error up after the release. Correction resistors of 100 kohm on both bias nodes
+  cut it to -6.7 mV but gave 20.8 ns and 59.5 degrees at ff_hot_rhigh
+  (build/h5_ff_hot_rhigh);
+- the crossed amplifiers below with the hold tying the two loop nodes but leaving
+  the inputs free: 16.4 ns at ss_cold and 21.9 ns at ss_hot (build/c2_dutyloop_ss_cold,
+  build/c2_dutyloop_ss_hot). During the chain's start-up the two amplifiers
+  saturate in opposite directions, and their currents through the tie's few
+  kohm set the two loop nodes apart.
 
-None of these landed. The pair correction with faster converter bias networks
-(lower self-bias resistors) is the next step; it moves the master-LO edges against
-the divider's and needs the trim sweep again.
+- the crossed amplifiers below on 12.5 uA tails each: 13.1 ns at ss_cold, but
+  47.1 degrees at ss_cold_rlow against 57.9 degrees for the design as built
+  (build/c3_dutyloop_ss_cold_rlow, build/b_rlow). Two amplifiers at half the
+  current have about 1.4 times the single amplifier's transconductance.
+
+The loop now has two amplifiers with crossed inputs, each on an 8.3 uA tail. The
+first drives the positive converter's bias node from the 1 pF loop node through
+50 kohm as before, and the second drives the negative converter's bias node from a
+second 1 pF node through a matching 50 kohm. Both converters see the same network,
+so the chain starts up alike on both sides, and both amplifiers sit at the same
+output level when the error is zero, so the loop holds no systematic error. A timer
+holds the loop while the chain starts. It shorts the amplifier inputs and ties the
+two loop nodes together, so that the loop starts from no correction once the chain
+has settled. The timer's 0.31 pF is discharged through 7 kohm only while the two
+driver outputs differ, so it runs on a running master LO whatever the start
+(operating point, power-up, enable or a late LO). It releases the hold after
+about 3.3 ns at ff_cold, 4.4 ns at ff_hot, 5.9 ns at tt, 8.5 ns at ss_cold_rlow
+and 11.5 ns at ss_cold (build/v_dutyloop, build/c4_rlow, and deck copies
+build/x/h8_ffh and build/x/h8_tt). While the inputs are shorted
+the bench reads only a fraction of the chain's error at the sense nodes, so the
+start-up figure is set by the periods after the release.
+
+The duty-loop bench then reads as follows (extracted core, the rest schematic).
+The figures before the change are those of the design as built, from the sign-off
+run and ``make crossed`` where no run folder is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Start-up before
+     - Start-up after
+     - Phase margin after
+     - Run folder after
+   * - tt
+     - 19.7 ns
+     - 7.1 ns
+     - 66.1 deg
+     - build/v_dutyloop
+   * - ss_cold
+     - 26.8 ns (build/base_ss_cold)
+     - 13.7 ns
+     - 67.5 deg
+     - build/v_dutyloop
+   * - ss_hot
+     - 25.1 ns (build/base_ss_hot)
+     - 11.5 ns
+     - 65.4 deg
+     - build/v_dutyloop
+   * - ff_cold
+     - not rerun
+     - 16.4 ns
+     - 71.0 deg
+     - build/v_dutyloop
+   * - ff_hot
+     - not rerun
+     - 12.6 ns
+     - 72.6 deg
+     - build/v_dutyloop
+   * - ss_cold_hv
+     - 19.1 ns
+     - 11.5 ns
+     - 63.8 deg
+     - build/c4_hv
+   * - ff_hot_lv
+     - 20.2 ns
+     - 14.8 ns
+     - 70.5 deg
+     - build/v_dutyloop_x
+   * - ff_hot_rhigh
+     - 24.0 ns
+     - 7.1 ns
+     - 61.7 deg
+     - build/v_dutyloop_x
+   * - ss_cold_rlow
+     - 18.6 ns, 57.9 deg (build/b_rlow)
+     - 18.6 ns
+     - 66.3 deg
+     - build/c4_rlow
+
+At ss_cold_rlow and ff_cold the release itself disturbs the sensed error by 14 to
+17 mV for about two master periods, and the loop integrates part of it, so the
+error dips by 3.5 to 4.2 mV and takes 10 to 13 ns after the release to come back
+within 2 mV. A gentler
+release (the input short opened a little before the loop nodes) is the next step
+if that margin is needed.
+
+The amplifiers' tails are still in triode at ss_cold (tail node 0.166 V at 0.80 V
+of sense level, deck copy build/x/h6_ssc with 12.5 uA tails). Both amplifiers share that state, so it no longer moves the loop's
+starting point, and it only lowers the loop gain there.
 
 Model bench steps read as zero
 ------------------------------

@@ -218,7 +218,7 @@ XCDR VR VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ matches XCDC
 XRDVN B_N VR VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ matches XRDVP, on the negative converter's bias node
 
 * loop hold while the chain starts
-* Until the timer has counted about 8 ns of master LO, the amplifiers' inputs are
+* Until the timer has counted 3 to 12 ns of master LO, the amplifiers' inputs are
 * shorted and the two loop nodes are tied together. The loop then starts from no
 * correction once the chain has settled, instead of integrating the chain's
 * start-up. The two driver outputs sit at the same level whenever the LO stands
