@@ -532,6 +532,11 @@ within 2 mV. A gentler
 release (the input short opened a little before the loop nodes) is the next step
 if that margin is needed.
 
+The planted fault of an unequal input pair now sits in one of the two amplifiers,
+so it moves the master-LO duty by half as much as before, 1.9 to 3.4 ps over the
+five corners (LO-chain bench on a patched copy, build/faultcopy/build/v_fault).
+lo2_duty still catches it at every corner but ff_cold.
+
 The amplifiers' tails are still in triode at ss_cold (tail node 0.166 V at 0.80 V
 of sense level, deck copy build/x/h6_ssc with 12.5 uA tails). Both amplifiers share that state, so it no longer moves the loop's
 starting point, and it only lowers the loop gain there.
