@@ -537,6 +537,13 @@ so it moves the master-LO duty by half as much as before, 1.9 to 3.4 ps over the
 five corners (LO-chain bench on a patched copy, build/faultcopy/build/v_fault).
 lo2_duty still catches it at every corner but ff_cold.
 
+The first cut of the hold drew 75.4 uA with EN low (power-down bench, tt,
+build/v_pd_startup_tt), against 0.072 uA before. In power-down the two driver
+outputs sit at opposite rails, and the hold's switches joined the two sense
+filters and the two loop nodes between them. The hold signal is now gated by the
+enable, so that power-down opens both switches, and the bench reads 0.086 uA
+(build/v2_pd_tt).
+
 The amplifiers' tails are still in triode at ss_cold (tail node 0.166 V at 0.80 V
 of sense level, deck copy build/x/h6_ssc with 12.5 uA tails). Both amplifiers share that state, so it no longer moves the loop's
 starting point, and it only lowers the loop gain there.

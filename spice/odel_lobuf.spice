@@ -236,10 +236,18 @@ XMTF TIMER_F ENL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XRTD TIMER TIMER_R VSS sky130_fd_pr__res_high_po w=0.35 l=6.7 $ 7 kohm, sets the hold with XCTM and the switches
 XRTU VDD TIMER VSS sky130_fd_pr__res_high_po w=0.35 l=385 $ 400 kohm, resets the timer when the LO stops, 4 uA while running
 XCTM VDD TIMER sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 0.31 pF, to VDD so that power-up starts held
-XMHNB HOLD_B TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
-XMHPB HOLD_B TIMER VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ static logic
-XMHN HOLD HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
-XMHP HOLD HOLD_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ static logic
+XMHNE TIMER_X TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
+XMHPE TIMER_X TIMER VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ static logic
+
+* hold gate
+* The hold is dropped in power-down, where the driver outputs sit at opposite rails
+* and the shorted sense nodes and tied loop nodes would carry tens of uA between them.
+XMHNT HOLD TIMER_X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
+XMHNE2 HOLD ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
+XMHPT HOLD_S TIMER_X VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.42 ps=4.42 $ two in series, twice the width
+XMHPE2 HOLD ENB HOLD_S VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.42 ps=4.42 $ two in series, twice the width
+XMHNB HOLD_B HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
+XMHPB HOLD_B HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ static logic
 XMHTN VC HOLD VR VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few kohm against the 1 pF, about 1 mV of injected charge
 XMHTP VC HOLD_B VR VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt, carries the hold near mid-supply at 1.62 V and -40 C
 XMHSN S_P HOLD S_N VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds both amplifiers balanced, so their saturated currents cannot split the tied nodes
