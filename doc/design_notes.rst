@@ -463,9 +463,9 @@ driver outputs differ, so it runs on a running master LO whatever the start
 (operating point, power-up, enable or a late LO). It releases the hold after
 about 3.3 ns at ff_cold, 4.4 ns at ff_hot, 5.9 ns at tt, 8.5 ns at ss_cold_rlow
 and 11.5 ns at ss_cold (build/v_dutyloop, build/c4_rlow, and deck copies
-build/x/h8_ffh and build/x/h8_tt). While the inputs are shorted
-the bench reads only a fraction of the chain's error at the sense nodes, so the
-start-up figure is set by the periods after the release.
+build/x/h8_ffh and build/x/h8_tt). While the inputs are shorted the bench reads
+only a fraction of the chain's error at the sense nodes, so the start-up figure is
+set by the periods after the release.
 
 The duty-loop bench then reads as follows (extracted core, the rest schematic).
 The figures before the change are those of the design as built, from the sign-off
@@ -542,7 +542,9 @@ build/v_pd_startup_tt), against 0.072 uA before. In power-down the two driver
 outputs sit at opposite rails, and the hold's switches joined the two sense
 filters and the two loop nodes between them. The hold signal is now gated by the
 enable, so that power-down opens both switches, and the bench reads 0.086 uA
-(build/v2_pd_tt).
+(build/v2_pd_tt). With the gate in place the duty-loop bench reads 10.9 ns at
+67.5 deg at ss_cold and 15.3 ns at 71.0 deg at ff_cold (build/v2_dutyloop). The
+other rows of the table above were run before the gate and were not repeated.
 
 The amplifiers' tails are still in triode at ss_cold (tail node 0.166 V at 0.80 V
 of sense level, deck copy build/x/h6_ssc with 12.5 uA tails). Both amplifiers share that state, so it no longer moves the loop's
