@@ -94,53 +94,53 @@ XCRN REP_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ matches XCRP
 * delay trim copy
 * The divider's trim stages with the code 3 load spread evenly over the trimmed
 * ones, because the copy runs at 1.83 GHz, where whole units on single nodes
-* compress the delay more than in the divider. One stage more than the divider
-* puts the master-LO edge later, so that code 3 sits near the middle of the
-* master-LO half-period, and it follows R and C as the trim step does.
+* compress the delay more than in the divider. One stage more than the divider,
+* less half an LSB of load, puts code 3 near the middle of the master-LO
+* half-period, and the offset follows R and C as the trim step does.
 XMTAT TA_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the divider trim stage
 XMTAP TA_N REP_P TA_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the divider trim stage
 XMTAN TA_P REP_N TA_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMTAP
 XRTAP VDD TA_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ same as the divider trim stage
 XRTAN VDD TA_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ matches XRTAP
-XCTAP TA_P UA_P sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ share of the code 3 load
+XCTAP TA_P UA_P sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ half a unit, the code 3 load less half an lsb spread over the trimmed stages
 XSWTAP UA_P VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
-XCTAN TA_N UA_N sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ share of the code 3 load
+XCTAN TA_N UA_N sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ half a unit, the code 3 load less half an lsb spread over the trimmed stages
 XSWTAN UA_N VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
 XMTBT TB_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the divider trim stage
 XMTBP TB_N TA_P TB_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the divider trim stage
 XMTBN TB_P TA_N TB_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMTBP
 XRTBP VDD TB_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ same as the divider trim stage
 XRTBN VDD TB_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ matches XRTBP
-XCTBP TB_P UB_P sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ share of the code 3 load
+XCTBP TB_P UB_P sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ half a unit, the code 3 load less half an lsb spread over the trimmed stages
 XSWTBP UB_P VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
-XCTBN TB_N UB_N sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ share of the code 3 load
+XCTBN TB_N UB_N sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ half a unit, the code 3 load less half an lsb spread over the trimmed stages
 XSWTBN UB_N VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
 XMTCT TC_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the divider trim stage
 XMTCP TC_N TB_P TC_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the divider trim stage
 XMTCN TC_P TB_N TC_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMTCP
 XRTCP VDD TC_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ same as the divider trim stage
 XRTCN VDD TC_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ matches XRTCP
-XCTCP TC_P UC_P sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ share of the code 3 load
+XCTCP TC_P UC_P sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ half a unit, the code 3 load less half an lsb spread over the trimmed stages
 XSWTCP UC_P VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
-XCTCN TC_N UC_N sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ share of the code 3 load
+XCTCN TC_N UC_N sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ half a unit, the code 3 load less half an lsb spread over the trimmed stages
 XSWTCN UC_N VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
 XMTDT TD_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the divider trim stage
 XMTDP TD_N TC_P TD_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the divider trim stage
 XMTDN TD_P TC_N TD_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMTDP
 XRTDP VDD TD_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ same as the divider trim stage
 XRTDN VDD TD_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ matches XRTDP
-XCTDP TD_P UD_P sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ share of the code 3 load
+XCTDP TD_P UD_P sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ half a unit, the code 3 load less half an lsb spread over the trimmed stages
 XSWTDP UD_P VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
-XCTDN TD_N UD_N sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ share of the code 3 load
+XCTDN TD_N UD_N sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ half a unit, the code 3 load less half an lsb spread over the trimmed stages
 XSWTDN UD_N VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
 XMTET TE_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the divider trim stage
 XMTEP TE_N TD_P TE_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the divider trim stage
 XMTEN TE_P TD_N TE_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMTEP
 XRTEP VDD TE_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ same as the divider trim stage
 XRTEN VDD TE_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ matches XRTEP
-XCTEP TE_P UE_P sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ share of the code 3 load
+XCTEP TE_P UE_P sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ half a unit, the code 3 load less half an lsb spread over the trimmed stages
 XSWTEP UE_P VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
-XCTEN TE_N UE_N sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9 $ share of the code 3 load
+XCTEN TE_N UE_N sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ half a unit, the code 3 load less half an lsb spread over the trimmed stages
 XSWTEN UE_N VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
 XMTFT TF_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the divider trim stage
 XMTFP TF_N TE_P TF_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the divider trim stage
