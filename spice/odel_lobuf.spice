@@ -1,6 +1,6 @@
 * odel lobuf: master-lo buffer, quadrature split, master-lo gate drivers
 
-.subckt odel_lobuf VDD VSS LO_P LO_N VBN VB_LO2 ENB CK_P CK_N LO2_P LO2_N V0_P V0_N
+.subckt odel_lobuf VDD VSS LO_P LO_N VBN VB_LO2 ENB CK_P CK_N LO2_P LO2_N V6_P V6_N
 
 * local enable
 XMENLP ENL ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
@@ -91,71 +91,11 @@ XRRN VDD REP_N VSS sky130_fd_pr__res_high_po w=2 l=8 $ matches XRRP
 XCRP REP_P VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ stands for the hold and next-latch gates
 XCRN REP_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ matches XCRP
 
-* delay trim copy
-* The divider's trim stages with the code 3 load spread evenly over the trimmed
-* ones, because the copy runs at 1.83 GHz, where whole units on single nodes
-* compress the delay more than in the divider. One stage more than the divider,
-* less half an LSB of load, puts code 3 near the middle of the master-LO
-* half-period, and the offset follows R and C as the trim step does.
-XMTAT TA_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the divider trim stage
-XMTAP TA_N REP_P TA_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the divider trim stage
-XMTAN TA_P REP_N TA_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMTAP
-XRTAP VDD TA_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ same as the divider trim stage
-XRTAN VDD TA_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ matches XRTAP
-XCTAP TA_P UA_P sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ half a unit, the code 3 load less half an lsb spread over the trimmed stages
-XSWTAP UA_P VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
-XCTAN TA_N UA_N sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ half a unit, the code 3 load less half an lsb spread over the trimmed stages
-XSWTAN UA_N VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
-XMTBT TB_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the divider trim stage
-XMTBP TB_N TA_P TB_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the divider trim stage
-XMTBN TB_P TA_N TB_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMTBP
-XRTBP VDD TB_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ same as the divider trim stage
-XRTBN VDD TB_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ matches XRTBP
-XCTBP TB_P UB_P sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ half a unit, the code 3 load less half an lsb spread over the trimmed stages
-XSWTBP UB_P VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
-XCTBN TB_N UB_N sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ half a unit, the code 3 load less half an lsb spread over the trimmed stages
-XSWTBN UB_N VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
-XMTCT TC_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the divider trim stage
-XMTCP TC_N TB_P TC_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the divider trim stage
-XMTCN TC_P TB_N TC_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMTCP
-XRTCP VDD TC_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ same as the divider trim stage
-XRTCN VDD TC_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ matches XRTCP
-XCTCP TC_P UC_P sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ half a unit, the code 3 load less half an lsb spread over the trimmed stages
-XSWTCP UC_P VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
-XCTCN TC_N UC_N sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ half a unit, the code 3 load less half an lsb spread over the trimmed stages
-XSWTCN UC_N VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
-XMTDT TD_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the divider trim stage
-XMTDP TD_N TC_P TD_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the divider trim stage
-XMTDN TD_P TC_N TD_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMTDP
-XRTDP VDD TD_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ same as the divider trim stage
-XRTDN VDD TD_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ matches XRTDP
-XCTDP TD_P UD_P sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ half a unit, the code 3 load less half an lsb spread over the trimmed stages
-XSWTDP UD_P VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
-XCTDN TD_N UD_N sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ half a unit, the code 3 load less half an lsb spread over the trimmed stages
-XSWTDN UD_N VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
-XMTET TE_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the divider trim stage
-XMTEP TE_N TD_P TE_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the divider trim stage
-XMTEN TE_P TD_N TE_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMTEP
-XRTEP VDD TE_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ same as the divider trim stage
-XRTEN VDD TE_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ matches XRTEP
-XCTEP TE_P UE_P sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ half a unit, the code 3 load less half an lsb spread over the trimmed stages
-XSWTEP UE_P VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
-XCTEN TE_N UE_N sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ half a unit, the code 3 load less half an lsb spread over the trimmed stages
-XSWTEN UE_N VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim switch, held on
-XMTFT TF_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the divider trim stage
-XMTFP TF_N TE_P TF_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the divider trim stage
-XMTFN TF_P TE_N TF_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMTFP
-XRTFP VDD TF_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ same as the divider last stage
-XRTFN VDD TF_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ matches XRTFP
-XMTGT TG_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the divider trim stage
-XMTGP TG_N TF_P TG_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one stage more than the divider
-XMTGN TG_P TF_N TG_T VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMTGP
-XRTGP VDD TG_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ one stage more than the divider
-XRTGN VDD TG_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=24 $ matches XRTGP
-
 * master-lo drive, positive side
-* Stage for stage a copy of the divider drive chain.
-XCCVP TG_P CV_P sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
+* Stage for stage a copy of the divider drive chain. The code 3 trim load is
+* spread thinly over all seven trim stages, because whole units on single nodes
+* do not settle at 1.83 GHz in the slow corner.
+XCCVP REP_P CV_P sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
 XRCVP CV_P B_P VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm to a quiet node, input pole near 200 MHz
 XRBP V0_P B_P VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ 50 kohm, self bias at the trip point
 XCBP B_P VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ 20 fF, keeps the inverted output off the input
@@ -165,14 +105,33 @@ XMV0FP V0F_P ENL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.
 XMV0UP V0_P ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds this side high when disabled, minimum load
 XMV0PP V0_P CV_P V0H_P VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ converter, lvt pmos needs l 0.35
 XMV0HP V0H_P ENB VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ power-down header, three times the converter
-XMV7NP V7_P V0_P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer
-XMV7PP V7_P V0_P VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ buffer, equal rise and fall at -40 C
-XMV8NP V8_P V7_P VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper
+XMV1NP V1_P V0_P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XMV1PP V1_P V0_P VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
+XMV2NP V2_P V1_P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XMV2PP V2_P V1_P VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
+XMV3NP V3_P V2_P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer between trim bits
+XMV3PP V3_P V2_P VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ buffer between trim bits
+XMV4NP V4_P V3_P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XMV4PP V4_P V3_P VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
+XMV5NP V5_P V4_P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer between trim bits
+XMV5PP V5_P V4_P VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ buffer between trim bits
+XMV6NP V6_P V5_P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XMV6PP V6_P V5_P VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
+XMV7NP V7_P V6_P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XMV7PP V7_P V6_P VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
+XMV8NP V8_P V7_P VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper, keeps the predriver off the trim node
 XMV8PP V8_P V7_P VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ taper
 XMV9NP V9_P V8_P VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ predriver
 XMV9PP V9_P V8_P VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ predriver, wide pmos for the slow corner
 XMV10NP V10_P V9_P VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ driver, 50 ps edges at 1.62 V and -40 C
 XMV10PP V10_P V9_P VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ driver
+XCT1VP V1_P VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCT2VP V2_P VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCT3VP V3_P VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCT4VP V4_P VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCT5VP V5_P VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCT6VP V6_P VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCT7VP V7_P VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
 XCOVP V10_P LO2_P sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 $ 42 fF, about 0.2 V a side on the drawn core
 XROVP LO2_P VB_LO2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 4 ns with the gate load
 
@@ -180,7 +139,7 @@ XROVP LO2_P VB_LO2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 4 ns wi
 * Both converter inputs see 10 kohm to a filtered bias node, so the two coupling
 * networks lead alike. A correction resistor on one input alone would lead that
 * side's edges by several ps and skew the pair.
-XCCVN TG_N CV_N sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
+XCCVN REP_N CV_N sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
 XRCVN CV_N B_N VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ matches XRCVP
 XRBN V0_N B_N VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ matches XRBP
 XCBN B_N VSS sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1 $ matches XCBP
@@ -189,14 +148,33 @@ XMV0FN V0F_N ENL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.
 XMV0DN V0_N ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds this side low when disabled, so the keepers agree
 XMV0PN V0_N CV_N V0H_N VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ converter, lvt pmos needs l 0.35
 XMV0HN V0H_N ENB VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ power-down header, three times the converter
-XMV7NN V7_N V0_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer
-XMV7PN V7_N V0_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ buffer, equal rise and fall at -40 C
-XMV8NN V8_N V7_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper
+XMV1NN V1_N V0_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XMV1PN V1_N V0_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
+XMV2NN V2_N V1_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XMV2PN V2_N V1_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
+XMV3NN V3_N V2_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer between trim bits
+XMV3PN V3_N V2_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ buffer between trim bits
+XMV4NN V4_N V3_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XMV4PN V4_N V3_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
+XMV5NN V5_N V4_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer between trim bits
+XMV5PN V5_N V4_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ buffer between trim bits
+XMV6NN V6_N V5_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XMV6PN V6_N V5_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
+XMV7NN V7_N V6_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XMV7PN V7_N V6_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
+XMV8NN V8_N V7_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper, keeps the predriver off the trim node
 XMV8PN V8_N V7_N VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ taper
 XMV9NN V9_N V8_N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ predriver
 XMV9PN V9_N V8_N VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ predriver, wide pmos for the slow corner
 XMV10NN V10_N V9_N VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ driver, 50 ps edges at 1.62 V and -40 C
 XMV10PN V10_N V9_N VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ driver
+XCT1VN V1_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCT2VN V2_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCT3VN V3_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCT4VN V4_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCT5VN V5_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCT6VN V6_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
+XCT7VN V7_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
 XCOVN V10_N LO2_N sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 $ matches XCOVP
 XROVN LO2_N VB_LO2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 4 ns with the gate load
 
