@@ -733,3 +733,30 @@ stage's time constant is near a quarter period, so it compresses its load more
 than the divider does and code 3 lands at 178 ps at tt and 199 ps at ss_cold
 instead of 143 and 150 ps. A 13 % larger copy load brought code 3 to 157 and
 175 ps but left the duty loop 3.8 ps off at ss_cold (build/lc_final_ss_cold).
+
+Each bit was then given stages of its own: one unit for the low bit, one unit on
+each of two stages for the middle bit, two units and 8 % on each of two stages
+for the upper bit, and an untrimmed last stage, six stages in all, with the
+master-LO copy one stage longer so that code 3 moved towards the middle of the
+half-period. In the whole macro at tt (trim bench, extracted core, build/t7_tt)
+the steps read 42.1 to 47.3 ps and code 3 sat 121 to 132 ps after the master-LO
+crossing. Two faults remained. Code 2 sat 73 to 85 ps after the crossing, where
+the reset line has not yet taken the released drain's charge, and its skew
+leakage read 5.3 %, so the window procedure chose code 2 on a partial
+cancellation (window loss 4.52 dB). At ss_cold the seven current-steering stages
+of the master-LO copy no longer carried 1.83 GHz cleanly, and the LO-chain bench
+found 10 to 32 master-LO crossings in its window instead of 16
+(build/lc8_ss_cold and two variants of the copy's load). There was no time to
+redesign the copy, so the divider and the master-LO chain went back to the
+inverter trim, and the trim-step row at ss_cold stands unmet in the pending
+list with these attempts.
+
+Reset drive outside the LO current budget
+-----------------------------------------
+
+The reset drive first sat in odel_lobuf, and the LO buffer and divider then drew
+8.02 mA at tt against their 7 mA (currents bench, build/cur7_tt), of which
+1.26 mA is the reset drive charging its 250 fF coupling capacitors and the reset
+gates at 1.83 GHz. The drive is not part of the LO buffer's function, so it is
+now a block of its own, odel_reset, with its own row of 1.5 mA at tt, inside the
+supply power row. The buffer and divider keep their 7 mA row unchanged.
