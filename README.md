@@ -113,7 +113,8 @@ commits 905fa34 and 0b8966c, extracted core).
 | --- | --- | --- |
 | odel_opamp | spice/odel_opamp.spice | two-stage Miller op-amp with a 300/0.8 low-Vt PMOS input pair, one a quarter, closing the loop through the gm device; output held low and bias off in power-down |
 | odel_core | spice/odel_core.spice, layout/core.tcl | four quarters: 120/0.25 gm device, 400 ohm res_high_po of 16/18.5 um, 30/0.15 master-LO pair, two 30/0.15 divider-driven pairs and a 30/0.15 reset device from VDD on each master-LO drain; drawn common-centroid in Magic |
-| odel_lobuf | spice/odel_lobuf.spice | AC-coupled input, RC-CR split into two phases 90 degrees apart, limiters, replica latch and trim chain at the frozen code, master-LO gate drivers with keepers, duty-cycle loop on the driver outputs, reset-line drivers coupled onto the top-gate bias |
+| odel_lobuf | spice/odel_lobuf.spice | AC-coupled input, RC-CR split into two phases 90 degrees apart, limiters, replica latch and trim chain at the frozen code, master-LO gate drivers with keepers, duty-cycle loop on the driver outputs with two crossed amplifiers, held balanced by a timer while the chain starts |
+| odel_reset | spice/odel_reset.spice | drivers of the two reset lines, tapped from the master-LO chain's last trim stage and coupled onto the top-gate bias with more swing than the top gates |
 | odel_div2 | spice/odel_div2.spice | CML master-slave divide-by-two, CMOS converters, binary trim spread over buffered stages, top-gate drivers with keepers |
 | odel_tank | spice/odel_tank.spice | centre-tapped 43.2 nH inductor of Q 8 (the only element outside the kit), tuning and a series-capacitor tap to RF_P/RF_N |
 | odel_bias | spice/odel_bias.spice | mirror line from IBIAS, master-LO gate bias, top-gate bias with a clamp at high supply, power-down on EN |
@@ -154,6 +155,7 @@ OUT_N. The core measures 142 by 94 um. A picture is in doc/core_layout.png (`mak
 | `make crossed` | the short benches at the four crossed corners of benches/crossed.toml, outside CI |
 | `make yield` | 100 fixed-seed mismatch samples at tt and 16 at ss_cold, outside CI |
 | `make trim-corners` | the trim sweep at all five corners, outside CI |
+| `make trim-records` | the frozen code and its neighbours at tt and ss_cold at half the maximum time step and with the window 10 ns later, outside CI |
 | `make model` | the model bench at tt: block runs for the model's terms, the model in Verilator and the whole modulator on transistors, at a 49 % master LO |
 | `make model-records` | the model bench with a 50 % master LO (the model's default terms), with the other divider start state, and at half the maximum time step, outside CI |
 | `make lo-start` | the modulator at tt with the master LO starting at its crossing level and at either extreme, outside CI |
