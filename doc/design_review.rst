@@ -253,7 +253,7 @@ gives an image of -50.8 dBc.
      - The duty loop settles before the window at every corner (DR-27).
      - Record of codes 2 to 4 at tt and ss_cold at half the maximum time step
        and with the window 10 ns later, each within 0.5 dB (``make
-       trim-records``).
+       trim-records``, in the records).
    * - DR-25
      - A master-LO device that turns off leaves its drain to charge through the
        top device still on, in weak inversion, with a current near C nVt / t.
@@ -274,18 +274,24 @@ gives an image of -50.8 dBc.
        usable half-period, and the early codes fell where the released-drain
        leak is largest.
      - high
-     - A trim step that does not follow device strength, with the master-LO
-       replica changed to match.
+     - Pending. Current-steering stages with n-diffusion loads and MIM units held
+       the step at ss_cold on one chain, but in the whole macro they either
+       shortened a step at tt or, with a stage per bit, stopped the master-LO
+       copy from carrying 1.83 GHz at ss_cold. The inverter trim stays.
      - Project row trim_step_ss_cold (largest step at ss_cold at most 57 ps),
-       the step rows at tt, the sweeps of ``make trim-corners``.
+       the step rows at tt, the sweeps of ``make trim-corners``. Pending as
+       trim_step_ss_cold.
    * - DR-27
      - At ss_cold the duty loop integrated the LO chain's start-up kick and then
        unwound it: the sensed error was +119 mV at 6 ns and -4.2 mV at 26 ns, a
        start-up of 26.8 ns. The chain alone settles within 2 mV in 11.5 ns. The
        loop amplifier's tail sat in triode at the running common mode.
      - medium
-     - The loop is held balanced while the chain starts, released by a timer
-       of kit devices in the buffer, and its amplifier tails stay saturated.
+     - A second amplifier with crossed inputs gives both converters the same
+       bias network, so the chain's start-up no longer kicks the loop. The loop
+       is held balanced while the chain starts, released by a timer of kit
+       devices that counts running master LO. The amplifier tails still sit in
+       triode at ss_cold, which both amplifiers now share.
      - duty_loop_startup at every corner and at the crossings, with
        duty_loop_margin.
    * - DR-28

@@ -11,7 +11,8 @@ Trim sweep over the corners
 ``make trim-corners`` runs the trim bench (eight codes on a die with about 11 ps
 of divider I/Q skew, added on the predriver outputs of the divider's I drive) at
 each locked corner. Image rejection in dBc by code, from ``signoff sim
-signoff/odel.toml trim --corner tt`` and ``--corner ss_cold`` on the final design
+signoff/odel.toml trim --corner tt`` and ``--corner ss_cold`` on the design before
+the reset devices and the duty-loop hold
 (run folders build/s2trimtt and build/s2trim):
 
 .. list-table::
@@ -91,6 +92,62 @@ at code 7. The specification holds the trim window at tt and ss_cold and the
 project's step and frozen-code rows at tt; the figures at the other corners are
 records.
 
+Trim sweep with the reset devices
+---------------------------------
+
+The trim bench now also runs a die without skew at the frozen code and its two
+neighbours, and prints every code's image as a phasor against the wanted tone.
+b0 is the clean die's image and b1 what the skew adds to it, each given as the
+I/Q timing whose own image it equals. The skew leakage is \|b1\| over the image
+that the same skew gives without retiming. Figures from ``signoff sim
+signoff/odel.toml trim`` on the extracted core (run folders build/v9/trim_tt and
+build/v9/trim_ss_cold, the design of this version; build/trim_base_tt, the
+design before the reset devices):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code
+     - Top edge after the master-LO crossing
+     - Skewed die
+     - Clean die
+     - b0
+     - b1
+     - Leakage
+   * - tt, before
+     - 2 / 3 / 4
+     - 100 / 143 / 192 ps
+     - 57.60 / 61.99 / 55.34 dBc
+     - 53.95 / 52.47 / 51.72 dBc
+     - 0.70 / 0.83 / 0.90 ps
+     - 1.14 / 0.78 / 0.51 ps
+     - 10.47 / 7.21 / 4.70 %
+   * - tt
+     - 2 / 3 / 4
+     - 89 / 132 / 181 ps
+     - 53.77 / 53.71 / 53.51 dBc
+     - 52.97 / 52.42 / 52.51 dBc
+     - 0.78 / 0.83 / 0.82 ps
+     - 0.136 / 0.131 / 0.096 ps
+     - 1.25 / 1.22 / 0.88 %
+   * - ss_cold
+     - 2 / 3 / 4
+     - 54 / 136 / 208 ps
+     - 47.64 / 51.80 / 53.67 dBc
+     - 52.63 / 51.00 / 51.25 dBc
+     - 0.81 / 0.98 / 0.95 ps
+     - 1.08 / 0.12 / 0.23 ps
+     - 5.42 / 0.62 / 1.18 %
+
+The top edge is the Q edge, which carries no skew. At tt the divider edge now
+drops out of codes 2 to 5, which read 53.5 to 54.3 dBc on the skewed die, but
+code 6, whose I and Q edges fall 7 ps after and 4 ps before the next master-LO
+crossing, reads 58.8 dBc. The window procedure takes it as best and picks code 6
+(window loss 5.29 dB, frozen-code error 3). At ss_cold the steps are 72.3 to
+83.4 ps, code 2 sits 54 ps after the crossing, and the procedure picks code 3
+with a window loss of 6.03 dB (31.19 dB before).
+
 Crossed corners
 ---------------
 
@@ -132,8 +189,8 @@ Before the repairs of this version the stack left saturation at three of them
 (schematic, the first cut's decks rerun at the crossings): the gm device by 3 mV
 at ss_cold_rlow, the master-LO pair by 24 mV at ff_hot_lv and the top pairs by
 68 mV at ff_hot_rhigh. During the repairs the op-amp input pair left saturation at
-ff_hot_lv (61 mV, counter-IM3 -38.5 dBc) and was mended. The final design, from
-``make crossed`` (run folders build/crossed, extracted core):
+ff_hot_lv (61 mV, counter-IM3 -38.5 dBc) and was mended. The design before the
+reset devices and the duty-loop hold, from ``make crossed`` (run folders build/crossed, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -187,9 +244,16 @@ ff_hot_lv (61 mV, counter-IM3 -38.5 dBc) and was mended. The final design, from
 Every device of the stack stays saturated at the four crossings, and every row of
 the modulator, stability, start-up and LO-chain benches holds there (edge margin
 111.3 ps or more, master-LO duty 0.99 ps or less). The duty loop's start-up misses
-its 20 ns at ff_hot_lv and ff_hot_rhigh, as it does at ss_cold and ss_hot, and
-stands in the pending list. The power-down current at the fast hot crossings is
-leakage; the row holds it at tt only.
+its 20 ns at ff_hot_lv and ff_hot_rhigh, as it does at ss_cold and ss_hot. The
+power-down current at the fast hot crossings is leakage, and the row holds it at
+tt only.
+
+With the duty-loop hold and the crossed loop amplifiers, the duty-loop bench alone
+was rerun at the crossings (``signoff sim benches/crossed.toml dutyloop``,
+extracted core, before the reset devices): start-up 11.5 ns at ss_cold_hv, 14.8 ns
+at ff_hot_lv, 7.1 ns at ff_hot_rhigh and 18.6 ns at ss_cold_rlow, with 61.7 to
+70.5 degrees of margin. ``make crossed`` as a whole was not rerun on this
+version.
 
 Mismatch yield
 --------------
