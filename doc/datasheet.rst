@@ -134,6 +134,12 @@ figures over the corners are from ``make datasheet-data`` (run folder
 build/datasheet/corners), the mismatch figures from ``make yield`` (build/yield)
 and the block figures from the sign-off run in CI.
 
+Note that the tables and plots of this datasheet were recorded on the design
+before the reset devices on the master-LO drains, the reset drive and the
+duty-loop hold were added, and have not been recorded again. The sign-off
+figures of the current design are in the README, and its trim sweep at tt and
+ss_cold is in the records (Trim sweep with the reset devices).
+
 .. list-table::
    :header-rows: 1
 
