@@ -26,6 +26,7 @@ three-bit trim sets once at typical.
  LO_P/LO_N -+-> odel_lobuf (RC-CR split, --CK--> odel_div2 (CML latches,    |
             |   replica path, drivers)           trim chains, drivers) <----+- TRIM[2:0]
  IBIAS, EN -+-> odel_bias --> mirror line, master-LO gate bias              |
+            |   odel_reset (from the master-LO chain) --> RST_A, RST_B      |
             +---------------------------------------------------------------+
 ```
 
