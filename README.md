@@ -33,80 +33,69 @@ three-bit trim sets once at typical.
 ## Results
 
 Every figure below was made by `signoff run` on signoff/odel.toml and
-signoff/core.toml through `.ci/run` in a clean clone of commit 0b8966c, with an
-empty HOME, one ngspice thread a run and the trim code frozen at 3. odel_core is
-the extracted layout (capacitance only); the other blocks are schematics with
-junction areas and estimated wire loads. The model and logic rows come from the
-model in Verilator, the control register in Verilator and Icarus, and its routed
-netlist in OpenROAD. The core configuration ended SIGNOFF PASS (DRC, LVS,
-extraction, the core row and its layout fault). The sign-off configuration ended
-SIGNOFF OPEN with 31 of 33 rows met: trim_window and duty_loop_startup stand in
-signoff/pending as measured misses. Its three planted faults were caught (the
-duty loop's unequal pair by lo2_duty, the short Q resistor by model_image, the
-seventh-edge word by logic_bench). The run took 2150 s of wall time on 8 cores
-with nothing beside it, over the 30-minute aim, with the 157 Tcl tests passing.
-After the benches' shared helper (benches/common.tcl) came in, `.ci/run` was run
-again in a clean clone of commit 92a10b2, on a machine without gnuplot, which it
-installed. It gave the same figures with 162 Tcl tests passing, in 2479 s.
+signoff/core.toml through `.ci/run` in a clean clone of commit e379257, with an
+empty HOME, one ngspice thread a run and the trim code frozen at 3, except where
+a row names another run. odel_core is the extracted layout (capacitance only);
+the other blocks are schematics with junction areas and estimated wire loads. The
+model and logic rows come from the model in Verilator, the control register in
+Verilator and Icarus, and its routed netlist in OpenROAD. The core configuration
+ended SIGNOFF PASS (DRC, LVS, extraction, the core row and its layout fault). In
+the sign-off configuration trim_window, trim_frozen, skew_leakage,
+trim_step_ss_cold and carrier_mismatch stand in signoff/pending as measured
+misses. trim_frozen and carrier_mismatch were met before the reset devices and
+the duty-loop hold came in.
 
 | row | limit | figure | where |
 | --- | --- | --- | --- |
-| irr_typical | at least 30 dBc | 52.5 dBc | modulator, tt |
-| irr | at least 30 dBc | 50.1 dBc worst at ff_hot (50.1 to 54.3 over the corners) | modulator, every corner |
-| irr_mismatch | at least 30 dBc | 39.0 dBc worst of 16 (39.0 to 58.6) | modulator, tt samples |
-| trim_window | at most 3 dB | unmet: 6.65 dB at tt, 31.19 dB at ss_cold | trim, skewed die |
-| pout | at least -18 dBm | -15.76 dBm worst at ss_hot (tt -13.48) | modulator, every corner |
-| carrier_mismatch | at most -30 dBc | -32.0 dBc worst of 16 | modulator, tt samples |
-| cim3 | at most -35 dBc | -62.2 dBc worst at ff_hot | modulator, every corner |
-| power | at most 30 mW | 22.1 mW | modulator, tt |
-| stability | at least 45 deg | 49.1 deg worst at ff_hot | stability, every corner |
-| startup | at most 100 ns | 24.1 ns worst at ss_hot | startup, every corner |
-| model_irr | at most 2 dB | 0.29 dB (model 37.11 dBc, transistors 36.82 dBc at a 49 % master LO) | model, tt |
+| irr_typical | at least 30 dBc | 52.42 dBc | modulator, tt |
+| irr | at least 30 dBc | 47.44 dBc worst at ss_hot (47.44 to 61.96 over the corners) | modulator, every corner |
+| irr_mismatch | at least 30 dBc | 36.74 dBc worst of 16 | modulator, tt samples |
+| trim_window | at most 3 dB | unmet: 5.29 dB at tt, 6.03 dB at ss_cold (6.65 and 31.19 dB before the reset devices) | trim, skewed die |
+| pout | at least -18 dBm | -16.75 dBm worst at ss_hot (tt -13.94) | modulator, every corner |
+| carrier_mismatch | at most -30 dBc | unmet: -28.45 dBc at one of 16 samples, next worst -32.29 dBc | modulator, tt samples |
+| cim3 | at most -35 dBc | -49.93 dBc worst at ff_cold | modulator, every corner |
+| power | at most 30 mW | 24.34 mW | modulator, tt |
+| stability | at least 45 deg | 48.9 deg worst at ff_hot | stability, every corner |
+| headroom (project) | at least 0 mV | 62.2 mV worst at ss_hot | modulator, every corner |
+| edge_margin (project) | at least 50 ps | 131.1 ps worst at ff_hot | modulator, every corner |
+| edge_top, edge_lo2 (project) | at most 50 ps | 40.95 ps and 31.82 ps | modulator, ss_cold |
+| trim_step_min, trim_step_max (project) | 40 to 50 ps | 41.37 ps and 48.98 ps | trim, tt |
+| trim_step_ss_cold (project) | at most 57 ps | unmet: 83.41 ps | trim, ss_cold |
+| trim_frozen (project) | 0 | unmet: 3, the procedure picks code 6 | trim, tt |
+| skew_leakage (project) | at most 1 % | unmet: 1.25 % at tt, 5.42 % at ss_cold, both at code 2 (10.47 % at tt before) | trim, clean and skewed die |
+| tank_pout (project) | -15.7 to -13.7 dBm | -14.87 dBm | tank, tt |
+| lo_current (project) | at most 7 mA | 6.84 mA | currents, tt |
+| reset_current (project) | at most 1.5 mA | 1.16 mA | currents, tt |
+| powerdown (project) | at most 10 uA | 0.090 uA; 50.9 uA of leakage at ff_hot (printed) | powerdown, tt and every corner |
+| lo2_duty, lo2_skew (project) | at most 2 ps | 0.38 ps and 0.43 ps worst | LO chain, every corner |
 | acpr (stretch) | at most -40 dBc | -111.38 dBc | qpsk, model |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic, Verilator and Icarus |
 | flow_setup, flow_hold | at least 0 ns | 45.661 ns (slow corner), 0.220 ns (fast corner) | flow, routed control register |
 | flow_violations | 0 | 0 | flow |
-| model_image (project) | at least 30 dBc | 37.11 dBc | model, tt |
-| edge_margin (project) | at least 50 ps | 122.0 ps worst at ss_cold | modulator, every corner |
-| headroom (project) | at least 0 mV | 60.0 mV worst at ss_hot (gm device) | modulator, every corner |
-| edge_top, edge_lo2 (project) | at most 50 ps | 41.0 ps and 31.6 ps | modulator, ss_cold |
-| trim_step_min, trim_step_max (project) | 40 to 50 ps | 41.2 ps and 49.2 ps | trim, tt |
-| trim_frozen (project) | 0 | 0 | trim, tt |
-| tank_pout (project) | -15.7 to -13.7 dBm | -14.77 dBm | tank, tt |
-| lo_current (project) | at most 7 mA | 6.72 mA | currents, tt |
-| powerdown (project) | at most 10 uA | 0.072 uA; 41.7 uA of leakage at ff_hot (printed) | powerdown, tt and every corner |
-| lo2_duty, lo2_skew (project) | at most 2 ps | 1.11 ps (ff_hot) and 0.51 ps (ss_cold) worst | LO chain, every corner |
-| lo2_duty_mismatch, lo2_skew_mismatch (project) | at most 3.5 and 5 ps | 2.90 ps and 3.56 ps worst of 16 | LO chain, tt samples |
-| duty_loop_margin (project) | at least 50 deg | 66.9 deg worst at tt | duty loop, every corner |
-| duty_loop_startup (project) | at most 20 ns | unmet: 26.8 ns at ss_cold, 25.1 ns at ss_hot | duty loop, every corner |
-| carrier, core configuration | at most -30 dBc | -65.1 dBc worst at ss_cold (-65.2 tt, -65.5 ff_hot) | core bench, extracted core alone |
+| carrier, core configuration | at most -30 dBc | met, SIGNOFF PASS | core bench, extracted core alone |
 
-The drawn core is 10,564 um2 with 1,921 fF of extracted wiring (core
-configuration). The planted faults were caught: the core's short resistor by the
-core row, the duty loop's unequal input pair by lo2_duty at every corner, the Q
-quarter's short resistor by model_image (the model reads 24.50 dBc), and the word
-applied on the seventh SCLK edge by logic_bench.
+The trim figures are from the trim bench on this design, run before CI at tt and
+ss_cold (`signoff sim signoff/odel.toml trim`, run folders build/v9/trim_tt and
+build/v9/trim_ss_cold). The figures of the rows not in this table (startup, the
+duty loop, the LO chain in mismatch, the model) are in the sign-off report of
+the same run. The run's wall time is not recorded here, because a first CI run
+of the same design was stopped part-way to add the carrier row to the pending
+list.
 
-The worst image rejection over 16 mismatch samples went from 31.6 dBc (first cut,
-schematic) to 39.0 dBc, and the worst carrier from -31.9 to -32.0 dBc; both miss
-the aims of 40 and -36 dBc set for this version. Over 100 samples at tt (`make
-yield`, extracted core) image rejection reads 38.93 dBc worst, 47.77 dBc mean and
-6.65 dB sigma, carrier -30.66 dBc worst, -39.40 dBc mean and 5.61 dB sigma; over
-16 samples at ss_cold 31.86 dBc and -30.77 dBc worst, each within its limit.
+The drawn core is 13,294 um2 with 2,420 fF of extracted wiring, 142 by 94 um
+with the reset rows (core configuration, first CI run of this design). The
+core's short-resistor fault was caught by the core row in this run.
 
-One modulator run at tt on the extracted core took 172 s of CPU on one thread on
-an idle machine (`signoff sim signoff/odel.toml modulator --corner tt --samples 0
+The mismatch figures over 100 samples (`make yield`) in the records were made on
+the design before the reset devices and the duty-loop hold, and have not been
+made again: image rejection 38.93 dBc and carrier -30.66 dBc worst at tt.
+
+On the design before the reset devices, one modulator run at tt on the extracted
+core took 172 s of CPU on one thread on an idle machine (`signoff sim signoff/odel.toml modulator --corner tt --samples 0
 -j 1` under /usr/bin/time, run folder build/cpu_tt), against a budget of 3
 minutes. Headroom by device and the gate levels are in doc/operating_point.rst,
 the trim sweeps, crossed corners, mismatch yield, model records and LO start in
 doc/records.rst. The datasheet is doc/datasheet.rst.
-
-The LO source's repetition was rewritten in this version so that a record can
-start the LO at either extreme. The waveform is unchanged to 1e-14 V, but the
-solver's breakpoints moved, and the image rejection at tt, which sits at the
-simulation's floor, went from 51.2 to 52.5 dBc and the trim window from 6.01 to
-6.65 dB at tt and from 35.0 to 31.19 dB at ss_cold (sign-off runs in CI on
-commits 905fa34 and 0b8966c, extracted core).
 
 ## Blocks
 
