@@ -698,13 +698,13 @@ in scratch decks of one drive chain (schematic, build/explore):
 - res_high_po between a strong inverter and the capacitors: 1.4 to 1.6 times the
   tt step at ss_cold, for the same reason.
 
-The trim now sits on five current-steering stages between the latches and the
+The trim was then moved onto five current-steering stages between the latches and the
 converters. Their outputs cross at their common mode, so no inverter threshold
 enters the step, and the last stage carries no trim, so the converters see the
 same edge at every code. With res_high_po loads the step still grew 1.3 times at
 ss_cold (steps of 43.5 to 50.1 ps at tt and 44.2 to 61.2 ps at ss_cold), because
 the kit's slow corner raises res_high_po by 9.5 % and the MIM capacitance by 18 %.
-The loads are now n diffusion, which falls by 8 % at ss_cold. Figures are from
+The loads were then n diffusion, which falls by 8 % at ss_cold. Figures are from
 the LO-chain bench run once a code (extracted core, LO blocks as schematics,
 build/lc_cml5_tt and build/sweep/cml5_tt, and the same at ss_cold):
 
