@@ -25,7 +25,9 @@ proc bench::duty_49 {lobuf} {
     list ".param lo_duty = 0.49" "RDUTY $lobuf.s_n 0 240k"
 }
 
-# runs in flight at most: ODEL_JOBS when set, otherwise the machine's cores
+# runs in flight at most: ODEL_JOBS when set, otherwise the cores that this
+# process may use; nproc alone answers OMP_NUM_THREADS, which signoff sets to 1
+# for the single-threaded ngspice runs, so it is asked without it
 proc bench::jobs {} {
     global env
     if {[info exists env(ODEL_JOBS)]} {
@@ -35,7 +37,7 @@ proc bench::jobs {} {
         }
         return [scan $jobs %d]
     }
-    if {[catch {exec nproc} cores] || ![string is digit -strict $cores] || $cores < 1} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} cores] || ![string is digit -strict $cores] || $cores < 1} {
         error "cannot count the machine's cores: $cores"
     }
     return $cores

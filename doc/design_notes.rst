@@ -760,3 +760,18 @@ The reset drive first sat in odel_lobuf, and the LO buffer and divider then drew
 gates at 1.83 GHz. The drive is not part of the LO buffer's function, so it is
 now a block of its own, odel_reset, with its own row of 1.5 mA at tt, inside the
 supply power row. The buffer and divider keep their 7 mA row unchanged.
+
+Bench runs held to one at a time under signoff
+----------------------------------------------
+
+The trim, model and LO start benches bound their own ngspice runs to the
+machine's cores, counted by nproc. Under signoff the command benches inherit
+OMP_NUM_THREADS=1, which signoff sets so that each ngspice run keeps to one
+thread, and GNU nproc reports that thread count in place of the cores. The
+benches' runs therefore went one after another: the model bench's eleven runs
+took more than its 20 minutes at tt on an idle machine (make model, one run
+with the duty at 49 %), the conversion runs taking 168 to 181 s each when run
+alone, and its row gave no value, which also left the planted resistor fault
+with nothing to catch in the clean-clone CI run of the reset-device design.
+bench::jobs now asks nproc with the OpenMP variables removed, a test sets them
+to 1 and expects the full count, and the model bench's time-out is 45 minutes.

@@ -52,8 +52,19 @@ test jobs-garbled {a bound that is not a count is an error} -body {
 } -returnCodes error -match glob -result {ODEL_JOBS is 'two'*} -cleanup {unset env(ODEL_JOBS)}
 
 test jobs-cores {without ODEL_JOBS the bound is the machine's core count} -body {
-    expr {[bench::jobs] == [exec nproc]}
+    expr {[bench::jobs] == [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]}
 } -result 1
+
+test jobs-one-thread-a-run {a thread count of 1 for each run does not bound the runs to 1} -setup {
+    set saved [array get env OMP_*]
+} -body {
+    set env(OMP_NUM_THREADS) 1
+    set env(OMP_THREAD_LIMIT) 1
+    expr {[bench::jobs] == [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]}
+} -result 1 -cleanup {
+    unset -nocomplain env(OMP_NUM_THREADS) env(OMP_THREAD_LIMIT)
+    array set env $saved
+}
 
 test duty-49 {the 49 % lines load the named buffer's sense node} -body {
     bench::duty_49 xdut.xlo.xlobuf
