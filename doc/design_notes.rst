@@ -775,3 +775,17 @@ alone, and its row gave no value, which also left the planted resistor fault
 with nothing to catch in the clean-clone CI run of the reset-device design.
 bench::jobs now asks nproc with the OpenMP variables removed, a test sets them
 to 1 and expects the full count, and the model bench's time-out is 45 minutes.
+
+Wider reset devices leave the leak at tt
+----------------------------------------
+
+At tt the skew leakage stays near 1.2 % at codes 2 and 3 with the reset devices,
+and half the time step gives the same b1 (build/rec_half_tt), so the remainder
+is real. The trim bench's code 2 decks were rerun with a second reset device
+beside each of the eight (60 um in all per drain, extracted core plus the added
+devices, build/rst2/a_*): the leakage fell only from 1.25 to 1.16 %, because the
+doubled gate load takes swing from the reset lines. With the coupling
+capacitors doubled as well (build/rst2/b_*), the larger coupled charge moved the
+top-gate bias through its 10 kohm line and the top gates were still drifting by
+6 mV across the window, which the modulator post refuses. Neither change was
+kept; the reset devices stay at 30 um.

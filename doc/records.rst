@@ -148,6 +148,20 @@ crossing, reads 58.8 dBc. The window procedure takes it as best and picks code 6
 83.4 ps, code 2 sits 54 ps after the crossing, and the procedure picks code 3
 with a window loss of 6.03 dB (31.19 dB before).
 
+Half the maximum time step
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The frozen code and its neighbours at tt were rerun at half the maximum time
+step (trim_half_step in benches/records.toml, extracted core, run folder
+build/rec_half_tt). The skewed die read 54.38, 54.16 and 54.13 dBc at codes 2, 3
+and 4, which is 0.61, 0.45 and 0.62 dB above the sweep at the full step, so
+codes 2 and 4 move by a little more than the 0.5 dB that the review asks for.
+b1 kept its size and phase (0.137, 0.120 and 0.095 ps at -102, -135 and -149
+degrees), and the leakage read 1.24, 1.09 and 0.86 %. The leakage at tt is
+therefore a property of the circuit and not of the time step. The same record
+at ss_cold and the record with the window 10 ns later were not run on this
+design.
+
 Crossed corners
 ---------------
 
