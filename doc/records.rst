@@ -366,3 +366,17 @@ and every coupled gate passes the post's settling check. At a 50 % master LO the
 same three starts read 52.47, 54.02 and 51.18 dBc (build/lo-start-50), where the
 image is at the simulation's floor (see the design notes, LO start record near
 the numerical floor).
+
+Commands in a fresh clone
+-------------------------
+
+The README's commands were run one after another in a fresh clone of commit
+51bcc8f, without a build folder: ``make typical`` (512 s), ``make stability``,
+``make logic``, ``make qpsk``, ``make core-png``, ``make datasheet``, ``make
+currents``, ``make powerdown`` and ``make startup`` (559 s) each ended with exit
+status 0 and built the drawn core first where they simulate it. ``make model``
+was run in the working tree after the change to the bench launcher (12 minutes,
+model image rejection 35.80 dBc against 35.71 dBc on transistors). The long
+commands (corners, mismatch, trim, core, crossed, yield, trim-corners,
+trim-records, model-records, lo-start, flow, datasheet-data and test) were not
+run in the fresh clone; ``make test`` runs in the clean-clone CI.
