@@ -158,9 +158,17 @@ and 4, which is 0.61, 0.45 and 0.62 dB above the sweep at the full step, so
 codes 2 and 4 move by a little more than the 0.5 dB that the review asks for.
 b1 kept its size and phase (0.137, 0.120 and 0.095 ps at -102, -135 and -149
 degrees), and the leakage read 1.24, 1.09 and 0.86 %. The leakage at tt is
-therefore a property of the circuit and not of the time step. The same record
-at ss_cold and the record with the window 10 ns later were not run on this
-design.
+therefore a property of the circuit and not of the time step.
+
+With the window started 10 ns later (trim_late_window, extracted core, run
+folder build/rec_late_tt) the skewed die read 56.11, 55.89 and 55.65 dBc at codes
+2, 3 and 4, 2.3 dB above the sweep, against the 0.5 dB that the review asks
+for. b1 stayed at 0.134, 0.130 and 0.095 ps and the leakage at 1.22, 1.21 and
+0.88 %, but b0 fell from 0.78 to 0.63 ps at code 2, so the clean die's own image
+is still settling when the sweep's window opens at 25 ns, although the top gates
+move by less than the modulator post allows. The phase of every image turns by
+about 100 degrees, which is the later window's own reference. Neither record was
+run at ss_cold on this design.
 
 Crossed corners
 ---------------
