@@ -789,3 +789,17 @@ capacitors doubled as well (build/rst2/b_*), the larger coupled charge moved the
 top-gate bias through its 10 kohm line and the top gates were still drifting by
 6 mV across the window, which the modulator post refuses. Neither change was
 kept; the reset devices stay at 30 um.
+
+Duty-loop nodes drift together after the hold
+---------------------------------------------
+
+The trim record with a window 10 ns later moved the image at tt by 2.3 dB. A
+clean die at code 3 run to 165 ns (extracted core, build/settle) read 52.42 to
+54.31 dBc in windows starting from 25 to 95 ns, alternating by about 1 dB rather
+than settling. Of the bias nodes saved, the top-gate bias, the master-LO gate
+bias, the buffer input bias and the converter bias points were flat to 0.1 mV,
+but the duty loop's two loop nodes rose together from 0.849 to 0.869 V with a
+time constant near 50 ns while their difference stayed within 0.5 mV. The loop
+controls only the difference, and after the hold releases them their common
+level is set by nothing faster than the amplifiers' output resistance on 1 pF.
+Not fixed yet; a common-mode path for the loop nodes is the next step.
