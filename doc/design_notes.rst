@@ -803,3 +803,161 @@ time constant near 50 ns while their difference stayed within 0.5 mV. The loop
 controls only the difference, and after the hold releases them their common
 level is set by nothing faster than the amplifiers' output resistance on 1 pF.
 Not fixed yet; a common-mode path for the loop nodes is the next step.
+
+Trim stages starved from a delay lock
+-------------------------------------
+
+To hold the step to the master-LO period, every trim stage of the divider (I1
+to I7 and Q1 to Q7, both sides) and of the master-LO copy (V1 to V7) was made an
+inverter between two starving sources, an lvt NMOS on VTN and a PMOS on VTP, with
+a small floor device beside each on a fixed current, and a new block,
+odel_trimlock, set VTN and VTP. It converts the master-LO clock
+CK_P to CMOS and runs it through two replica lines of three trim stages, one
+carrying a trim unit on every stage and one with its units switched off. An
+xnor of the two line outputs is low for the extra delay of the loaded line on
+both edges, and its filtered mean is held at 0.652 of VDD by a five-transistor
+amplifier that integrates on VTN. A diode mirror of VTN gives VTP. Three unit
+steps are then held at 17 % of the master-LO period on each edge, about 95 ps on
+the replica, whatever the devices, resistors and capacitors do. A timer holds
+VTN at 0.8 of VDD with the amplifier off until the replica lines run, and it is
+discharged only through a coupling capacitor from the loaded line.
+
+The switch devices are 2/9 um and the starving sources 4/18 um, so that a
+stage at full strength in the slow corner still carries a unit step under the
+57 ps of the slow-cold step row. Figures are from the LO chain on the core's gate
+loads, one code a run, with the master-LO copy's units at their former size
+(extracted core, LO blocks as schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VTN (V)
+     - steps, codes 0 to 7 (ps)
+     - code 3 (ps)
+     - run
+   * - tt
+     - 1.04 to 1.10
+     - 38.3, 33.1, 39.8, 46.3, 37.3, 38.5, 41.5
+     - 155.9
+     - build/lock/i6_tt_c0 to c7
+   * - ss_cold
+     - 1.62 (VDD)
+     - 52, 54, 52, 42, 51, 54, 52
+     - 189.9
+     - build/lock/i6_ss_cold_c0 to c7
+
+Not kept. At ss_cold the loop runs into VDD, so the stages there run at full
+strength and the step is held under 57 ps by their size rather than by the lock.
+At tt the lock sets steps of 33 to 46 ps, under the specification's 40 ps at the
+second bit. The bits do not keep their ratio between a starved stage at tt and a
+full-strength stage at ss_cold (the middle bit is 1.86 low-bit steps at tt and
+2.04 at ss_cold), so a unit size that brings the middle bit up at tt takes it over
+57 ps at ss_cold. A deeper lock at tt (0.600 of VDD) and a 40 % heavier
+master-LO copy brought code 3 to 117 ps at tt and 133 ps at ss_cold, but the copy
+then lost a master-LO crossing in eight periods at tt (build/lock/i7_tt_c3). The last version held the lock at 0.652 of VDD with a copy 20 % heavier, which
+moves code 3 earlier, and the trim bench gave the same picture.
+
+The trim bench's eight code runs on the skewed die read (extracted core, LO
+blocks as schematics; the clean runs were not completed, so the skew leakage and
+the window were not judged):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - td_loq, codes 0 to 7 (ps)
+     - steps (ps)
+     - code 3 irr (dBc)
+     - run
+   * - tt
+     - 21.3, 60.2, 94.0, 132.6, 180.1, 218.5, 252.1, 292.0
+     - 38.9, 33.8, 38.6, 47.5, 38.4, 33.6, 39.9
+     - 48.89
+     - build/lock_trim_tt
+   * - ss_cold
+     - 3.7, 54.5, 109.2, 160.8, 202.4, 254.9, 308.3, 360.7
+     - 50.8, 54.7, 51.6, 41.5, 52.6, 53.4, 52.4
+     - 51.18
+     - build/lock_trim_ss_cold
+
+At tt VTN comes within 20 mV of its final 1.055 V by 15 ns and within 3 mV by
+25 ns, and at ss_cold it reaches 1.614 V by 25 ns against VDD (LO chain, code 3,
+build/lock/fin_tt_c3 and fin_ss_cold_c3). The LO-chain bench reads a master-LO
+duty error of 0.155 and 1.248 ps, a skew of 0.178 and 0.581 ps and code 3 at 132.8
+and 159.8 ps at tt and ss_cold (build/lock_lc_tt, build/lock_lc_ss_cold).
+
+The wider stages also raise the LO buffer and divider to 8.10 mA at tt against
+their 7 mA (6.84 mA before), and odel_trimlock itself draws 1.51 mA (currents
+bench, build/lock_cur_tt). Power at tt reads 29.3 mW at code 3 against the
+specification's 30 mW (trim bench, build/lock_trim_tt/spec/trim/tt/code3).
+
+The delay lock was not kept, because in the whole macro it took the smallest step
+at tt under 40 ps and the LO buffer and divider over their 7 mA, and it neither
+locks at ss_cold nor runs at the fast corners. The inverter trim stays. The run
+folders of this attempt are in the build folder of the work tree that carried it.
+
+Replica lines on opposite clock phases
+--------------------------------------
+
+The first replica ran its unloaded line from the CK_N converter and its loaded
+line from CK_P, with a nor of the two outputs. The loaded line then passed each
+edge through two NMOS and one PMOS transitions and the unloaded line through one
+NMOS and two PMOS, so the difference carried the rise and fall imbalance of three
+stages. Its delay stayed at 124 to 134 ps while VTN fell from 1.8 to 1.0 V
+(standalone replica, schematic, tt, build/lock/t2_tt), and the loop had almost
+nothing to act on. Both lines were then started on CK_P with an xnor reading both edges, so the
+imbalance and the delay of the detector's own inverters cancel.
+
+Replica converter overloaded in the slow corner
+-----------------------------------------------
+
+With the converter driving both replica lines at 1.83 GHz it swung only 0.3 to
+1.2 V at ss_cold, the lines stopped and the loop starved the whole chain until
+the master LO stopped (build/lock/i3_ss_cold_c3). A small inverter was put
+between the converter and a line driver of 3/9 um.
+
+Detector read stopped lines as no delay
+---------------------------------------
+
+When the replica lines stop, their outputs sit at the same level and the xnor
+reads zero delay, so the loop lowers VTN further and never recovers. This locked
+the loop up three ways: from an operating point where the converters sit at their
+trip point and the hold timer was released at once (build/lock/i1_tt_c3), after
+the amplifier pulled VTN down faster than the lines follow (build/lock/t5_tt), and
+at ff_cold and ff_hot, where the locked stages are already close to the rate at
+which a 1.83 GHz edge no longer completes (build/lock/t9_ff_cold, t9_ff_hot). The hold timer was then discharged only through a coupling capacitor from the loaded
+line, so a stopped line always holds the loop, and the amplifier's tail is off
+while held. The floor devices keep 100 uA in every stage, which is not enough at
+ff_hot (build/lock/t16_ff_hot). The master-LO copy runs at 1.83 GHz on the same
+bias and has the same limit. Not fixed at the ff corners.
+
+Start level pulled down by the amplifier
+----------------------------------------
+
+The hold first tied VTN to a resistive tap at 0.8 of VDD while the amplifier was
+running, and the amplifier's 100 uA pulled the 200 kohm divider, and with it the
+reference, down to 0.1 V (build/lock/t11_tt). The amplifier's tail was given a
+switch that opens while the loop is held.
+
+Stacked starving sources load the stage
+---------------------------------------
+
+A starving source in series needs switch devices about twice as wide for the same
+strength in the slow corner, so a stage's own capacitance is about twice its trim
+unit (hand), against 0.7 times for the inverter trim. At the locked bias a stage's
+own delay is then about 60 ps at tt and 90 ps at ss_cold (replica lines,
+build/lock/t16_tt and t16_ss_cold), and a 1.83 GHz edge through the master-LO copy and the
+replica lines has little margin at the fast corners, where the lock starves the
+stages hardest. A locally regulated supply for the trim stages, with a level
+restoring stage after the last, keeps the inverter's own ratio and is the next
+candidate.
+
+Pmos bias held against its diode in power-down
+----------------------------------------------
+
+A device that pulled VTP to VSS in power-down, to leave the starving PMOS on,
+ran against the diode-connected PMOS of the bias leg and drew 159 uA with EN low
+at tt (powerdown bench, build/lock_pd_tt). Without it VTP rises to a threshold under
+VDD when disabled, and the macro read 0.084 uA (build/lock_pd2_tt).
+

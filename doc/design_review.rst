@@ -280,7 +280,10 @@ gives an image of -50.8 dBc.
      - Pending. Current-steering stages with n-diffusion loads and MIM units held
        the step at ss_cold on one chain, but in the whole macro they either
        shortened a step at tt or, with a stage per bit, stopped the master-LO
-       copy from carrying 1.83 GHz at ss_cold. The inverter trim stays.
+       copy from carrying 1.83 GHz at ss_cold. Trim stages starved from a
+       delay lock held 50.8 to 54.7 ps at ss_cold but cut the step at tt to
+       33.6 ps, raised the LO current to 8.10 mA and stopped at the fast
+       corners. The inverter trim stays.
      - Project row trim_step_ss_cold (largest step at ss_cold at most 57 ps),
        the step rows at tt, the sweeps of ``make trim-corners``. Pending as
        trim_step_ss_cold.
