@@ -320,6 +320,11 @@ gives an image of -50.8 dBc.
        each beside the benches of the sign-off run (30 to 38 runs on 8 cores).
      - high
      - The benches' own runs are held to the machine's cores, and the trim
-       bench's time-out is 60 minutes. Pending (production margins): the runs
+       bench's time-out is 60 minutes. The first bound counted the cores with
+       nproc, which under signoff answered the one thread that each run is
+       given, so the benches' runs went one at a time and the model bench
+       outran its 20 minutes in the clean-clone CI run of the reset-device
+       design; the cores are now counted without that setting, and the model
+       bench's time-out is 45 minutes. Pending (production margins): the runs
        of the whole sign-off run bounded together and its CPU time cut.
      - CI wall time at every landing. Pending as ci_under_load.
