@@ -33,9 +33,12 @@ three-bit trim sets once at typical.
 ## Results
 
 Every figure below was made by `signoff run` on signoff/odel.toml and
-signoff/core.toml through `.ci/run` in a clean clone of commit e379257, with an
+signoff/core.toml through `.ci/run` in a clean clone of commit 830383f, with an
 empty HOME, one ngspice thread a run and the trim code frozen at 3, except where
-a row names another run. odel_core is the extracted layout (capacitance only);
+a row names another run. The run passed in 4560 s of wall time on an idle 8-core
+machine, with 183 Tcl tests passed, the core configuration at SIGNOFF PASS and
+the sign-off configuration at SIGNOFF OPEN (31 of 36 rows met, the other five
+in signoff/pending, and all three planted faults caught). odel_core is the extracted layout (capacitance only);
 the other blocks are schematics with junction areas and estimated wire loads. The
 model and logic rows come from the model in Verilator, the control register in
 Verilator and Icarus, and its routed netlist in OpenROAD. The core configuration
@@ -68,19 +71,22 @@ the duty-loop hold came in.
 | reset_current (project) | at most 1.5 mA | 1.16 mA | currents, tt |
 | powerdown (project) | at most 10 uA | 0.090 uA; 50.9 uA of leakage at ff_hot (printed) | powerdown, tt and every corner |
 | lo2_duty, lo2_skew (project) | at most 2 ps | 0.38 ps and 0.43 ps worst | LO chain, every corner |
+| duty_loop_startup, duty_loop_margin (project) | at most 20 ns, at least 50 deg | 15.84 ns and 65.7 deg worst | duty loop, every corner |
+| model_irr, model_image | within 2 dB, at least 30 dBc | 0.09 dB, 35.80 dBc | model, tt, master LO at 49 % |
 | acpr (stretch) | at most -40 dBc | -111.38 dBc | qpsk, model |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic, Verilator and Icarus |
 | flow_setup, flow_hold | at least 0 ns | 45.661 ns (slow corner), 0.220 ns (fast corner) | flow, routed control register |
 | flow_violations | 0 | 0 | flow |
 | carrier, core configuration | at most -30 dBc | met, SIGNOFF PASS | core bench, extracted core alone |
 
-The trim figures are from the trim bench on this design, run before CI at tt and
-ss_cold (`signoff sim signoff/odel.toml trim`, run folders build/v9/trim_tt and
-build/v9/trim_ss_cold). The figures of the rows not in this table (startup, the
-duty loop, the LO chain in mismatch, the model) are in the sign-off report of
-the same run. The run's wall time is not recorded here, because a first CI run
-of the same design was stopped part-way to add the carrier row to the pending
-list.
+The trim figures of the CI run are the same as those of the trim bench run
+before it at tt and ss_cold (`signoff sim signoff/odel.toml trim`, run folders
+build/v9/trim_tt and build/v9/trim_ss_cold). The figures of the rows not in
+this table (startup, the LO chain in mismatch) are in the sign-off report of the
+same run. The landing CI run of this design before the bench launcher was
+corrected took 6206 s and failed, because its model bench ran its eleven runs
+one at a time and outran its time-out (design notes, "Bench runs held to one at
+a time under signoff").
 
 The drawn core is 13,294 um2 with 2,420 fF of extracted wiring, 142 by 94 um
 with the reset rows (core configuration, first CI run of this design). The
