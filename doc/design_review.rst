@@ -251,9 +251,9 @@ gives an image of -50.8 dBc.
        code-3 image by 13 to 18 dB less than the row can see.
      - medium
      - The duty loop settles before the window at every corner (DR-27).
-       Pending: at tt the window 10 ns later still moves codes 2 to 4 by 2.3
-       dB, through the clean die's own image, and half the step by up to 0.62
-       dB.
+       Pending: the window 10 ns later still moves codes 2 to 4 by 2.3 dB at
+       tt and by up to 4.1 dB at ss_cold, through the clean die's own image,
+       and half the step by up to 0.64 dB.
      - Record of codes 2 to 4 at tt and ss_cold at half the maximum time step
        and with the window 10 ns later, each within 0.5 dB (``make
        trim-records``, in the records). Pending as window_settling.

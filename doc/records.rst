@@ -167,8 +167,15 @@ for. b1 stayed at 0.134, 0.130 and 0.095 ps and the leakage at 1.22, 1.21 and
 0.88 %, but b0 fell from 0.78 to 0.63 ps at code 2, so the clean die's own image
 is still settling when the sweep's window opens at 25 ns, although the top gates
 move by less than the modulator post allows. The phase of every image turns by
-about 100 degrees, which is the later window's own reference. Neither record was
-run at ss_cold on this design.
+about 100 degrees, which is the later window's own reference.
+
+At ss_cold (build/rec_half_ss_cold and build/rec_late_ss_cold, extracted core)
+half the step moved codes 2, 3 and 4 by 0.64, 0.11 and 0.07 dB (48.28, 51.91
+and 53.74 dBc) with leakage of 4.70, 0.69 and 1.23 %. The window 10 ns later
+read 49.11, 48.39 and 49.56 dBc, 1.5 dB above and 3.4 and 4.1 dB below the
+sweep. b1 again kept its size (1.09, 0.12 and 0.23 ps, leakage 5.47, 0.63 and
+1.16 %), while b0 grew from 0.98 to 1.39 ps at code 3, so the clean die's image
+drifts further at ss_cold than at tt.
 
 Crossed corners
 ---------------
