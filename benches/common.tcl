@@ -37,7 +37,8 @@ proc bench::jobs {} {
         }
         return [scan $jobs %d]
     }
-    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} cores] || ![string is digit -strict $cores] || $cores < 1} {
+    set count {env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc}
+    if {[catch {exec {*}$count} cores] || ![string is digit -strict $cores] || $cores < 1} {
         error "cannot count the machine's cores: $cores"
     }
     return $cores

@@ -253,7 +253,8 @@ gives an image of -50.8 dBc.
      - The duty loop settles before the window at every corner (DR-27).
        Pending: the window 10 ns later still moves codes 2 to 4 by 2.3 dB at
        tt and by up to 4.1 dB at ss_cold, through the clean die's own image,
-       and half the step by up to 0.64 dB.
+       and half the step by up to 0.64 dB (trim records, extracted core, in
+       the records).
      - Record of codes 2 to 4 at tt and ss_cold at half the maximum time step
        and with the window 10 ns later, each within 0.5 dB (``make
        trim-records``, in the records). Pending as window_settling.
@@ -283,7 +284,8 @@ gives an image of -50.8 dBc.
        copy from carrying 1.83 GHz at ss_cold. Trim stages starved from a
        delay lock held 50.8 to 54.7 ps at ss_cold but cut the step at tt to
        33.6 ps, raised the LO current to 8.10 mA and stopped at the fast
-       corners. The inverter trim stays.
+       corners (trim, currents and LO-chain benches, extracted core, in the
+       design notes). The inverter trim stays.
      - Project row trim_step_ss_cold (largest step at ss_cold at most 57 ps),
        the step rows at tt, the sweeps of ``make trim-corners``. Pending as
        trim_step_ss_cold.

@@ -391,7 +391,8 @@ The README's commands were run one after another in a fresh clone of commit
 currents``, ``make powerdown`` and ``make startup`` (559 s) each ended with exit
 status 0 and built the drawn core first where they simulate it. ``make model``
 was run in the working tree after the change to the bench launcher (12 minutes,
-model image rejection 35.80 dBc against 35.71 dBc on transistors). The long
+run folder build/model, extracted core: model image rejection 35.80 dBc against
+35.71 dBc on transistors). The long
 commands (corners, mismatch, trim, core, crossed, yield, trim-corners,
 trim-records, model-records, lo-start, flow, datasheet-data and test) were not
 run in the fresh clone; ``make test`` runs in the clean-clone CI.

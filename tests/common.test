@@ -51,20 +51,31 @@ test jobs-garbled {a bound that is not a count is an error} -body {
     bench::jobs
 } -returnCodes error -match glob -result {ODEL_JOBS is 'two'*} -cleanup {unset env(ODEL_JOBS)}
 
+# the OpenMP settings cleared for a test, then put back as they were
+proc without_openmp {script} {
+    global env
+    set saved [array get env OMP_*]
+    unset -nocomplain env(OMP_NUM_THREADS) env(OMP_THREAD_LIMIT)
+    try {
+        uplevel 1 $script
+    } finally {
+        unset -nocomplain env(OMP_NUM_THREADS) env(OMP_THREAD_LIMIT)
+        array set env $saved
+    }
+}
+
 test jobs-cores {without ODEL_JOBS the bound is the machine's core count} -body {
-    expr {[bench::jobs] == [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]}
+    without_openmp {expr {[bench::jobs] == [exec nproc]}}
 } -result 1
 
-test jobs-one-thread-a-run {a thread count of 1 for each run does not bound the runs to 1} -setup {
-    set saved [array get env OMP_*]
-} -body {
-    set env(OMP_NUM_THREADS) 1
-    set env(OMP_THREAD_LIMIT) 1
-    expr {[bench::jobs] == [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]}
-} -result 1 -cleanup {
-    unset -nocomplain env(OMP_NUM_THREADS) env(OMP_THREAD_LIMIT)
-    array set env $saved
-}
+test jobs-one-thread-a-run {a thread count of 1 for each run does not bound the runs to 1} -body {
+    without_openmp {
+        set cores [bench::jobs]
+        set env(OMP_NUM_THREADS) 1
+        set env(OMP_THREAD_LIMIT) 1
+        expr {[bench::jobs] == $cores}
+    }
+} -result 1
 
 test duty-49 {the 49 % lines load the named buffer's sense node} -body {
     bench::duty_49 xdut.xlo.xlobuf

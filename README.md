@@ -38,8 +38,8 @@ empty HOME, one ngspice thread a run and the trim code frozen at 3, except where
 a row names another run. The run passed in 4560 s of wall time on an idle 8-core
 machine, with 183 Tcl tests passed, the core configuration at SIGNOFF PASS and
 the sign-off configuration at SIGNOFF OPEN (31 of 36 rows met, the other five
-in signoff/pending, and all three planted faults caught). odel_core is the extracted layout (capacitance only);
-the other blocks are schematics with junction areas and estimated wire loads. The
+in signoff/pending, and all three planted faults caught). odel_core is the
+extracted layout (capacitance only); the other blocks are schematics with junction areas and estimated wire loads. The
 model and logic rows come from the model in Verilator, the control register in
 Verilator and Icarus, and its routed netlist in OpenROAD. The core configuration
 ended SIGNOFF PASS (DRC, LVS, extraction, the core row and its layout fault). In
