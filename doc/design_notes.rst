@@ -802,7 +802,26 @@ but the duty loop's two loop nodes rose together from 0.849 to 0.869 V with a
 time constant near 50 ns while their difference stayed within 0.5 mV. The loop
 controls only the difference, and after the hold releases them their common
 level is set by nothing faster than the amplifiers' output resistance on 1 pF.
-Not fixed yet; a common-mode path for the loop nodes is the next step.
+
+Fix: the loop capacitance now sits between the two loop nodes, as two 0.25 pF
+capacitors turned round against each other, which gives each half of the
+differential loop the same 1 pF and the common mode only the devices' own
+capacitance. The same clean and skewed die at code 3 run to 165 ns (extracted
+core, diagnostic decks, run folders build/diag/A before and build/diag/B after)
+read, in windows starting at 25, 30, 35, 40, 45, 55, 65, 75, 85 and 95 ns:
+
+- before, clean die 52.42 to 54.99 dBc (2.57 dB), skewed die 53.71 to 56.77 dBc
+  (3.06 dB), with the wanted tone's neighbour bin 66 falling from -76.8 to
+  -88.7 dBm as the drift died away;
+- after, clean die 53.51 to 53.85 dBc (0.34 dB), skewed die 54.99 to 55.40 dBc
+  (0.41 dB), bin 66 at -95.8 to -99.0 dBm in every window, and the loop nodes
+  at 0.8712 and 0.8706 V from 26 ns on.
+
+So the drifting common mode moved the wanted tone slowly enough to spill into
+the image bin, two bins away, and that, not the image itself, was what moved
+with the window. The duty-loop bench at tt reads 65.78 deg and a start-up of
+6.56 ns against 66.12 deg and 7.10 ns before (build/diag/dl_after and
+build/diag/dl_before, schematic).
 
 Trim stages starved from a delay lock
 -------------------------------------

@@ -194,7 +194,10 @@ XMX9PN V9_N V9_P VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=1
 * Two amplifiers with crossed inputs pull the two converters' bias nodes apart
 * until the driver outputs average alike, which holds the master-LO crossings half a
 * period apart. The sense filters carry no dc, and both amplifiers sit at the same
-* output level when the error is zero, so only their mismatch remains.
+* output level when the error is zero, so only their mismatch remains. No loop
+* sets the two loop nodes' common mode, so the dominant-pole capacitance sits
+* between them: their common mode then settles through the 50 kohm paths in a
+* few ns, where 1 pF to VSS on each had it drift for some 50 ns after the hold.
 XRSAP V10_P SA_P VSS sky130_fd_pr__res_high_po w=0.7 l=9.2 $ 5 kohm
 XCSAP SA_P VSS sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8 $ 160 fF, pole near 200 MHz
 XRSBP SA_P S_P VSS sky130_fd_pr__res_high_po w=0.35 l=7.4 $ 8 kohm, second pole near 400 MHz
@@ -208,13 +211,13 @@ XMDP D_A S_P D_T VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58
 XMDN VC S_N D_T VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMDP
 XMDLA D_A D_A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, lvt so that its diode sits near the output level and the pair stays in saturation at -40 C
 XMDLB VC D_A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMDLA
-XCDC VC VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, dominant pole of the loop
+XCDC VC VR sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF between the loop nodes, with XCDR the 1 pF dominant pole of each half, and no capacitance for their common mode
 XMET E_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMDT
 XMEN E_A S_N E_T VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMDP, inputs crossed
 XMEP VR S_P E_T VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMDP
 XMELA E_A E_A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMDLA
 XMELB VR E_A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMDLA
-XCDR VR VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ matches XCDC
+XCDR VR VC sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ matches XCDC, turned round so that each node sees one top and one bottom plate
 XRDVN B_N VR VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ matches XRDVP, on the negative converter's bias node
 
 * loop hold while the chain starts
