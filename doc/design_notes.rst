@@ -821,7 +821,12 @@ So the drifting common mode moved the wanted tone slowly enough to spill into
 the image bin, two bins away, and that, not the image itself, was what moved
 with the window. The duty-loop bench at tt reads 65.78 deg and a start-up of
 6.56 ns against 66.12 deg and 7.10 ns before (build/diag/dl_after and
-build/diag/dl_before, schematic).
+build/diag/dl_before, schematic). In the trim records of this version (``make
+trim-records``, extracted core, build/trim-records) the window 10 ns later moves
+codes 2 to 4 by 0.25 dB or less at tt and ss_cold, against 2.3 and 4.1 dB
+before. At ss_cold the clean die's image is now read at its settled value, about
+2 dB under the old reading, so the trim window at ss_cold reads 4.44 dB where the
+moving reading gave 6.03 dB, and at tt 2.98 dB (build/trim_tt, build/trim_ss_cold).
 
 Trim stages starved from a delay lock
 -------------------------------------

@@ -250,14 +250,18 @@ gives an image of -50.8 dBc.
        tt a half step, a tighter tolerance and a later window each moved the
        code-3 image by 13 to 18 dB less than the row can see.
      - medium
-     - The duty loop settles before the window at every corner (DR-27).
-       Pending: the window 10 ns later still moves codes 2 to 4 by 2.3 dB at
-       tt and by up to 4.1 dB at ss_cold, through the clean die's own image,
-       and half the step by up to 0.64 dB (trim records, extracted core, in
-       the records).
+     - The duty loop settles before the window at every corner (DR-27). The
+       loop nodes' common mode, which no loop sets, drifted for about 50 ns
+       after the hold on 1 pF to VSS each and moved the wanted tone into the
+       image bin; the loop capacitance now sits between the two nodes. The
+       window 10 ns later then moves codes 2 to 4 by 0.25 dB or less at tt and
+       ss_cold (2.3 and 4.1 dB before), and half the step by 0.41 dB or less
+       at ss_cold. Pending: half the step moves codes 2 and 4 at tt by 0.59 dB
+       (``make trim-records``, extracted core, build/trim-records, in the
+       records).
      - Record of codes 2 to 4 at tt and ss_cold at half the maximum time step
        and with the window 10 ns later, each within 0.5 dB (``make
-       trim-records``, in the records). Pending as window_settling.
+       trim-records``, in the records). Pending as trim_time_step.
    * - DR-25
      - A master-LO device that turns off leaves its drain to charge through the
        top device still on, in weak inversion, with a current near C nVt / t.
@@ -299,7 +303,9 @@ gives an image of -50.8 dBc.
        bias network, so the chain's start-up no longer kicks the loop. The loop
        is held balanced while the chain starts, released by a timer of kit
        devices that counts running master LO. The amplifier tails still sit in
-       triode at ss_cold, which both amplifiers now share.
+       triode at ss_cold, which both amplifiers now share. ``make crossed`` on
+       this version reads a start-up of 8.7 ns or less and 56.3 deg or more at
+       the four crossings (extracted core, build/crossed, in the records).
      - duty_loop_startup at every corner and at the crossings, with
        duty_loop_margin.
    * - DR-28

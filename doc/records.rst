@@ -100,9 +100,11 @@ neighbours, and prints every code's image as a phasor against the wanted tone.
 b0 is the clean die's image and b1 what the skew adds to it, each given as the
 I/Q timing whose own image it equals. The skew leakage is \|b1\| over the image
 that the same skew gives without retiming. Figures from ``signoff sim
-signoff/odel.toml trim`` on the extracted core (run folders build/v9/trim_tt and
-build/v9/trim_ss_cold, the design of this version; build/trim_base_tt, the
-design before the reset devices):
+signoff/odel.toml trim`` on the extracted core (run folders build/trim_tt and
+build/trim_ss_cold, the design of this version, with the duty loop's capacitance
+between its two loop nodes; build/v9/trim_tt and build/v9/trim_ss_cold, the
+reset devices with the loop capacitance to VSS; build/trim_base_tt, the design
+before the reset devices):
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +125,7 @@ design before the reset devices):
      - 0.70 / 0.83 / 0.90 ps
      - 1.14 / 0.78 / 0.51 ps
      - 10.47 / 7.21 / 4.70 %
-   * - tt
+   * - tt, loop capacitance to VSS
      - 2 / 3 / 4
      - 89 / 132 / 181 ps
      - 53.77 / 53.71 / 53.51 dBc
@@ -131,7 +133,7 @@ design before the reset devices):
      - 0.78 / 0.83 / 0.82 ps
      - 0.136 / 0.131 / 0.096 ps
      - 1.25 / 1.22 / 0.88 %
-   * - ss_cold
+   * - ss_cold, loop capacitance to VSS
      - 2 / 3 / 4
      - 54 / 136 / 208 ps
      - 47.64 / 51.80 / 53.67 dBc
@@ -139,14 +141,40 @@ design before the reset devices):
      - 0.81 / 0.98 / 0.95 ps
      - 1.08 / 0.12 / 0.23 ps
      - 5.42 / 0.62 / 1.18 %
+   * - tt, this version
+     - 2 / 3 / 4
+     - 89 / 132 / 181 ps
+     - 55.63 / 55.40 / 55.03 dBc
+     - 54.63 / 53.85 / 53.82 dBc
+     - 0.65 / 0.71 / 0.71 ps
+     - 0.126 / 0.129 / 0.097 ps
+     - 1.15 / 1.20 / 0.90 %
+   * - ss_cold, this version
+     - 2 / 3 / 4
+     - 53 / 135 / 208 ps
+     - 46.75 / 49.66 / 51.19 dBc
+     - 50.67 / 49.07 / 49.48 dBc
+     - 1.02 / 1.23 / 1.17 ps
+     - 1.24 / 0.13 / 0.21 ps
+     - 6.21 / 0.68 / 1.07 %
 
-The top edge is the Q edge, which carries no skew. At tt the divider edge now
-drops out of codes 2 to 5, which read 53.5 to 54.3 dBc on the skewed die, but
-code 6, whose I and Q edges fall 7 ps after and 4 ps before the next master-LO
-crossing, reads 58.8 dBc. The window procedure takes it as best and picks code 6
-(window loss 5.29 dB, frozen-code error 3). At ss_cold the steps are 72.3 to
-83.4 ps, code 2 sits 54 ps after the crossing, and the procedure picks code 3
-with a window loss of 6.03 dB (31.19 dB before).
+The top edge is the Q edge, which carries no skew. With the loop capacitance
+to VSS, the divider edge dropped out of codes 2 to 5 at tt, which read 53.5 to
+54.3 dBc on the skewed die, but code 6, whose I and Q edges fall 7 ps after and
+4 ps before the next master-LO crossing, read 58.8 dBc. The window procedure
+took it as best and picked code 6 (window loss 5.29 dB, frozen-code error 3).
+At ss_cold the steps were 72.3 to 83.4 ps, code 2 sat 54 ps after the crossing,
+and the procedure picked code 3 with a window loss of 6.03 dB (31.19 dB before).
+
+In this version the duty loop's common mode no longer drifts through the window
+(design notes, Duty-loop nodes drift together after the hold). At tt codes 2 to
+5 read 55.03 to 55.81 dBc and code 6 58.01 dBc, so the 3 dB window runs from
+code 1.91 to 6.16 and the procedure picks code 4, with a window loss of 2.98 dB:
+trim_window is met at tt, by 0.02 dB, and the frozen-code error is 1. At ss_cold
+the clean die's own image is now read at its settled value, 49.07 dBc at code 3
+against 51.00 dBc in a window that opened while the loop nodes still moved, and
+the procedure picks code 3 with a window loss of 4.44 dB, unmet. The steps are
+41.38 to 49.00 ps at tt and 72.19 to 83.55 ps at ss_cold.
 
 Half the maximum time step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -176,6 +204,36 @@ read 49.11, 48.39 and 49.56 dBc, 1.5 dB above and 3.4 and 4.1 dB below the
 sweep. b1 again kept its size (1.09, 0.12 and 0.23 ps, leakage 5.47, 0.63 and
 1.16 %), while b0 grew from 0.98 to 1.39 ps at code 3, so the clean die's image
 drifts further at ss_cold than at tt.
+
+These four records were run again on this version with ``make trim-records``
+(extracted core, run folders build/trim-records/tt-trim_half_step,
+tt-trim_late_window, ss_cold-trim_half_step and ss_cold-trim_late_window),
+against the sweeps in build/trim_tt and build/trim_ss_cold. Skewed die, codes 2,
+3 and 4, in dBc:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Sweep
+     - Half the step
+     - Window 10 ns later
+   * - tt
+     - 55.63 / 55.40 / 55.03
+     - 56.22 / 55.79 / 55.62 (+0.59 / +0.39 / +0.59)
+     - 55.39 / 55.16 / 54.78 (-0.24 / -0.24 / -0.25)
+   * - ss_cold
+     - 46.75 / 49.66 / 51.19
+     - 47.16 / 49.76 / 51.27 (+0.41 / +0.10 / +0.08)
+     - 46.83 / 49.45 / 50.95 (+0.08 / -0.21 / -0.24)
+
+The later window now moves no code by more than 0.25 dB at either corner, and
+b0 keeps its size (0.66, 0.72 and 0.73 ps at tt, 1.01, 1.25 and 1.19 ps at
+ss_cold). Half the step stays within 0.5 dB at ss_cold but moves codes 2 and 4
+at tt by 0.59 dB, because the clean die's image itself moves by 0.42 to 0.51 dB
+(b0 0.613 against 0.645 ps at code 2), while b1 and the leakage hold (1.15,
+1.07 and 0.88 %). That remainder is the time step's, and it stays pending as
+trim_time_step.
 
 Crossed corners
 ---------------
@@ -281,8 +339,75 @@ With the duty-loop hold and the crossed loop amplifiers, the duty-loop bench alo
 was rerun at the crossings (``signoff sim benches/crossed.toml dutyloop``,
 extracted core, before the reset devices): start-up 11.5 ns at ss_cold_hv, 14.8 ns
 at ff_hot_lv, 7.1 ns at ff_hot_rhigh and 18.6 ns at ss_cold_rlow, with 61.7 to
-70.5 degrees of margin. ``make crossed`` as a whole was not rerun on this
-version.
+70.5 degrees of margin.
+
+``make crossed`` on this version, with the reset devices and the duty loop's
+capacitance between its loop nodes (run folders build/crossed/CORNER, extracted
+core; the power-down figure at ss_cold_rlow from the rerun of that bench alone,
+build/crossed/ss_cold_rlow_pd, after the power-down bench declared its figure
+printed in uA, which the tool had taken for a wrong unit at 0.009 uA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Headroom
+     - Image rejection
+     - Output power
+     - Counter-IM3
+     - Power
+     - Phase margin
+     - Start-up
+     - Duty loop start-up, margin
+     - Power-down
+   * - ss_cold_hv
+     - 254.0 mV
+     - 45.2 dBc
+     - -15.2 dBm
+     - -54.0 dBc
+     - 27.6 mW
+     - 58.4 deg
+     - 6.3 ns
+     - 7.1 ns, 63.5 deg
+     - 0.08 uA
+   * - ff_hot_lv
+     - 82.3 mV
+     - 56.0 dBc
+     - -13.9 dBm
+     - -62.5 dBc
+     - 21.7 mW
+     - 49.1 deg
+     - 12.8 ns
+     - 6.6 ns, 69.7 deg
+     - 26.2 uA
+   * - ff_hot_rhigh
+     - 117.4 mV
+     - 51.9 dBc
+     - -16.5 dBm
+     - -56.9 dBc
+     - 29.9 mW
+     - 60.3 deg
+     - 11.2 ns
+     - 7.1 ns, 62.2 deg
+     - 50.7 uA
+   * - ss_cold_rlow
+     - 26.9 mV
+     - 49.1 dBc
+     - -11.9 dBm
+     - -58.5 dBc
+     - 20.6 mW
+     - 60.4 deg
+     - 8.4 ns
+     - 8.7 ns, 56.3 deg
+     - 0.009 uA
+
+Every row of the modulator, stability, start-up, duty-loop and LO-chain benches
+holds at the four crossings (edge margin 112.8 ps or more, master-LO duty 0.40 ps
+or less, skew 0.89 ps or less), and the duty loop now starts within 8.7 ns at
+each. The power at ff_hot_rhigh, 29.9 mW, is within 0.1 mW of the 30 mW limit.
+The power-down current at the fast hot crossings is leakage, which the stretch
+row powerdown_corners misses there (pending as powerdown_corners_hot); make
+crossed therefore exits 1 at ff_hot_lv and ff_hot_rhigh.
 
 Mismatch yield
 --------------
