@@ -134,11 +134,15 @@ figures over the corners are from ``make datasheet-data`` (run folder
 build/datasheet/corners), the mismatch figures from ``make yield`` (build/yield)
 and the block figures from the sign-off run in CI.
 
-Note that the tables and plots of this datasheet were recorded on the design
-before the reset devices on the master-LO drains, the reset drive and the
-duty-loop hold were added, and have not been recorded again. The sign-off
-figures of the current design are in the README, and its trim sweep at tt and
-ss_cold is in the records (Trim sweep with the reset devices).
+The corner figures, the spectrum and the trim sweep are from this design, with
+the reset devices on the master-LO drains, the duty-loop hold and the loop
+capacitance between the loop nodes: the modulator and QPSK commands of ``make
+datasheet-data`` were run as written (run folders build/datasheet/corners and
+build/datasheet/qpsk), and its two trim commands were taken from the identical
+runs in build/trim_tt and build/trim_ss_cold, copied into build/datasheet. The mismatch rows and the yield
+plot are from the design before the reset devices and have not been recorded
+again (see Mismatch). The supply power exceeds 30 mW at ff_hot; the
+specification sets it at typical only.
 
 .. list-table::
    :header-rows: 1
@@ -150,15 +154,15 @@ ss_cold is in the records (Trim sweep with the reset devices).
      - Limit
      - Unit
    * - Output power at 915.2 + 14.3 MHz
-     - -15.76 (ss_hot)
-     - -13.48
-     - -11.57 (ff_cold)
+     - -16.76 (ss_hot)
+     - -13.96
+     - -11.79 (ff_cold)
      - at least -18
      - dBm
    * - Image rejection
-     - 50.12 (ff_hot)
-     - 52.47
-     - 54.28 (ss_cold)
+     - 49.03 (ss_hot)
+     - 53.84
+     - 59.92 (ff_cold)
      - at least 30
      - dBc
    * - Image rejection, worst of 100 mismatch samples at tt
@@ -168,9 +172,9 @@ ss_cold is in the records (Trim sweep with the reset devices).
      - at least 30
      - dBc
    * - Carrier, nominal
-     - -74.06 (ff_cold)
-     - -70.65
-     - -70.36 (ss_hot)
+     - -63.30 (ff_hot)
+     - -62.20
+     - -62.20 (tt)
      -
      - dBc
    * - Carrier, worst of 100 mismatch samples at tt, untrimmed
@@ -181,14 +185,14 @@ ss_cold is in the records (Trim sweep with the reset devices).
      - dBc
    * - Counter-IM3 at 915.2 - 42.9 MHz
      -
-     - -68.46
-     - -62.21 (ff_hot)
+     - -61.86
+     - -49.69 (ff_cold)
      - at most -35
      - dBc
    * - Supply power
-     - 17.81 (ss_cold)
-     - 22.11
-     - 28.11 (ff_hot)
+     - 19.57 (ss_cold)
+     - 24.34
+     - 31.02 (ff_hot)
      - at most 30 at tt
      - mW
    * - LO buffer and divider current
@@ -233,23 +237,28 @@ for every corner. It is listed as unmet.
 Trim
 ----
 
-The trim code delays both divider phases together in steps of 41.2 to 49.2 ps
-at tt (trim bench, extracted core, sign-off run in CI on commit 0b8966c). A die with I/Q skew between the divider phases loses image rejection when
-a divider edge leaves its window. The production procedure sweeps the eight
-codes on the tester, reads image rejection per code, and passes the log to
-``tclsh trim/window.tcl``. The procedure finds where the rejection falls 3 dB
-below its best on each side, interpolating between codes, and picks the centre
-code. A window that runs off the code range is reported as clipped, and a
-truncated or garbled log fails. The code is then frozen at 3.
+The trim code delays both divider phases together in steps of 41.38 to 49.00 ps
+at tt (trim bench, extracted core, run folder build/trim_tt). A die with I/Q skew
+between the divider phases loses image rejection when a divider edge leaves its
+window. The production procedure sweeps the eight codes on the tester, reads
+image rejection per code, and passes the log to ``tclsh trim/window.tcl``. The
+procedure finds where the rejection falls 3 dB below its best on each side,
+interpolating between codes, and picks the centre code. A window that runs off
+the code range is reported as clipped, and a truncated or garbled log fails. The
+code is then frozen at 3.
 
-On a die with about 11 ps of divider I/Q skew (trim bench, extracted core,
-``make datasheet-data``, run folders build/datasheet/trim_tt and trim_ss_cold),
-the procedure picks code 3 at tt, the frozen code, and code 4 at ss_cold, where
-the step grows to 73 to 84 ps. The specification asks for image rejection within
-3 dB of its best at the chosen code and its two neighbours at tt and ss_cold.
-This is unmet: the loss reads 6.65 dB at tt and 31.19 dB at ss_cold in these runs.
-Every code from 1 to 6 at tt, and from 2 to 4 at ss_cold, keeps the image
-rejection above 40 dBc.
+On a die with about 11 ps of divider I/Q skew (trim bench, extracted core, run
+folders build/trim_tt and build/trim_ss_cold, copied into build/datasheet for
+``benches/datasheet_data.tcl``), codes 2 to 5 at tt read a flat 55.0 to 55.8 dBc,
+because the divider edge drops out of the output, and code 6, whose top edges
+straddle the next master-LO edge, 58.0 dBc. The procedure picks code 4 at tt and
+code 3 at ss_cold, where the step grows to 72 to 84 ps. The specification asks
+for image rejection within 3 dB of its best at the frozen code and its two
+neighbours at tt and ss_cold: the loss reads 2.98 dB at tt, met, and 4.44 dB at
+ss_cold, unmet, because code 2 falls 53 ps after the master-LO edge there, where
+the released drain still leaks. Every code from 1 to 6 at tt, and from 2 to 4 at
+ss_cold, keeps the image rejection above 45 dBc. The sweeps at the other corners
+are in the records (``make trim-corners``).
 
 .. image:: trim_sweep.png
 
@@ -257,7 +266,11 @@ Mismatch
 --------
 
 ``make yield`` runs 100 fixed-seed mismatch samples at tt and 16 at ss_cold
-(extracted core, frozen code 3).
+(extracted core, frozen code 3). The table and plot are from the design before
+the reset devices and the duty-loop hold (build/yield); ``make yield`` has not
+been run on this design. On this design CI's 16 samples at tt read a worst
+carrier above the -30 dBc limit in one sample (signoff/pending,
+carrier_mismatch).
 
 .. list-table::
    :header-rows: 1
@@ -284,7 +297,7 @@ Mismatch
      - -37.06 dBc
      - 3.91 dB
 
-Every sample meets the limits. The carrier margin is thin, 0.66 dB at tt and
+Every sample of that run meets the limits. The carrier margin is thin, 0.66 dB at tt and
 0.77 dB at ss_cold, because the op-amp offset and the degeneration resistors'
 mismatch are not trimmed.
 
@@ -296,12 +309,13 @@ Crossed corners
 ``make crossed`` runs the short benches at four crossings that the locked corners
 leave out (extracted core): ss at 1.98 V and -40 C with resistors and capacitors
 high, ff at 1.62 V and 125 C with them low, ff at 1.98 V and 125 C with them high,
-and ss at 1.62 V and -40 C with them low. Every device of the stack stays
-saturated (29.2 mV of margin at the worst), image rejection reads 49.9 to
-53.9 dBc, output power -15.7 to -11.6 dBm and counter-IM3 -58.1 dBc at the worst.
-The duty loop's start-up takes 20.2 and 24.0 ns at the two fast hot crossings
-against the project's 20 ns, and the power-down current reads 20.4 and 41.8 uA
-there. The figures by crossing are in the Records, under Crossed corners.
+and ss at 1.62 V and -40 C with them low. On this design (run folders
+build/crossed) every device of the stack stays saturated (26.9 mV of margin at
+the worst, ss_cold_rlow), image rejection reads 45.2 to 56.0 dBc, output power
+-16.5 to -11.9 dBm and counter-IM3 -54.0 dBc at the worst. The duty loop starts
+within 8.7 ns with 56.3 deg or more of margin. Supply power reaches 29.9 mW at
+ff_hot_rhigh, and the power-down current reads 26.2 and 50.7 uA at the two fast
+hot crossings, which is leakage of the 125 C devices. The figures by crossing are in the Records, under Crossed corners.
 
 Model
 -----
