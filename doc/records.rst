@@ -92,6 +92,125 @@ at code 7. The specification holds the trim window at tt and ss_cold and the
 project's step and frozen-code rows at tt; the figures at the other corners are
 records.
 
+On this version, with the reset devices, the duty-loop hold and the loop
+capacitance between the loop nodes, the sweep at the five corners reads as
+below (extracted core; tt and ss_cold from ``signoff sim signoff/odel.toml trim``
+in build/trim_tt and build/trim_ss_cold, the other three from ``make
+trim-corners``'s command for each corner in build/trim-corners/CORNER). Image
+rejection in dBc by code on the skewed die:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - tt
+     - 27.2
+     - 48.8
+     - 55.6
+     - 55.4
+     - 55.0
+     - 55.8
+     - 58.0
+     - 38.7
+   * - ss_cold
+     - 13.6
+     - 17.6
+     - 46.8
+     - 49.7
+     - 51.2
+     - 42.1
+     - 15.5
+     - 14.2
+   * - ss_hot
+     - 14.6
+     - 22.0
+     - 47.8
+     - 58.0
+     - 54.8
+     - 46.7
+     - 18.8
+     - 14.2
+   * - ff_cold
+     - 55.0
+     - 56.8
+     - 57.9
+     - 61.4
+     - 62.0
+     - 60.6
+     - 58.8
+     - 62.3
+   * - ff_hot
+     - 50.7
+     - 69.9
+     - 68.9
+     - 63.2
+     - 61.3
+     - 60.7
+     - 58.9
+     - 60.8
+
+and at the frozen code and its neighbours, codes 2 / 3 / 4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Steps
+     - Window, pick, loss
+     - b0
+     - b1
+     - Leakage
+   * - tt
+     - 41.4 to 49.0 ps
+     - 1.91 to 6.16, code 4, 2.98 dB
+     - 0.65 / 0.71 / 0.71 ps
+     - 0.126 / 0.129 / 0.097 ps
+     - 1.15 / 1.20 / 0.90 %
+   * - ss_cold
+     - 72.2 to 83.6 ps
+     - 2.49 to 4.33, code 3, 4.44 dB
+     - 1.02 / 1.23 / 1.17 ps
+     - 1.24 / 0.13 / 0.21 ps
+     - 6.21 / 0.68 / 1.07 %
+   * - ss_hot
+     - 65.1 to 87.6 ps
+     - 2.70 to 3.96, code 3, 10.14 dB
+     - 0.74 / 1.23 / 1.35 ps
+     - 2.00 / 0.79 / 0.73 ps
+     - 10.94 / 4.43 / 4.05 %
+   * - ff_cold
+     - 25.8 to 30.2 ps
+     - 6.13 to 7.00 (clipped high), code 7, 4.41 dB
+     - 0.38 / 0.35 / 0.33 ps
+     - 0.064 / 0.056 / 0.129 ps
+     - 0.91 / 0.87 / 1.92 %
+   * - ff_hot
+     - 25.5 to 37.4 ps
+     - 0.84 to 2.34, code 2, 8.65 dB
+     - 0.31 / 0.38 / 0.45 ps
+     - 0.185 / 0.149 / 0.167 ps
+     - 2.55 / 2.09 / 2.29 %
+
+The skew is about 11 ps at tt, 19 to 20 ps at the slow corners and 6 to 7 ps at
+the fast ones, since the added capacitance follows device strength. At ss_hot
+the reset devices hold the leak least: code 3 leaks 4.43 % there against 0.68 %
+at ss_cold, and code 2, 64 ps after the master-LO crossing, 10.94 %. At the fast
+corners every code from 1 to 7 keeps the image rejection above 55 dBc and the
+curve is flat within 11 dB, so the 3 dB window rests on its one or two best codes
+and the pick wanders (code 7 at ff_cold, code 2 at ff_hot). The specification
+holds the trim window at tt and ss_cold only; the other corners are records.
+The three corners of ``make trim-corners`` took 15, 18 and 14 minutes of wall
+time (ss_hot, ff_cold, ff_hot) with eight runs at once, the datasheet's
+modulator and QPSK runs beside the first two.
+
 Trim sweep with the reset devices
 ---------------------------------
 
