@@ -197,35 +197,37 @@ specification sets it at typical only.
      - mW
    * - LO buffer and divider current
      -
-     - 6.72
+     - 6.84
      -
      - at most 7 at tt
      - mA
    * - Supply current with EN low, LO running
      -
-     - 0.072
-     - 41.7 (ff_hot)
+     - 0.090
+     - 50.9 (ff_hot)
      - at most 10 at tt
      - uA
    * - Master-LO duty error at the core's gates
      -
      -
-     - 1.11 (ff_hot)
+     - 0.43 (ff_hot)
      - at most 2
      - ps
    * - Start-up of the bias and LO chain
      -
      -
-     - 24.1 (ss_hot)
+     - 24.2 (ss_hot)
      - at most 100
      - ns
 
-The worst mismatch sample reads 38.93 dBc of image rejection. The image
+The worst of the 100 mismatch samples of the earlier design reads 38.93 dBc of
+image rejection; on this design the worst of CI's 16 samples reads 36.76 dBc and
+its worst carrier -28.42 dBc (sign-off run in CI on commit bc8fbdf). The image
 rejection at typical sits close to the simulation's numerical floor, so its
 value moves by one to three dB with the solver's breakpoints (see Model below,
 where the comparison runs at a 49 % master LO for that reason). The LO buffer
 current, the power-down current, the duty error and the start-up are from the
-sign-off run in CI on commit 0b8966c (extracted core, the other blocks as
+sign-off run in CI on commit bc8fbdf (extracted core, the other blocks as
 schematics). The power-down current at the hot fast corner is leakage of
 the 125 C devices and misses the 10 uA that the project set as a stretch goal
 for every corner. It is listed as unmet.
@@ -238,7 +240,8 @@ Trim
 ----
 
 The trim code delays both divider phases together in steps of 41.38 to 49.00 ps
-at tt (trim bench, extracted core, run folder build/trim_tt). A die with I/Q skew
+at tt (trim bench, extracted core, run folder build/trim_tt, and the same in the
+sign-off run in CI on commit bc8fbdf). A die with I/Q skew
 between the divider phases loses image rejection when a divider edge leaves its
 window. The production procedure sweeps the eight codes on the tester, reads
 image rejection per code, and passes the log to ``tclsh trim/window.tcl``. The

@@ -33,10 +33,10 @@ three-bit trim sets once at typical.
 ## Results
 
 Every figure below was made by `signoff run` on signoff/odel.toml and
-signoff/core.toml through `.ci/run` in a clean clone of commit 830383f, with an
+signoff/core.toml through `.ci/run` in a clean clone of commit bc8fbdf, with an
 empty HOME, one ngspice thread a run and the trim code frozen at 3, except where
-a row names another run. The run passed in 4560 s of wall time on an idle 8-core
-machine, with 183 Tcl tests passed, the core configuration at SIGNOFF PASS and
+a row names another run. The run passed in 5587 s of wall time on an idle 8-core
+machine (the sign-off configuration's rows 4435 s, its faults 787 s), with 183 Tcl tests passed, the core configuration at SIGNOFF PASS and
 the sign-off configuration at SIGNOFF OPEN (31 of 36 rows met, the other five
 in signoff/pending, and all three planted faults caught). odel_core is the
 extracted layout (capacitance only); the other blocks are schematics with junction areas and estimated wire loads. The
@@ -50,43 +50,42 @@ the duty-loop hold came in.
 
 | row | limit | figure | where |
 | --- | --- | --- | --- |
-| irr_typical | at least 30 dBc | 52.42 dBc | modulator, tt |
-| irr | at least 30 dBc | 47.44 dBc worst at ss_hot (47.44 to 61.96 over the corners) | modulator, every corner |
-| irr_mismatch | at least 30 dBc | 36.74 dBc worst of 16 | modulator, tt samples |
-| trim_window | at most 3 dB | unmet: 5.29 dB at tt, 6.03 dB at ss_cold (6.65 and 31.19 dB before the reset devices) | trim, skewed die |
-| pout | at least -18 dBm | -16.75 dBm worst at ss_hot (tt -13.94) | modulator, every corner |
-| carrier_mismatch | at most -30 dBc | unmet: -28.45 dBc at one of 16 samples, next worst -32.29 dBc | modulator, tt samples |
-| cim3 | at most -35 dBc | -49.93 dBc worst at ff_cold | modulator, every corner |
+| irr_typical | at least 30 dBc | 53.84 dBc | modulator, tt |
+| irr | at least 30 dBc | 49.03 dBc worst at ss_hot (49.03 to 59.92 over the corners) | modulator, every corner |
+| irr_mismatch | at least 30 dBc | 36.76 dBc worst of 16 | modulator, tt samples |
+| trim_window | at most 3 dB | met at tt with 2.98 dB; unmet at ss_cold, 4.44 dB (5.29 and 6.03 dB with the loop capacitance to VSS, 6.65 and 31.19 dB before the reset devices) | trim, skewed die |
+| pout | at least -18 dBm | -16.76 dBm worst at ss_hot (tt -13.96) | modulator, every corner |
+| carrier_mismatch | at most -30 dBc | unmet: -28.42 dBc at one of 16 samples, next worst -32.19 dBc | modulator, tt samples |
+| cim3 | at most -35 dBc | -49.69 dBc worst at ff_cold | modulator, every corner |
 | power | at most 30 mW | 24.34 mW | modulator, tt |
 | stability | at least 45 deg | 48.9 deg worst at ff_hot | stability, every corner |
-| headroom (project) | at least 0 mV | 62.2 mV worst at ss_hot | modulator, every corner |
+| headroom (project) | at least 0 mV | 61.7 mV worst at ss_hot | modulator, every corner |
 | edge_margin (project) | at least 50 ps | 131.1 ps worst at ff_hot | modulator, every corner |
-| edge_top, edge_lo2 (project) | at most 50 ps | 40.95 ps and 31.82 ps | modulator, ss_cold |
-| trim_step_min, trim_step_max (project) | 40 to 50 ps | 41.37 ps and 48.98 ps | trim, tt |
-| trim_step_ss_cold (project) | at most 57 ps | unmet: 83.41 ps | trim, ss_cold |
-| trim_frozen (project) | 0 | unmet: 3, the procedure picks code 6 | trim, tt |
-| skew_leakage (project) | at most 1 % | unmet: 1.25 % at tt, 5.42 % at ss_cold, both at code 2 (10.47 % at tt before) | trim, clean and skewed die |
+| edge_top, edge_lo2 (project) | at most 50 ps | 40.91 ps and 32.30 ps | modulator, ss_cold |
+| trim_step_min, trim_step_max (project) | 40 to 50 ps | 41.38 ps and 49.00 ps | trim, tt |
+| trim_step_ss_cold (project) | at most 57 ps | unmet: 83.55 ps | trim, ss_cold |
+| trim_frozen (project) | 0 | unmet: 1, the procedure picks code 4 | trim, tt |
+| skew_leakage (project) | at most 1 % | unmet: 1.20 % at tt (code 3), 6.21 % at ss_cold (code 2) (10.47 % at tt before the reset devices) | trim, clean and skewed die |
 | tank_pout (project) | -15.7 to -13.7 dBm | -14.87 dBm | tank, tt |
 | lo_current (project) | at most 7 mA | 6.84 mA | currents, tt |
 | reset_current (project) | at most 1.5 mA | 1.16 mA | currents, tt |
 | powerdown (project) | at most 10 uA | 0.090 uA; 50.9 uA of leakage at ff_hot (printed) | powerdown, tt and every corner |
-| lo2_duty, lo2_skew (project) | at most 2 ps | 0.38 ps and 0.43 ps worst | LO chain, every corner |
-| duty_loop_startup, duty_loop_margin (project) | at most 20 ns, at least 50 deg | 15.84 ns and 65.7 deg worst | duty loop, every corner |
-| model_irr, model_image | within 2 dB, at least 30 dBc | 0.09 dB, 35.80 dBc | model, tt, master LO at 49 % |
+| lo2_duty, lo2_skew (project) | at most 2 ps | 0.43 ps and 0.43 ps worst | LO chain, every corner |
+| duty_loop_startup, duty_loop_margin (project) | at most 20 ns, at least 50 deg | 16.39 ns and 65.4 deg worst | duty loop, every corner |
+| model_irr, model_image | within 2 dB, at least 30 dBc | 0.07 dB, 35.92 dBc | model, tt, master LO at 49 % |
 | acpr (stretch) | at most -40 dBc | -111.38 dBc | qpsk, model |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic, Verilator and Icarus |
 | flow_setup, flow_hold | at least 0 ns | 45.661 ns (slow corner), 0.220 ns (fast corner) | flow, routed control register |
 | flow_violations | 0 | 0 | flow |
 | carrier, core configuration | at most -30 dBc | met, SIGNOFF PASS | core bench, extracted core alone |
 
-The trim figures of the CI run are the same as those of the trim bench run
+The trim figures of the CI run are the same as those of the trim bench runs
 before it at tt and ss_cold (`signoff sim signoff/odel.toml trim`, run folders
-build/v9/trim_tt and build/v9/trim_ss_cold). The figures of the rows not in
-this table (startup, the LO chain in mismatch) are in the sign-off report of the
-same run. The landing CI run of this design before the bench launcher was
-corrected took 6206 s and failed, because its model bench ran its eleven runs
-one at a time and outran its time-out (design notes, "Bench runs held to one at
-a time under signoff").
+build/trim_tt and build/trim_ss_cold). The figures of the rows not in this table
+(startup 24.15 ns worst, the LO chain in mismatch: duty 2.41 ps and skew 3.22 ps
+worst of 16) are in the sign-off report of the same run. This run took 1027 s
+more than the run of 830383f (4560 s), 980 s of them in the sign-off
+configuration's rows; the cause was not measured (pending, ci_under_load).
 
 The drawn core is 13,294 um2 with 2,420 fF of extracted wiring, 142 by 94 um
 with the reset rows (core configuration, first CI run of this design). The
