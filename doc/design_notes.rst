@@ -985,3 +985,30 @@ ran against the diode-connected PMOS of the bias leg and drew 159 uA with EN low
 at tt (powerdown bench, build/lock_pd_tt). Without it VTP rises to a threshold under
 VDD when disabled, and the macro read 0.084 uA (build/lock_pd2_tt).
 
+A third of a trim unit on the divider side
+------------------------------------------
+
+With the divider edge gone, the tt sweep is a plateau at the clean die's own
+image with one peak at the code whose top edges straddle the next master-LO
+crossing (code 6), and the 3 dB window's centre rests on that peak. To move code
+6 past the crossing at tt, and code 2 later at ss_cold where it leaks, a fixed
+MIM capacitor of 1.6 by 1.6 um (about 6 fF, a third of a trim unit) was put on
+the buffer stage between trim bits of each of the four divider chains, and not
+copied in the master-LO chain. Every code moved about 21 ps later at tt and 39 ps
+at ss_cold. Trim bench, extracted core (run folders build/exp_tt and
+build/exp_ss_cold):
+
+- tt: codes 0 to 7 read 35.6, 58.3, 55.5, 55.5, 55.1, 58.7, 49.9 and 25.8 dBc.
+  Code 6 now lies past the crossing, but code 5, 20 to 30 ps before it, and
+  code 1, 61 ps after the crossing before it, became the peaks; the procedure
+  picked code 5 with a window loss of 3.56 dB (2.98 dB without the capacitors),
+  frozen-code error 2.
+- ss_cold: code 2, now 91 ps after the crossing, leaked 1.79 % (6.21 % without),
+  but code 4, 12 ps before the next crossing on its I edge, leaked 3.86 % and
+  read 54.77 dBc as the peak; the procedure picked code 4 with a window loss of
+  5.67 dB (4.44 dB without).
+
+So the peak moves with whichever code lands near a crossing, on either side,
+and the plateau codes stay at the clean die's image; a fixed offset cannot keep
+every edge-region code out of the sweep at both corners while the step differs
+by 1.7 times between them. Not kept.
