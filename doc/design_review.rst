@@ -242,7 +242,13 @@ gives an image of -50.8 dBc.
      - high
      - b1 is cut at its causes (DR-25, DR-26). The trim bench runs a clean die
        at the frozen code and its neighbours beside the eight skewed codes and
-       prints every code's complex image, b0, b1 and the skew leakage.
+       prints every code's complex image, b0, b1 and the skew leakage. With the
+       reset devices and the settled duty loop, codes 2 to 5 at tt sit on a
+       plateau at b0 (55.0 to 55.8 dBc) and the peak has moved to code 6, which
+       straddles the next master-LO crossing; the window reads 2.98 dB at tt,
+       met, and 4.44 dB at ss_cold (trim bench, extracted core, build/trim_tt
+       and build/trim_ss_cold). Moving every code a third of a step later moved
+       the peak to code 5 (design notes).
      - trim_window at tt and ss_cold, project row skew_leakage.
    * - DR-24
      - At ss_cold a window started 10 ns later moved code 3 by 1.0 dB, because
