@@ -640,3 +640,9 @@ run folder build/model, extracted core: model image rejection 35.80 dBc against
 commands (corners, mismatch, trim, core, crossed, yield, trim-corners,
 trim-records, model-records, lo-start, flow, datasheet-data and test) were not
 run in the fresh clone; ``make test`` runs in the clean-clone CI.
+
+On this version, a fresh clone of commit f2da398 with an empty HOME and a bare
+environment ran ``make typical`` (408 s, image rejection 53.84 dBc, the same as
+CI) and ``make stability`` (31 s, 59.28 deg at tt), each with exit status 0; the
+other commands were not rerun there. ``make crossed`` and the commands of ``make
+trim-corners`` and ``make trim-records`` ran in the working tree (see above).
