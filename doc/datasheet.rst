@@ -129,20 +129,15 @@ The master LO runs at 1830.4 MHz, the baseband is a 14.3 MHz single-sideband
 tone at 150 mV peak a side, the load is 100 ohm differential and the trim code
 is 3. Min and max are taken over the five corners, typ at tt. Every figure comes
 from transistors in ngspice with the extracted core (capacitance only) and the
-other blocks as schematics with junction areas and estimated wire loads. The
-figures over the corners are from ``make datasheet-data`` (run folder
-build/datasheet/corners), the mismatch figures from ``make yield`` (build/yield)
-and the block figures from the sign-off run in CI.
-
-The corner figures, the spectrum and the trim sweep are from this design, with
-the reset devices on the master-LO drains, the duty-loop hold and the loop
-capacitance between the loop nodes: the modulator and QPSK commands of ``make
-datasheet-data`` were run as written (run folders build/datasheet/corners and
-build/datasheet/qpsk), and its two trim commands were taken from the identical
-runs in build/trim_tt and build/trim_ss_cold, copied into build/datasheet. The mismatch rows and the yield
-plot are from the design before the reset devices and have not been recorded
-again (see Mismatch). The supply power exceeds 30 mW at ff_hot; the
-specification sets it at typical only.
+other blocks as schematics with junction areas and estimated wire loads, on
+this design (reset devices on the master-LO drains, duty-loop hold, loop
+capacitance between the loop nodes) unless a row says otherwise. The figures
+over the corners are from the modulator command of ``make datasheet-data`` (run
+folder build/datasheet/corners), the block figures from the sign-off run in CI on
+commit bc8fbdf. The mismatch rows come from ``make yield`` (build/yield) on the
+design before the reset devices and have not been recorded again (see
+Mismatch). The supply power exceeds 30 mW at ff_hot; the specification sets it
+at typical only.
 
 .. list-table::
    :header-rows: 1
@@ -425,7 +420,9 @@ transistors.
 
 A filtered QPSK baseband (1 Msymbol/s, root-raised cosine with roll-off 0.35, a
 PRBS9 symbol stream, peak of 300 mV) run through the model with its default
-terms (``make qpsk``, and the sign-off run in CI on commit 0b8966c) reads
+terms (model; the QPSK command of ``make datasheet-data``, run folder
+build/datasheet/qpsk, which drew the plot, and the sign-off run in CI on commit
+bc8fbdf) reads
 -111.38 dBc of adjacent-channel power in 1 MHz
 at 2 MHz spacing, against a stretch limit of -40 dBc. The baseband alone reads
 -114.11 dBc, which is the floor of the filter and the estimate.

@@ -821,7 +821,7 @@ So the drifting common mode moved the wanted tone slowly enough to spill into
 the image bin, two bins away, and that, not the image itself, was what moved
 with the window. The duty-loop bench at tt reads 65.78 deg and a start-up of
 6.56 ns against 66.12 deg and 7.10 ns before (build/diag/dl_after and
-build/diag/dl_before, schematic). In the trim records of this version (``make
+build/diag/dl_before, extracted core, the LO blocks as schematics). In the trim records of this version (``make
 trim-records``, extracted core, build/trim-records) the window 10 ns later moves
 codes 2 to 4 by 0.25 dB or less at tt and ss_cold, against 2.3 and 4.1 dB
 before. At ss_cold the clean die's image is now read at its settled value, about
