@@ -1,6 +1,25 @@
 package require Tcl 8.6
 
-namespace eval bench {}
+namespace eval bench {
+    # master-LO period, twice the output LO of 915.2 MHz
+    variable master_period [expr {1.0 / 1830.4e6}]
+}
+
+# main of a waveform post: one file name in, its figures out one a line; a
+# wrong call exits 2, a file that cannot be measured exits 1 with the reason
+proc bench::post_main {script measure arguments} {
+    if {[llength $arguments] != 1} {
+        puts stderr "usage: tclsh benches/$script waveform"
+        exit 2
+    }
+    if {[catch {$measure [lindex $arguments 0]} figures]} {
+        puts stderr "$script: [string map {\n { }} $figures]"
+        exit 1
+    }
+    foreach {name value} $figures {
+        puts [format "%s = %.3f" $name $value]
+    }
+}
 
 # frozen trim code from the one file every bench reads it from
 proc bench::frozen_code {path} {

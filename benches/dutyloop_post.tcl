@@ -1,9 +1,10 @@
 package require Tcl 8.6
 
 source [file join [file dirname [info script]] modulator_post.tcl]
+source [file join [file dirname [info script]] common.tcl]
 
 namespace eval dutyloop {
-    variable master_period [expr {1.0 / 1830.4e6}]
+    variable master_period $::bench::master_period
     variable step_time 30e-9
     variable settle_band 2e-3
 }
@@ -94,20 +95,6 @@ proc dutyloop::measure {path} {
         loop_error_mv [expr {$before * 1e3}]]
 }
 
-proc dutyloop::main {arguments} {
-    if {[llength $arguments] != 1} {
-        puts stderr "usage: tclsh benches/dutyloop_post.tcl waveform"
-        exit 2
-    }
-    if {[catch {measure [lindex $arguments 0]} figures]} {
-        puts stderr "dutyloop_post.tcl: [string map {\n { }} $figures]"
-        exit 1
-    }
-    foreach {name value} $figures {
-        puts [format "%s = %.3f" $name $value]
-    }
-}
-
 if {[info script] eq $::argv0} {
-    dutyloop::main $::argv
+    bench::post_main dutyloop_post.tcl dutyloop::measure $::argv
 }

@@ -1,9 +1,10 @@
 package require Tcl 8.6
 
 source [file join [file dirname [info script]] modulator_post.tcl]
+source [file join [file dirname [info script]] common.tcl]
 
 namespace eval lochain {
-    variable master_period [expr {1.0 / 1830.4e6}]
+    variable master_period $::bench::master_period
     variable master_periods 8
 }
 
@@ -110,20 +111,6 @@ proc lochain::measure {path} {
         edge_top_ps [expr {max($edge(loi), $edge(loq)) * 1e12}]]
 }
 
-proc lochain::main {arguments} {
-    if {[llength $arguments] != 1} {
-        puts stderr "usage: tclsh benches/lochain_post.tcl waveform"
-        exit 2
-    }
-    if {[catch {measure [lindex $arguments 0]} figures]} {
-        puts stderr "lochain_post.tcl: [string map {\n { }} $figures]"
-        exit 1
-    }
-    foreach {name value} $figures {
-        puts [format "%s = %.3f" $name $value]
-    }
-}
-
 if {[info script] eq $::argv0} {
-    lochain::main $::argv
+    bench::post_main lochain_post.tcl lochain::measure $::argv
 }

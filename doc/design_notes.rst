@@ -1012,3 +1012,58 @@ So the peak moves with whichever code lands near a crossing, on either side,
 and the plateau codes stay at the clean die's image; a fixed offset cannot keep
 every edge-region code out of the sweep at both corners while the step differs
 by 1.7 times between them. Not kept.
+
+Trim stages on a supply of their own, a scratch study
+-----------------------------------------------------
+
+To see whether a supply for the trim stages could hold the step, one divider
+drive chain was run in scratch decks (schematic, run folders
+build/explore/reg): a 915.2 MHz edge through an inverter in place of the
+converter, the seven trim stages with the divider's trim units on an ideal
+supply VT, and the taper and predriver on VDD, codes 0 to 7 timed at the
+taper's output. The scratch chain repeats the macro's spread at VDD: steps of
+38.2 to 48.4 ps at tt and 69.7 to 86.5 ps at ss_cold. The low bit, middle bit
+and upper bit (ps, and their ratio to the low bit) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, VT
+     - low bit
+     - middle bit
+     - upper bit
+   * - tt, 1.8 V
+     - 46.0
+     - 84.3 (1.83)
+     - 178.7 (3.88)
+   * - tt, 1.4 V
+     - 83.8
+     - 134.0 (1.60)
+     - 280.9 (3.35)
+   * - ss_cold, 1.62 V
+     - 86.2
+     - 156.0 (1.81)
+     - 313.2 (3.63)
+
+So a supply 0.4 V under VDD at tt and at VDD at ss_cold would hold the low bit
+within 3 %, with units about half their size for a 45 ps step. Two things stand
+against it. The bits lose their ratio on the lowered supply, because the first
+trim stage is driven from a converter on VDD and the taper on VDD answers a
+swing of VT, so the converter and a level-restoring stage would have to move
+onto the same supply. And the supply needs a reference that moves 0.4 V between
+tt and ss_cold. Two threshold references were tried (a diode-connected
+pfet_01v8 of 2/0.5 um over an nfet_01v8 of 1/0.5 um, and a pfet_01v8_lvt of
+2/0.35 um over the same nfet, each fed through res_high_po from VDD): they read
+1.62 to 1.79 V at tt and 1.56 to 1.62 V at ss_cold, because the diodes' higher
+threshold at ss_cold is nearly cancelled by their higher mobility at -40 C. The
+spread has to come from a delay reference, which is the delay lock above with
+its limits.
+
+The same chain with the trim switches' gates at a lowered level instead hides
+part of each unit: the low bit reads 28 ps at tt and 51 ps at ss_cold with the
+gates at 1.0 V, and 44 ps at tt and 85 ps at ss_cold with them at 1.4 V. A gate
+level of 1.4 V at tt and 1.0 V at ss_cold would give 44 and 51 ps, but the
+step moves by about 150 ps per volt of gate level at ss_cold, and the upper bit
+does not follow: from code 3 to code 4 the step reads 66.7 ps at tt and 115.8 ps
+at ss_cold with the gates at 1.0 V, where the other steps read 28 to 30 and 44
+to 61 ps. Neither was built, and the trim-step row at ss_cold stays unmet.

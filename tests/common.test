@@ -131,4 +131,38 @@ test skew-leakage-garbled {a figure that is not a number is an error} -body {
     bench::skew_leakage $clean [dict set skewed td_loi_ps 14x] $lo_hz
 } -returnCodes error -result {td_loi_ps of the skewed run is '14x', not a number}
 
+# a post run in its own tclsh, with a measure that returns fixed figures or fails
+proc post {measure args} {
+    set script [string map [list @COMMON@ [file join $::root benches common.tcl] @MEASURE@ $measure] {
+        source @COMMON@
+        proc measure {path} {@MEASURE@}
+        bench::post_main some_post.tcl measure $argv
+    }]
+    file mkdir $::scratch
+    set path [file join $::scratch some_post.tcl]
+    set channel [open $path w]
+    puts $channel $script
+    close $channel
+    set status [catch {exec [info nameofexecutable] $path {*}$args} output options]
+    set code [expr {$status ? [lindex [dict get $options -errorcode] end] : 0}]
+    file delete -force $::scratch
+    list $code $output
+}
+
+test post-main-figures {each figure is printed on its own line with three decimals} -body {
+    post {list a_ps 1.5 b_db -30.25} wave.dat
+} -result [list 0 "a_ps = 1.500\nb_db = -30.250"]
+
+test post-main-usage {a call without one waveform exits 2 with the usage} -body {
+    post {list a_ps 1.5}
+} -result {2 {usage: tclsh benches/some_post.tcl waveform}}
+
+test post-main-failure {a waveform that cannot be measured exits 1 with the reason on one line} -body {
+    post {error "short file:\n12 samples"} wave.dat
+} -result {1 {some_post.tcl: short file: 12 samples}}
+
+test master-period {the master-LO period is half the output LO period} -body {
+    format %.4f [expr {$bench::master_period * 1e12}]
+} -result 546.3287
+
 cleanupTests
