@@ -1067,3 +1067,36 @@ step moves by about 150 ps per volt of gate level at ss_cold, and the upper bit
 does not follow: from code 3 to code 4 the step reads 66.7 ps at tt and 115.8 ps
 at ss_cold with the gates at 1.0 V, where the other steps read 28 to 30 and 44
 to 61 ps. Neither was built, and the trim-step row at ss_cold stays unmet.
+
+Power-down leakage of the CMOS chains at 125 C
+----------------------------------------------
+
+With EN low at ff_hot the macro drew 50.9 uA (powerdown bench, extracted
+core, build/pd_ffh). An operating point of the same deck with every MOSFET's
+current listed (build/pd_ffh/spec/powerdown/ff_hot/op.sp) put all of it in the
+CMOS chains of the divider, the master-LO drive and the reset drive: every
+stage rests with one device off, and a minimum-length pfet_01v8 that is off
+leaks about 0.18 uA per um at ff, 1.98 V and 125 C, against about 2e-11 A per
+um for nfet_01v8 and 1e-10 A per um for pfet_01v8_hvt (single devices of 10 um,
+scratch deck build/explore/reg/lk.sp). The 26 um drivers alone leaked 4.6 uA
+each.
+
+Fix: each pair of chains (LOI, LOQ, LO2) and its keepers, and the two reset
+chains, pull down through an nfet_01v8 footer of 200 um that opens in
+power-down. Nfet leakage is four orders under the pfet's, so with the footer
+open no stage has a path to VSS, and the chains' nodes float up to the supply.
+Both sides of a pair then rest in the same state, so the negative side's
+converter output is now held high like the positive side's (it was held low
+so that the keepers agreed), and the hold device moved into the chain
+subcircuit. Holding it low left the duty loop's second amplifier conducting
+from its load through its input pair and the 100 kohm path into the held node,
+13.4 uA of the 17.6 uA left at ff_hot (build/pdg_ffh2). The reset block gained the ENB port for its
+footer.
+
+Subcircuit port named GND
+-------------------------
+
+The first footer version named the chain subcircuits' ground port GND, and
+the macro still drew 45.7 uA at ff_hot (build/pdg_ffh): ngspice takes a node
+called gnd for the ground node 0, in a subcircuit too, so every stage was tied
+to VSS and the footer carried 4.5 pA. The port is now VSSG.

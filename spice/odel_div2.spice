@@ -4,9 +4,8 @@
 * Each trim bit loads its own stages and a buffer stands between bits, so no
 * step depends on the state of another bit. The trim stages sit outside the
 * latch loop and the lobuf master-lo chain copies them at code 3. The divider
-* has four of these chains, one for each side of LOI and LOQ; the power-down
-* hold of the converter output differs by side and sits in the parent.
-.subckt odel_div2_drive VDD VSS IN ENL ENB TRIM0 TRIM1 TRIM2 VB_TOP N0 N8 N9 OUT
+* has four of these chains, one for each side of LOI and LOQ.
+.subckt odel_div2_drive VDD VSS VSSG IN ENL ENB TRIM0 TRIM1 TRIM2 VB_TOP N8 N9 OUT
 XCC IN C sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
 XRC C B VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm to a quiet node, as in the master-lo drive
 XRB N0 B VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ 50 kohm, self bias at the trip point
@@ -15,25 +14,26 @@ XM0N N0 C N0F VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 XM0F N0F ENL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ power-down footer, three times the converter
 XM0P N0 C N0H VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ converter, lvt pmos needs l 0.35
 XM0H N0H ENB VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ power-down header, three times the converter
-XM1N N1 N0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XM0U N0 ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the converter output high when disabled, minimum load
+XM1N N1 N0 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
 XM1P N1 N0 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
-XM2N N2 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XM2N N2 N1 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
 XM2P N2 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
-XM3N N3 N2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer between trim bits
+XM3N N3 N2 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer between trim bits
 XM3P N3 N2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ buffer between trim bits
-XM4N N4 N3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XM4N N4 N3 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
 XM4P N4 N3 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
-XM5N N5 N4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer between trim bits
+XM5N N5 N4 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer between trim bits
 XM5P N5 N4 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ buffer between trim bits
-XM6N N6 N5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XM6N N6 N5 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
 XM6P N6 N5 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
-XM7N N7 N6 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XM7N N7 N6 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
 XM7P N7 N6 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
-XM8N N8 N7 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper, keeps the predriver off the trim node
+XM8N N8 N7 VSSG VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper, keeps the predriver off the trim node
 XM8P N8 N7 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ taper
-XM9N N9 N8 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ predriver
+XM9N N9 N8 VSSG VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ predriver
 XM9P N9 N8 VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ predriver, wide pmos for the slow corner
-XM10N N10 N9 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ driver, 50 ps edges at 1.62 V and -40 C
+XM10N N10 N9 VSSG VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ driver, 50 ps edges at 1.62 V and -40 C
 XM10P N10 N9 VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ driver
 XCT1 N1 T1 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71 $ one trim unit
 XSW1 T1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim switch, 10 ps with its capacitor
@@ -78,34 +78,35 @@ XRSP VDD S_P VSS sky130_fd_pr__res_high_po w=2 l=8 $ 1.5 kohm, 0.45 V swing
 XRSN VDD S_N VSS sky130_fd_pr__res_high_po w=2 l=8 $ matches XRSP
 
 * top-gate drive chains
-* The positive side's converter output is held high when disabled and the
-* negative side's low, so the keepers below agree in power-down.
-XDIP VDD VSS M_P ENL ENB TRIM0 TRIM1 TRIM2 VB_TOP I0_P I8_P I9_P LOI_P odel_div2_drive
-XMI0UP I0_P ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds this side high when disabled, minimum load
-XDIN VDD VSS M_N ENL ENB TRIM0 TRIM1 TRIM2 VB_TOP I0_N I8_N I9_N LOI_N odel_div2_drive
-XMI0DN I0_N ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds this side low when disabled, so the keepers agree
-XDQP VDD VSS S_P ENL ENB TRIM0 TRIM1 TRIM2 VB_TOP Q0_P Q8_P Q9_P LOQ_P odel_div2_drive
-XMQ0UP Q0_P ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds this side high when disabled, minimum load
-XDQN VDD VSS S_N ENL ENB TRIM0 TRIM1 TRIM2 VB_TOP Q0_N Q8_N Q9_N LOQ_N odel_div2_drive
-XMQ0DN Q0_N ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds this side low when disabled, so the keepers agree
+* Each pair of chains and its keepers pull down through a footer that opens in
+* power-down, because at 125 C every minimum-length pmos that is off leaks about
+* 0.2 uA per um and the chains would draw some 30 uA; with the footers open no
+* stage has a path to VSS, the pair's nodes float up to the supply and both
+* sides rest in the same state without the keepers fighting.
+XMFI VSSI ENL VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ footer of the in-phase pair, 50 times a driver's nmos, which keeps the pair's edges within about 1 ps of a chain on VSS
+XMFQ VSSQ ENL VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ matches XMFI, a ground of its own so that the two pairs' edges do not move each other
+XDIP VDD VSS VSSI M_P ENL ENB TRIM0 TRIM1 TRIM2 VB_TOP I8_P I9_P LOI_P odel_div2_drive
+XDIN VDD VSS VSSI M_N ENL ENB TRIM0 TRIM1 TRIM2 VB_TOP I8_N I9_N LOI_N odel_div2_drive
+XDQP VDD VSS VSSQ S_P ENL ENB TRIM0 TRIM1 TRIM2 VB_TOP Q8_P Q9_P LOQ_P odel_div2_drive
+XDQN VDD VSS VSSQ S_N ENL ENB TRIM0 TRIM1 TRIM2 VB_TOP Q8_N Q9_N LOQ_N odel_div2_drive
 
 * edge alignment
 * The same keepers as in the master-lo drive, so the two chains stay copies.
-XMXI8NP I8_P I8_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeper, a third of the stage
+XMXI8NP I8_P I8_N VSSI VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeper, a third of the stage
 XMXI8PP I8_P I8_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ keeper, a third of the stage
-XMXI8NN I8_N I8_P VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches XMXI8NP
+XMXI8NN I8_N I8_P VSSI VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches XMXI8NP
 XMXI8PN I8_N I8_P VDD VDD sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ matches XMXI8PP
-XMXI9NP I9_P I9_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ keeper, a third of the stage
+XMXI9NP I9_P I9_N VSSI VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ keeper, a third of the stage
 XMXI9PP I9_P I9_N VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ keeper, a third of the stage
-XMXI9NN I9_N I9_P VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches XMXI9NP
+XMXI9NN I9_N I9_P VSSI VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches XMXI9NP
 XMXI9PN I9_N I9_P VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XMXI9PP
-XMXQ8NP Q8_P Q8_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeper, a third of the stage
+XMXQ8NP Q8_P Q8_N VSSQ VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeper, a third of the stage
 XMXQ8PP Q8_P Q8_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ keeper, a third of the stage
-XMXQ8NN Q8_N Q8_P VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches XMXQ8NP
+XMXQ8NN Q8_N Q8_P VSSQ VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches XMXQ8NP
 XMXQ8PN Q8_N Q8_P VDD VDD sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ matches XMXQ8PP
-XMXQ9NP Q9_P Q9_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ keeper, a third of the stage
+XMXQ9NP Q9_P Q9_N VSSQ VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ keeper, a third of the stage
 XMXQ9PP Q9_P Q9_N VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ keeper, a third of the stage
-XMXQ9NN Q9_N Q9_P VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches XMXQ9NP
+XMXQ9NN Q9_N Q9_P VSSQ VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches XMXQ9NP
 XMXQ9PN Q9_N Q9_P VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XMXQ9PP
 
 * routes to the drawn core

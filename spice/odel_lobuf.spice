@@ -5,8 +5,8 @@
 * spread thinly over all seven trim stages, because whole units on single nodes
 * do not settle at 1.83 GHz in the slow corner. The buffer has two of these
 * chains, one for each side of LO2; the duty correction into the converter's
-* bias node B and the power-down hold of the converter output sit in the parent.
-.subckt odel_lobuf_drive VDD VSS IN ENL ENB VB_LO2 B N0 N6 N8 N9 N10 OUT
+* bias node B sits in the parent.
+.subckt odel_lobuf_drive VDD VSS VSSG IN ENL ENB VB_LO2 B N6 N8 N9 N10 OUT
 XCC IN C sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
 XRC C B VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm to a quiet node, input pole near 200 MHz
 XRB N0 B VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ 50 kohm, self bias at the trip point
@@ -15,25 +15,26 @@ XM0N N0 C N0F VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 XM0F N0F ENL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ power-down footer, three times the converter
 XM0P N0 C N0H VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ converter, lvt pmos needs l 0.35
 XM0H N0H ENB VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ power-down header, three times the converter
-XM1N N1 N0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XM0U N0 ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the converter output high when disabled, minimum load
+XM1N N1 N0 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
 XM1P N1 N0 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
-XM2N N2 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XM2N N2 N1 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
 XM2P N2 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
-XM3N N3 N2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer between trim bits
+XM3N N3 N2 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer between trim bits
 XM3P N3 N2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ buffer between trim bits
-XM4N N4 N3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XM4N N4 N3 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
 XM4P N4 N3 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
-XM5N N5 N4 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer between trim bits
+XM5N N5 N4 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer between trim bits
 XM5P N5 N4 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ buffer between trim bits
-XM6N N6 N5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XM6N N6 N5 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
 XM6P N6 N5 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
-XM7N N7 N6 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
+XM7N N7 N6 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
 XM7P N7 N6 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
-XM8N N8 N7 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper, keeps the predriver off the trim node
+XM8N N8 N7 VSSG VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper, keeps the predriver off the trim node
 XM8P N8 N7 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ taper
-XM9N N9 N8 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ predriver
+XM9N N9 N8 VSSG VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ predriver
 XM9P N9 N8 VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ predriver, wide pmos for the slow corner
-XM10N N10 N9 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ driver, 50 ps edges at 1.62 V and -40 C
+XM10N N10 N9 VSSG VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ driver, 50 ps edges at 1.62 V and -40 C
 XM10P N10 N9 VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ driver
 XCT1 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
 XCT2 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
@@ -141,22 +142,21 @@ XCRN REP_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ matches XCRP
 * Both converter inputs see 10 kohm to a filtered bias node, so the two coupling
 * networks lead alike. A correction resistor on one input alone would lead that
 * side's edges by several ps and skew the pair.
-XDVP VDD VSS REP_P ENL ENB VB_LO2 B_P V0_P V6_P V8_P V9_P V10_P LO2_P odel_lobuf_drive
+XMFV VSSV ENL VSS VSS sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78 $ footer of the pair and its keepers, opens in power-down where every off pmos leaks at 125 C; twice a divider pair's, for twice the edges at 1.83 GHz, so the copy keeps step with the divider
+XDVP VDD VSS VSSV REP_P ENL ENB VB_LO2 B_P V6_P V8_P V9_P V10_P LO2_P odel_lobuf_drive
 XRDVP B_P VC VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ 50 kohm, duty correction at the weight of the self bias
-XMV0UP V0_P ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds this side high when disabled, minimum load
-XDVN VDD VSS REP_N ENL ENB VB_LO2 B_N V0_N V6_N V8_N V9_N V10_N LO2_N odel_lobuf_drive
-XMV0DN V0_N ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds this side low when disabled, so the keepers agree
+XDVN VDD VSS VSSV REP_N ENL ENB VB_LO2 B_N V6_N V8_N V9_N V10_N LO2_N odel_lobuf_drive
 
 * edge alignment
 * Weak cross-coupled inverters tie each stage's two sides together, so a late
 * side is pulled onto the early one and the two gates switch at the same time.
-XMX8NP V8_P V8_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeper, a third of the stage
+XMX8NP V8_P V8_N VSSV VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeper, a third of the stage
 XMX8PP V8_P V8_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ keeper, a third of the stage
-XMX8NN V8_N V8_P VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches XMX8NP
+XMX8NN V8_N V8_P VSSV VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches XMX8NP
 XMX8PN V8_N V8_P VDD VDD sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ matches XMX8PP
-XMX9NP V9_P V9_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ keeper, a third of the stage
+XMX9NP V9_P V9_N VSSV VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ keeper, a third of the stage
 XMX9PP V9_P V9_N VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ keeper, a third of the stage
-XMX9NN V9_N V9_P VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches XMX9NP
+XMX9NN V9_N V9_P VSSV VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches XMX9NP
 XMX9PN V9_N V9_P VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XMX9PP
 
 * duty-cycle loop
@@ -212,8 +212,8 @@ XMHNE TIMER_X TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XMHPE TIMER_X TIMER VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42 $ static logic
 
 * hold gate
-* The hold is dropped in power-down, where the driver outputs sit at opposite rails
-* and the shorted sense nodes and tied loop nodes would carry tens of uA between them.
+* The hold is dropped in power-down, where the loop does not run and the chains'
+* nodes float up to the supply behind their footer.
 XMHNT HOLD TIMER_X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
 XMHNE2 HOLD ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
 XMHPT HOLD_S TIMER_X VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.42 ps=4.42 $ two in series, twice the width
