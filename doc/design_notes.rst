@@ -1100,3 +1100,30 @@ The first footer version named the chain subcircuits' ground port GND, and
 the macro still drew 45.7 uA at ff_hot (build/pdg_ffh): ngspice takes a node
 called gnd for the ground node 0, in a subcircuit too, so every stage was tied
 to VSS and the footer carried 4.5 pA. The port is now VSSG.
+
+Footers moved the divider edge against the master LO
+----------------------------------------------------
+
+With footers of 200 um on every pair, the power-down current at ff_hot fell to
+2.40 uA (build/pdg_ffh3), but the top-gate edges came 2.1 ps earlier against
+the master-LO crossings at tt and 2.8 ps at ss_cold (LO-chain bench, td_loi
+129.94 and 132.87 ps against 132.03 and 135.68 ps, build/g_lc_tt and
+build/g_lc_ss_cold), and the largest trim step at tt grew to 49.92 ps against
+its 50 ps (trim bench, extracted core, build/g_trim_tt). The master-LO copy
+runs at 1.83 GHz, so its footer carries twice the edges of a divider pair's
+and its ground moved more; and code 2 at ss_cold, 3 ps nearer the crossing,
+leaked 8.05 % (build/g_trim_ss_cold). The divider's footers are now 400 um,
+the copy's 800 um and the reset drive's 600 um. td_loi then reads 131.95 ps at
+tt and 136.28 ps at ss_cold (build/h_lc_tt, build/h_lc_ss_cold), the steps at
+tt 41.42 to 49.49 ps, and code 2's leakage at ss_cold 6.21 % as before the
+footers (build/h_trim_tt, build/h_trim_ss_cold). The power-down current at
+ff_hot is 2.43 uA (build/h_pd_ffh).
+
+The negative side's converter output, now held high like the positive side's,
+sees the same hold device as the positive side in operation, where it saw an
+nfet before. With that and the footers, the clean die's image at tt rose from
+53.84 to 56.01 dBc (modulator bench, extracted core, build/g_mod_tt, 200 um
+footers; the two changes were not run apart) and the skewed die at code 4 at
+ss_cold from 51.19 to 55.24 dBc, while code 2 there read 46.12 against 46.75
+dBc, so the trim window at ss_cold now reads 9.12 dB against 4.44 dB: the same
+leak at code 2 against a higher best code.

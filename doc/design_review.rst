@@ -169,7 +169,10 @@ pending list under the same name.
        replica latch is cut, the op-amps hold their PMOS bias at VDD and their
        outputs low.
      - Power-down bench, row powerdown (at most 10 uA at tt) and the
-       powerdown_corners row printed at every corner.
+       powerdown_corners row at every corner, which gates since the drive
+       chains' footers (2.43 uA at ff_hot, build/h_pd_ffh, extracted core);
+       the planted fault footer_held_on closes the divider's footers in
+       power-down and draws 2.2 to 5.6 mA.
    * - DR-17
      - The stack left saturation at ss_hot (gm device), at ff_hot (top pairs) and
        at three crossings.

@@ -528,6 +528,13 @@ The power-down current at the fast hot crossings is leakage, which the stretch
 row powerdown_corners misses there (pending as powerdown_corners_hot); make
 crossed therefore exits 1 at ff_hot_lv and ff_hot_rhigh.
 
+With the drive chains' footers, which open in power-down, the power-down bench
+alone was rerun at the two fast hot crossings (``signoff sim benches/crossed.toml
+powerdown``, extracted core, the first version of the footers at 200 um, run
+folders build/g_pdx_ff_hot_lv and build/g_pdx_ff_hot_rhigh): 1.33 uA at
+ff_hot_lv and 2.37 uA at ff_hot_rhigh, against 26.2 and 50.7 uA above. The other
+benches of ``make crossed`` were not rerun on the footer version.
+
 Mismatch yield
 --------------
 
