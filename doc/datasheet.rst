@@ -192,15 +192,15 @@ at typical only.
      - mW
    * - LO buffer and divider current
      -
-     - 6.84
+     - 6.83
      -
      - at most 7 at tt
      - mA
    * - Supply current with EN low, LO running
      -
-     - 0.090
-     - 50.9 (ff_hot)
-     - at most 10 at tt
+     - -0.005
+     - 2.43 (ff_hot)
+     - at most 10
      - uA
    * - Master-LO duty error at the core's gates
      -
@@ -223,9 +223,12 @@ value moves by one to three dB with the solver's breakpoints (see Model below,
 where the comparison runs at a 49 % master LO for that reason). The LO buffer
 current, the power-down current, the duty error and the start-up are from the
 sign-off run in CI on commit bc8fbdf (extracted core, the other blocks as
-schematics). The power-down current at the hot fast corner is leakage of
-the 125 C devices and misses the 10 uA that the project set as a stretch goal
-for every corner. It is listed as unmet.
+schematics). The LO buffer current and the power-down current are
+from the sign-off run in CI on commit 1ba6ea8, with the drive chains' footers,
+which open in power-down; the power-down current at tt reads -0.005 uA, within
+the bench's resolution of some tens of nA, and 2.43 uA at ff_hot, where it read
+50.9 uA of leakage before the footers. The other figures of this table and the
+plots are from the version before the footers.
 
 .. image:: spectrum_tt.png
 
