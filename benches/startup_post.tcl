@@ -1,8 +1,10 @@
 package require Tcl 8.6
 
+source [file join [file dirname [info script]] common.tcl]
+
 namespace eval startup {
     variable ramp_end 10e-9
-    variable master_period [expr {1.0 / 1830.4e6}]
+    variable master_period $::bench::master_period
     variable tolerance 0.01
     variable tail 5e-9
     variable lo_period [expr {1.0 / 915.2e6}]

@@ -1097,7 +1097,8 @@ Subcircuit port named GND
 -------------------------
 
 The first footer version named the chain subcircuits' ground port GND, and
-the macro still drew 45.7 uA at ff_hot (build/pdg_ffh): ngspice takes a node
+the macro still drew 45.7 uA at ff_hot (powerdown bench, extracted core, the
+other blocks as schematics, build/pdg_ffh): ngspice takes a node
 called gnd for the ground node 0, in a subcircuit too, so every stage was tied
 to VSS and the footer carried 4.5 pA. The port is now VSSG.
 
@@ -1105,10 +1106,10 @@ Footers moved the divider edge against the master LO
 ----------------------------------------------------
 
 With footers of 200 um on every pair, the power-down current at ff_hot fell to
-2.40 uA (build/pdg_ffh3), but the top-gate edges came 2.1 ps earlier against
+2.40 uA (powerdown bench, extracted core, build/pdg_ffh3), but the top-gate edges came 2.1 ps earlier against
 the master-LO crossings at tt and 2.8 ps at ss_cold (LO-chain bench, td_loi
-129.94 and 132.87 ps against 132.03 and 135.68 ps, build/g_lc_tt and
-build/g_lc_ss_cold), and the largest trim step at tt grew to 49.92 ps against
+129.94 and 132.87 ps against 132.03 and 135.68 ps, extracted core with the LO
+blocks as schematics, build/g_lc_tt and build/g_lc_ss_cold), and the largest trim step at tt grew to 49.92 ps against
 its 50 ps (trim bench, extracted core, build/g_trim_tt). The master-LO copy
 runs at 1.83 GHz, so its footer carries twice the edges of a divider pair's
 and its ground moved more; and code 2 at ss_cold, 3 ps nearer the crossing,

@@ -533,7 +533,9 @@ alone was rerun at the two fast hot crossings (``signoff sim benches/crossed.tom
 powerdown``, extracted core, the first version of the footers at 200 um, run
 folders build/g_pdx_ff_hot_lv and build/g_pdx_ff_hot_rhigh): 1.33 uA at
 ff_hot_lv and 2.37 uA at ff_hot_rhigh, against 26.2 and 50.7 uA above. The other
-benches of ``make crossed`` were not rerun on the footer version.
+benches of ``make crossed`` were not rerun on the footer version. In a fresh
+clone of 233178f with an empty HOME, ``make powerdown`` builds the core and exits
+0 with -0.005 uA at tt (extracted core).
 
 Mismatch yield
 --------------
