@@ -1,11 +1,62 @@
 * odel div2: cml divide-by-two, delay trim, top-gate drivers
 
-* one top-gate drive chain: latch output to cmos, delay trim, driver, coupling
-* Each trim bit loads its own stages and a buffer stands between bits, so no
-* step depends on the state of another bit. The trim stages sit outside the
-* latch loop and the lobuf master-lo chain copies them at code 3. The divider
-* has four of these chains, one for each side of LOI and LOQ.
-.subckt odel_div2_drive VDD VSS VSSG IN ENL ENB TRIM0 TRIM1 TRIM2 VB_TOP N8 N9 OUT
+* one current-steering trim stage
+* The output crosses at its common mode, so a step is the load resistor times
+* the switched capacitance and no inverter threshold enters it. The loads are n
+* diffusion, which falls 8 % at -40 C where the MIM capacitance of the slow
+* corner rises 17 %, so the step moves under 10 % from tt to ss_cold.
+.subckt odel_div2_stage VDD VSS VBN IN_P IN_N OUT_P OUT_N
+XMT T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two mirror units, 100 uA
+XMP OUT_N IN_P T VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ steers the whole tail on 0.25 V
+XMN OUT_P IN_N T VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches XMP
+XRP VDD OUT_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=10.8 $ 2.5 kohm, 0.25 V swing
+XRN VDD OUT_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=10.8 $ matches XRP
+.ends odel_div2_stage
+
+* untrimmed last stage
+.subckt odel_div2_last VDD VSS VBN IN_P IN_N OUT_P OUT_N
+XMT T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four mirror units, 200 uA, fast edges into the converters
+XMP OUT_N IN_P T VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.2 V from the trim stages steers the whole tail
+XMN OUT_P IN_N T VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMP
+XRP VDD OUT_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=12.9 $ 3 kohm, 0.45 V into the converters, as a latch gave them
+XRN VDD OUT_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=12.9 $ matches XRP
+.ends odel_div2_last
+
+* trim chain after one latch
+* A stage carries at most two units, so it settles within a half period of the
+* output LO at every code and the bits add. The last stage carries no trim, so
+* the converters see the same edge at every code. The lobuf master-lo copy
+* repeats these stages at the frozen code.
+.subckt odel_div2_trim VDD VSS VBN IN_P IN_N OUT_P OUT_N TRIM0 TRIM1 TRIM2
+XSA VDD VSS VBN IN_P IN_N A_P A_N odel_div2_stage
+XSB VDD VSS VBN A_P A_N B_P B_N odel_div2_stage
+XSC VDD VSS VBN B_P B_N C_P C_N odel_div2_stage
+XSD VDD VSS VBN C_P C_N D_P D_N odel_div2_stage
+XSE VDD VSS VBN D_P D_N OUT_P OUT_N odel_div2_last
+XCAP A_P UA_P sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ one trim unit
+XWAP UA_P TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ trim switch, a few ps with its units
+XCAN A_N UA_N sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ one trim unit
+XWAN UA_N TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ trim switch
+XCBP B_P UB_P sky130_fd_pr__cap_mim_m3_1 w=5.05 l=5.05 $ two trim units
+XWBP UB_P TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ trim switch
+XCBN B_N UB_N sky130_fd_pr__cap_mim_m3_1 w=5.05 l=5.05 $ two trim units
+XWBN UB_N TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ trim switch
+XCCP C_P UC_P sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 $ two trim units
+XWCP UC_P TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ trim switch, two units
+XCCN C_N UC_N sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 $ two trim units
+XWCN UC_N TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ trim switch, two units
+XCDP D_P UD_P sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 $ two trim units
+XWDP UD_P TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ trim switch, two units
+XCDN D_N UD_N sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 $ two trim units
+XWDN UD_N TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ trim switch, two units
+.ends odel_div2_trim
+
+* one top-gate drive chain: trimmed cml to cmos, driver, coupling
+* The converter is followed by one inverter, the taper, the predriver and the
+* driver, an even count, as in the lobuf copy whose duty loop relies on it. A
+* minimum inverter on the converter output stands for the reset tap that the
+* lobuf copy carries there. The divider has four of these chains.
+.subckt odel_div2_drive VDD VSS VSSG IN ENL ENB VB_TOP N8 N9 OUT
 XCC IN C sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
 XRC C B VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm to a quiet node, as in the master-lo drive
 XRB N0 B VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ 50 kohm, self bias at the trip point
@@ -15,36 +66,16 @@ XM0F N0F ENL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 
 XM0P N0 C N0H VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ converter, lvt pmos needs l 0.35
 XM0H N0H ENB VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ power-down header, three times the converter
 XM0U N0 ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the converter output high when disabled, minimum load
-XM1N N1 N0 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
-XM1P N1 N0 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
-XM2N N2 N1 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
-XM2P N2 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
-XM3N N3 N2 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer between trim bits
-XM3P N3 N2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ buffer between trim bits
-XM4N N4 N3 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
-XM4P N4 N3 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
-XM5N N5 N4 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer between trim bits
-XM5P N5 N4 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ buffer between trim bits
-XM6N N6 N5 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
-XM6P N6 N5 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
-XM7N N7 N6 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
-XM7P N7 N6 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
-XM8N N8 N7 VSSG VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper, keeps the predriver off the trim node
-XM8P N8 N7 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ taper
+XM1N N1 N0 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ untrimmed inverter, keeps the count even
+XM1P N1 N0 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ equal rise and fall at -40 C
+XMTN NT N0 VSSG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy of the reset tap
+XMTP NT N0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ dummy of the reset tap
+XM8N N8 N1 VSSG VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper, keeps the predriver off the inverter
+XM8P N8 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ taper
 XM9N N9 N8 VSSG VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ predriver
 XM9P N9 N8 VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ predriver, wide pmos for the slow corner
 XM10N N10 N9 VSSG VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ driver, 50 ps edges at 1.62 V and -40 C
 XM10P N10 N9 VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ driver
-XCT1 N1 T1 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71 $ one trim unit
-XSW1 T1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim switch, 10 ps with its capacitor
-XCT2 N2 T2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71 $ one trim unit
-XSW2 T2 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim switch, 10 ps with its capacitor
-XCT4 N4 T4 sky130_fd_pr__cap_mim_m3_1 w=2.94 l=2.94 $ one trim unit, trimmed for equal steps
-XSW4 T4 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trim switch, 10 ps with its capacitor
-XCT6 N6 T6 sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ two trim units, trimmed for equal steps
-XSW6 T6 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trim switch, 10 ps with its capacitor
-XCT7 N7 T7 sky130_fd_pr__cap_mim_m3_1 w=4.0 l=4.0 $ two trim units, trimmed for equal steps
-XSW7 T7 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trim switch, 10 ps with its capacitor
 XCO N10 OUT sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 99 fF, the top-gate high level lifts the master-LO drains
 XRO OUT VB_TOP VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 3.5 ns with the gate load
 .ends odel_div2_drive
@@ -56,26 +87,30 @@ XMENLP ENL ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMENLN ENL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static logic
 
 * master latch, tracks while CK_P is high
-XMMT M_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ six units, 0.3 mA
+XMMT M_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 0.2 mA, the latch drives only gates
 XMMCP M_A CK_P M_T VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ clock pair
 XMMCN M_B CK_N M_T VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMMCP
 XMMDP M_N S_N M_A VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data pair, inverted slave state
 XMMDN M_P S_P M_A VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMMDP
 XMMHP M_N M_P M_B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hold pair
 XMMHN M_P M_N M_B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMMHP
-XRMP VDD M_P VSS sky130_fd_pr__res_high_po w=2 l=8 $ 1.5 kohm, 0.45 V swing
-XRMN VDD M_N VSS sky130_fd_pr__res_high_po w=2 l=8 $ matches XRMP
+XRMP VDD M_P VSS sky130_fd_pr__res_high_po w=2 l=12 $ 2.25 kohm, 0.45 V swing
+XRMN VDD M_N VSS sky130_fd_pr__res_high_po w=2 l=12 $ matches XRMP
 
 * slave latch, tracks while CK_N is high
-XMST S_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ six units, 0.3 mA
+XMST S_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four units, 0.2 mA, the latch drives only gates
 XMSCP S_A CK_N S_T VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ clock pair
 XMSCN S_B CK_P S_T VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMSCP
 XMSDP S_N M_P S_A VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ data pair
 XMSDN S_P M_N S_A VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMSDP
 XMSHP S_N S_P S_B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hold pair
 XMSHN S_P S_N S_B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMSHP
-XRSP VDD S_P VSS sky130_fd_pr__res_high_po w=2 l=8 $ 1.5 kohm, 0.45 V swing
-XRSN VDD S_N VSS sky130_fd_pr__res_high_po w=2 l=8 $ matches XRSP
+XRSP VDD S_P VSS sky130_fd_pr__res_high_po w=2 l=12 $ 2.25 kohm, 0.45 V swing
+XRSN VDD S_N VSS sky130_fd_pr__res_high_po w=2 l=12 $ matches XRSP
+
+* delay trim
+XTI VDD VSS VBN M_P M_N IT_P IT_N TRIM0 TRIM1 TRIM2 odel_div2_trim
+XTQ VDD VSS VBN S_P S_N QT_P QT_N TRIM0 TRIM1 TRIM2 odel_div2_trim
 
 * top-gate drive chains
 * Each pair of chains and its keepers pull down through a footer that opens in
@@ -85,10 +120,10 @@ XRSN VDD S_N VSS sky130_fd_pr__res_high_po w=2 l=8 $ matches XRSP
 * sides rest in the same state without the keepers fighting.
 XMFI VSSI ENL VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ footer of the in-phase pair, 50 times a driver's nmos, which keeps the pair's edges within about 1 ps of a chain on VSS
 XMFQ VSSQ ENL VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ matches XMFI, a ground of its own so that the two pairs' edges do not move each other
-XDIP VDD VSS VSSI M_P ENL ENB TRIM0 TRIM1 TRIM2 VB_TOP I8_P I9_P LOI_P odel_div2_drive
-XDIN VDD VSS VSSI M_N ENL ENB TRIM0 TRIM1 TRIM2 VB_TOP I8_N I9_N LOI_N odel_div2_drive
-XDQP VDD VSS VSSQ S_P ENL ENB TRIM0 TRIM1 TRIM2 VB_TOP Q8_P Q9_P LOQ_P odel_div2_drive
-XDQN VDD VSS VSSQ S_N ENL ENB TRIM0 TRIM1 TRIM2 VB_TOP Q8_N Q9_N LOQ_N odel_div2_drive
+XDIP VDD VSS VSSI IT_P ENL ENB VB_TOP I8_P I9_P LOI_P odel_div2_drive
+XDIN VDD VSS VSSI IT_N ENL ENB VB_TOP I8_N I9_N LOI_N odel_div2_drive
+XDQP VDD VSS VSSQ QT_P ENL ENB VB_TOP Q8_P Q9_P LOQ_P odel_div2_drive
+XDQN VDD VSS VSSQ QT_N ENL ENB VB_TOP Q8_N Q9_N LOQ_N odel_div2_drive
 
 * edge alignment
 * The same keepers as in the master-lo drive, so the two chains stay copies.

@@ -1,12 +1,75 @@
 * odel lobuf: master-lo buffer, quadrature split, master-lo gate drivers
 
-* one master-lo drive chain: replica latch output to cmos, code 3 trim load, driver, coupling
-* Stage for stage a copy of the divider drive chain. The code 3 trim load is
-* spread thinly over all seven trim stages, because whole units on single nodes
-* do not settle at 1.83 GHz in the slow corner. The buffer has two of these
-* chains, one for each side of LO2; the duty correction into the converter's
-* bias node B sits in the parent.
-.subckt odel_lobuf_drive VDD VSS VSSG IN ENL ENB VB_LO2 B N6 N8 N9 N10 OUT
+* one current-steering stage, a copy of the divider's trim stage
+.subckt odel_lobuf_stage VDD VSS VBN IN_P IN_N OUT_P OUT_N
+XMT T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two mirror units, 100 uA
+XMP OUT_N IN_P T VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ steers the whole tail on 0.25 V
+XMN OUT_P IN_N T VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches XMP
+XRP VDD OUT_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=10.8 $ 2.5 kohm of n diffusion, as in the divider, 0.25 V swing
+XRN VDD OUT_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=10.8 $ matches XRP
+.ends odel_lobuf_stage
+
+* untrimmed last stage
+.subckt odel_lobuf_last VDD VSS VBN IN_P IN_N OUT_P OUT_N
+XMT T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ four mirror units, 200 uA, fast edges into the converters
+XMP OUT_N IN_P T VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.2 V from the trim stages steers the whole tail
+XMN OUT_P IN_N T VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMP
+XRP VDD OUT_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=12.9 $ 3 kohm, 0.45 V into the converters, as a latch gave them
+XRN VDD OUT_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=12.9 $ matches XRP
+.ends odel_lobuf_last
+
+* copy of the divider's trim chain at the frozen code
+* The divider's chain stage for stage, with the frozen code's units and the
+* units it leaves off spread evenly over the trimmed stages, their switches
+* held on and off, because whole units on single nodes do not settle at
+* 1.83 GHz at the slow hot corner. The copy then follows every resistor,
+* capacitor and switch of the divider path over the corners.
+.subckt odel_lobuf_trim VDD VSS VBN ON IN_P IN_N OUT_P OUT_N
+XSA VDD VSS VBN IN_P IN_N A_P A_N odel_lobuf_stage
+XSB VDD VSS VBN A_P A_N B_P B_N odel_lobuf_stage
+XSC VDD VSS VBN B_P B_N C_P C_N odel_lobuf_stage
+XSD VDD VSS VBN C_P C_N D_P D_N odel_lobuf_stage
+XSE VDD VSS VBN D_P D_N OUT_P OUT_N odel_lobuf_last
+XCAP A_P UA_P sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 $ a quarter of 2.35 units, 0.65 of a unit short of code 3
+XWAP UA_P ON VSS VSS sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ held on
+XOAP A_P OA_P sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ a quarter of the four units that code 3 leaves off
+XVAP OA_P VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ held off
+XCAN A_N UA_N sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 $ a quarter of 2.35 units, 0.65 of a unit short of code 3
+XWAN UA_N ON VSS VSS sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ held on
+XOAN A_N OA_N sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ a quarter of the four units that code 3 leaves off
+XVAN OA_N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ held off
+XCBP B_P UB_P sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 $ a quarter of 2.35 units, 0.65 of a unit short of code 3
+XWBP UB_P ON VSS VSS sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ held on
+XOBP B_P OB_P sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ a quarter of the four units that code 3 leaves off
+XVBP OB_P VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ held off
+XCBN B_N UB_N sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 $ a quarter of 2.35 units, 0.65 of a unit short of code 3
+XWBN UB_N ON VSS VSS sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ held on
+XOBN B_N OB_N sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ a quarter of the four units that code 3 leaves off
+XVBN OB_N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ held off
+XCCP C_P UC_P sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 $ a quarter of 2.35 units, 0.65 of a unit short of code 3
+XWCP UC_P ON VSS VSS sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ held on
+XOCP C_P OC_P sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ a quarter of the four units that code 3 leaves off
+XVCP OC_P VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ held off
+XCCN C_N UC_N sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 $ a quarter of 2.35 units, 0.65 of a unit short of code 3
+XWCN UC_N ON VSS VSS sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ held on
+XOCN C_N OC_N sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ a quarter of the four units that code 3 leaves off
+XVCN OC_N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ held off
+XCDP D_P UD_P sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 $ a quarter of 2.35 units, 0.65 of a unit short of code 3
+XWDP UD_P ON VSS VSS sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ held on
+XODP D_P OD_P sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ a quarter of the four units that code 3 leaves off
+XVDP OD_P VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ held off
+XCDN D_N UD_N sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 $ a quarter of 2.35 units, 0.65 of a unit short of code 3
+XWDN UD_N ON VSS VSS sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ held on
+XODN D_N OD_N sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ a quarter of the four units that code 3 leaves off
+XVDN OD_N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ held off
+.ends odel_lobuf_trim
+
+* one master-lo drive chain: trimmed copy to cmos, driver, coupling
+* Stage for stage a copy of the divider drive chain. The buffer has two of
+* these chains, one for each side of LO2; the duty correction into the
+* converter's bias node B sits in the parent, and the reset drive taps the
+* converter output N0.
+.subckt odel_lobuf_drive VDD VSS VSSG IN ENL ENB VB_LO2 B N0 N8 N9 N10 OUT
 XCC IN C sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
 XRC C B VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm to a quiet node, input pole near 200 MHz
 XRB N0 B VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ 50 kohm, self bias at the trip point
@@ -16,38 +79,19 @@ XM0F N0F ENL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 
 XM0P N0 C N0H VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ converter, lvt pmos needs l 0.35
 XM0H N0H ENB VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ power-down header, three times the converter
 XM0U N0 ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the converter output high when disabled, minimum load
-XM1N N1 N0 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
-XM1P N1 N0 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
-XM2N N2 N1 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
-XM2P N2 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
-XM3N N3 N2 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer between trim bits
-XM3P N3 N2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ buffer between trim bits
-XM4N N4 N3 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
-XM4P N4 N3 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
-XM5N N5 N4 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ buffer between trim bits
-XM5P N5 N4 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ buffer between trim bits
-XM6N N6 N5 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
-XM6P N6 N5 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
-XM7N N7 N6 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trim stage, 45 ps a unit
-XM7P N7 N6 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trim stage, equal rise and fall at -40 C
-XM8N N8 N7 VSSG VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper, keeps the predriver off the trim node
-XM8P N8 N7 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ taper
+XM1N N1 N0 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ untrimmed inverter, keeps the count even for the duty loop
+XM1P N1 N0 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ equal rise and fall at -40 C
+XM8N N8 N1 VSSG VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper, keeps the predriver off the inverter
+XM8P N8 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ taper
 XM9N N9 N8 VSSG VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ predriver
 XM9P N9 N8 VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ predriver, wide pmos for the slow corner
 XM10N N10 N9 VSSG VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ driver, 50 ps edges at 1.62 V and -40 C
 XM10P N10 N9 VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ driver
-XCT1 N1 VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
-XCT2 N2 VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
-XCT3 N3 VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
-XCT4 N4 VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
-XCT5 N5 VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
-XCT6 N6 VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
-XCT7 N7 VSS sky130_fd_pr__cap_mim_m3_1 w=1.77 l=1.77 $ spread share of the code 3 load
 XCO N10 OUT sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 $ 42 fF, about 0.2 V a side on the drawn core
 XRO OUT VB_LO2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 4 ns with the gate load
 .ends odel_lobuf_drive
 
-.subckt odel_lobuf VDD VSS LO_P LO_N VBN VB_LO2 ENB CK_P CK_N LO2_P LO2_N V6_P V6_N
+.subckt odel_lobuf VDD VSS LO_P LO_N VBN VB_LO2 ENB CK_P CK_N LO2_P LO2_N V0_P V0_N
 
 * local enable
 XMENLP ENL ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
@@ -126,15 +170,15 @@ XRHI VDD REP_LOW VSS sky130_fd_pr__res_high_po w=0.35 l=9 $ low data level a lat
 XRLO REP_LOW REP_G VSS sky130_fd_pr__res_high_po w=0.35 l=29 $ 30 kohm, 45 uA for the divider
 XMRLO REP_G ENL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cuts the divider when disabled, about 0.3 kohm in series
 XCLOW REP_LOW VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF
-XMRT REP_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as the divider latch tail
+XMRT REP_T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as the divider latch tail
 XMRCP REP_A LG_P REP_T VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the divider clock pair
 XMRCN REP_B LG_N REP_T VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMRCP
 XMRDP REP_N VDD REP_A VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the divider data pair
 XMRDN REP_P REP_LOW REP_A VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMRDP
 XMRHP REP_N REP_LOW REP_B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the divider hold pair
 XMRHN REP_P VDD REP_B VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMRHP
-XRRP VDD REP_P VSS sky130_fd_pr__res_high_po w=2 l=8 $ 1.5 kohm, 0.45 V swing
-XRRN VDD REP_N VSS sky130_fd_pr__res_high_po w=2 l=8 $ matches XRRP
+XRRP VDD REP_P VSS sky130_fd_pr__res_high_po w=2 l=12 $ 2.25 kohm, 0.45 V swing
+XRRN VDD REP_N VSS sky130_fd_pr__res_high_po w=2 l=12 $ matches XRRP
 XCRP REP_P VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ stands for the hold and next-latch gates
 XCRN REP_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ matches XCRP
 
@@ -143,9 +187,10 @@ XCRN REP_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ matches XCRP
 * networks lead alike. A correction resistor on one input alone would lead that
 * side's edges by several ps and skew the pair.
 XMFV VSSV ENL VSS VSS sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78 $ footer of the pair and its keepers, opens in power-down where every off pmos leaks at 125 C; twice a divider pair's, for twice the edges at 1.83 GHz, so the copy keeps step with the divider
-XDVP VDD VSS VSSV REP_P ENL ENB VB_LO2 B_P V6_P V8_P V9_P V10_P LO2_P odel_lobuf_drive
+XTV VDD VSS VBN ENL REP_P REP_N RT_P RT_N odel_lobuf_trim
+XDVP VDD VSS VSSV RT_P ENL ENB VB_LO2 B_P V0_P V8_P V9_P V10_P LO2_P odel_lobuf_drive
 XRDVP B_P VC VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ 50 kohm, duty correction at the weight of the self bias
-XDVN VDD VSS VSSV REP_N ENL ENB VB_LO2 B_N V6_N V8_N V9_N V10_N LO2_N odel_lobuf_drive
+XDVN VDD VSS VSSV RT_N ENL ENB VB_LO2 B_N V0_N V8_N V9_N V10_N LO2_N odel_lobuf_drive
 
 * edge alignment
 * Weak cross-coupled inverters tie each stage's two sides together, so a late

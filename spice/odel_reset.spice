@@ -12,11 +12,12 @@ XMFR VSSR ENL VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=60 ad=87 as=89.9 p
 * Each reset line follows the master-LO gate of the opposite side and is coupled
 * onto the top-gate bias with more swing than the top gates, so its high level
 * stays above theirs at every corner and the reset devices, not the top pairs,
-* charge a released master-LO drain. The chain starts one stage ahead of the
-* master-LO drivers, so a reset line is high before its drain is released, and
-* taps the last trim stage with a minimum inverter, because load on the
-* chain delays the master LO against the divider.
-XMTNA RT_A TAP_P VSSR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum tap, the trim stage's load and delay grow by about a quarter
+* charge a released master-LO drain. The chain taps the converter output of the
+* master-LO copy with a minimum inverter, three stages to the reset line against
+* four to the master-LO gates, so a reset line is high before its drain is
+* released; each divider converter carries the same minimum inverter, so the
+* tap's load does not move the master LO against the divider.
+XMTNA RT_A TAP_P VSSR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum tap, matched by a dummy on each divider converter
 XMTPA RT_A TAP_P VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ minimum tap
 XMSNA RS_A RT_A VSSR VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as the taper
 XMSPA RS_A RT_A VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as the taper
