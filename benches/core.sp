@@ -61,6 +61,7 @@ RLQN LOQ_N_S LOQ_N 50
 + v(SRC_IP) v(xdut.cs_i) v(xdut.ta_i)
 
 .option method=gear
+.option klu
 .control
 tran 2p 94.9301n 25n 10p
 let vload = v(rf_p) - v(rf_n)

@@ -26,6 +26,7 @@ RLOAD RF_P RF_N 100
 
 .save i(VDDBIAS) i(VDDLOBUF) i(VDDDIV) i(VDDRESET) i(VDDOPAMP) i(VDDCORE)
 .option method=gear
+.option klu
 .control
 tran 2p 44.9301n 25n 10p
 foreach source vddbias vddlobuf vdddiv vddreset vddopamp vddcore

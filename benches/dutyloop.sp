@@ -23,6 +23,7 @@ ISTEP 0 xlo.xlobuf.s_n pwl(0 0 30n 0 30.05n 2u)
 .save v(xlo.xlobuf.s_p) v(xlo.xlobuf.s_n) v(xlo.xlobuf.vc)
 
 .option method=gear
+.option klu
 .control
 tran 1p 50n 0 5p
 let sense_p = v(xlo.xlobuf.s_p)

@@ -91,6 +91,7 @@ proc macro_deck {title params stop window} {
         $start_ic \
         ".save v(RF_P) v(RF_N) v(VDD) i(VSUP) v(LO2_P) v(LO2_N) v(LOI_P) v(LOI_N) v(LOQ_P) v(LOQ_N)" \
         ".option method=gear" \
+        ".option klu" \
         ".control" \
         "tran 2p [format %.6gn [expr {$stop * 1e9}]] [format %.6gn [expr {($stop - $window) * 1e9}]] $max_step" \
         "let vload = v(rf_p) - v(rf_n)" \

@@ -211,7 +211,9 @@ proc modulator::crossings {time positive negative count step} {
     return [lsort -real -stride 2 -index 0 $result]
 }
 
-# opening is the direction of the master crossing that starts the gate's own half-period
+# opening is the direction of the master crossing that starts the gate's own
+# half-period; returns the margins, the delays after the opening crossing and the
+# leads on the closing crossing, each a list over the gate's crossings
 proc modulator::margins {master gate opening period} {
     set times {}
     set directions {}
@@ -230,6 +232,7 @@ proc modulator::margins {master gate opening period} {
 
     set margins {}
     set delays {}
+    set leads {}
     set j 0
     foreach {at direction} $gate {
         while {[lindex $times [expr {$j + 1}]] <= $at} {
@@ -242,17 +245,20 @@ proc modulator::margins {master gate opening period} {
         if {[lindex $directions $j] == $opening} {
             lappend margins [expr {min($after_open, $before_close)}]
             lappend delays $after_open
+            lappend leads $before_close
         } else {
             # wrong half-period: a late crossing belongs to the window before, an early one to the next
             lappend margins [expr {-min($after_open, $before_close)}]
             if {$after_open < $before_close} {
                 lappend delays [expr {$at - [lindex $times [expr {$j - 1}]]}]
+                lappend leads [expr {$opened - $at}]
             } else {
                 lappend delays [expr {$at - $closed}]
+                lappend leads [expr {[lindex $times [expr {$j + 2}]] - $at}]
             }
         }
     }
-    return [list $margins $delays]
+    return [list $margins $delays $leads]
 }
 
 # mean 20-80 % time of the differential edges, from the swing of positive - negative
@@ -348,7 +354,7 @@ proc modulator::measure {path} {
         if {[llength $gate] == 0} {
             error "no $phase crossing (${phase}_p - ${phase}_n) in the window"
         }
-        lassign [margins $master $gate $opening $period] margin($phase) delay($phase)
+        lassign [margins $master $gate $opening $period] margin($phase) delay($phase) lead($phase)
         set edge($phase) [edge_time $time [dict get $data ${phase}_p] [dict get $data ${phase}_n] $count $step]
     }
     set edge(lo2) [edge_time $time [dict get $data lo2_p] [dict get $data lo2_n] $count $step]
@@ -364,6 +370,8 @@ proc modulator::measure {path} {
         edge_margin_loq_ps [expr {[tcl::mathfunc::min {*}$margin(loq)] * 1e12}] \
         td_loi_ps [expr {[mean $delay(loi)] * 1e12}] \
         td_loq_ps [expr {[mean $delay(loq)] * 1e12}] \
+        lead_loi_ps [expr {[mean $lead(loi)] * 1e12}] \
+        lead_loq_ps [expr {[mean $lead(loq)] * 1e12}] \
         edge_lo2_ps [expr {$edge(lo2) * 1e12}] \
         edge_top_ps [expr {max($edge(loi), $edge(loq)) * 1e12}] \
         image_re_ppm [expr {$ratio_re * 1e6}] \

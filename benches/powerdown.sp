@@ -10,6 +10,7 @@ RLOAD RF_P RF_N 100
 
 .save i(VSUP)
 .option method=gear
+.option klu
 .control
 alter ven dc = 0
 tran 2p 40n 0 10p

@@ -14,6 +14,7 @@ RLOAD RF_P RF_N 100
 + v(xdut.xrf.src_ip) v(xdut.xrf.src_in) v(xdut.xrf.src_qp) v(xdut.xrf.src_qn)
 
 .option method=gear
+.option klu
 .control
 tran 2p 130n 0 10p
 let vsup = v(vdd)

@@ -52,6 +52,7 @@ proc deck {code skewed} {
         ".ic v(xlo.xdiv.m_p)=\{vdd\} v(xlo.xdiv.m_n)=\{vdd - 0.4\}" \
         ".save v(RF_P) v(RF_N) v(VDD) i(VSUP) v(LO2_P) v(LO2_N) v(LOI_P) v(LOI_N) v(LOQ_P) v(LOQ_N)" \
         ".option method=gear" \
+        ".option klu" \
         ".control" \
         "set num_threads=1" \
         $transient($variant) \
@@ -90,12 +91,17 @@ foreach code [list [expr {$frozen - 1}] $frozen [expr {$frozen + 1}]] {
     }
 }
 set codes [expr {$variant eq "sweep" ? {0 1 2 3 4 5 6 7} : $neighbours}]
+
+# The leakage needs both dies at the neighbours, so those pairs start first and
+# the rest of the sweep fills the slots they leave.
 set runs {}
-foreach code $codes {
-    lappend runs code$code $code 1
-}
 foreach code $neighbours {
-    lappend runs clean$code $code 0
+    lappend runs clean$code $code 0 code$code $code 1
+}
+foreach code $codes {
+    if {$code ni $neighbours} {
+        lappend runs code$code $code 1
+    }
 }
 set folders {}
 foreach {folder code skewed} $runs {
@@ -123,7 +129,7 @@ foreach folder $folders {
         exit 1
     }
     set values [figures $output]
-    foreach name {irr_dbc edge_margin_loi_ps edge_margin_loq_ps td_loi_ps td_loq_ps image_re_ppm image_im_ppm} {
+    foreach name {irr_dbc edge_margin_loi_ps edge_margin_loq_ps td_loi_ps td_loq_ps lead_loi_ps lead_loq_ps image_re_ppm image_im_ppm} {
         if {![dict exists $values $name]} {
             puts stderr "trim: no $name in $folder"
             exit 1
@@ -149,6 +155,13 @@ foreach code $codes {
         [dict get $values edge_margin_loq_ps] [dict get $values td_loi_ps] [dict get $values td_loq_ps]]
 }
 close $csv
+
+# top-gate crossings in their half-periods at the frozen code and its neighbours
+foreach code $neighbours {
+    set values [dict get $results code$code]
+    puts [format "code %d position loi %.1f ps after, %.1f ps before; loq %.1f ps after, %.1f ps before" $code \
+        [dict get $values td_loi_ps] [dict get $values lead_loi_ps] [dict get $values td_loq_ps] [dict get $values lead_loq_ps]]
+}
 
 # skew leakage at the frozen code and its neighbours
 set worst_leak {}

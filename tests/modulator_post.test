@@ -83,7 +83,7 @@ test post-tones-5 {every figure is printed under its own name} -body {
     lassign [run_post [wave::write $scratch/names.txt]] status figures
     lsort [dict keys $figures]
 } -result [lsort {irr_dbc pout_dbm carrier_dbc cim3_dbc power_mw edge_margin_ps edge_margin_loi_ps
-    edge_margin_loq_ps td_loi_ps td_loq_ps edge_lo2_ps edge_top_ps image_re_ppm image_im_ppm}]
+    edge_margin_loq_ps td_loi_ps td_loq_ps lead_loi_ps lead_loq_ps edge_lo2_ps edge_top_ps image_re_ppm image_im_ppm}]
 
 test post-tones-6 {the image phasor against the wanted tone keeps its magnitude and phase} -body {
     lassign [run_post [wave::write $scratch/phasor.txt tones $reference_tones]] status figures
@@ -125,10 +125,11 @@ test post-frame-2 {columns are found by name, in v() form and beside others} -bo
 
 # edge margins
 
-test post-edges-1 {margins and delays of edges placed at known offsets} -body {
+test post-edges-1 {margins, delays and leads of edges placed at known offsets} -body {
     lassign [run_post [wave::write $scratch/edges.txt]] status figures
     figure_check $figures [list edge_margin_ps [expr {$half_ps - 200.0}] edge_margin_loi_ps 100.0 \
-        edge_margin_loq_ps [expr {$half_ps - 200.0}] td_loi_ps 100.0 td_loq_ps 200.0] 0.011
+        edge_margin_loq_ps [expr {$half_ps - 200.0}] td_loi_ps 100.0 td_loq_ps 200.0 \
+        lead_loi_ps [expr {$half_ps - 100.0}] lead_loq_ps [expr {$half_ps - 200.0}]] 0.011
 } -result {}
 
 test post-edges-7 {20-80 % edge times of linear ramps, the slower top gate taken} -body {
@@ -144,20 +145,24 @@ test post-edges-8 {the slower top gate is taken when it is loq} -body {
 test post-edges-2 {the worst margin is taken from loi when loi is worse} -body {
     lassign [run_post [wave::write $scratch/edges_swapped.txt loi_delay 200e-12 loq_delay 100e-12]] status figures
     figure_check $figures [list edge_margin_ps [expr {$half_ps - 200.0}] edge_margin_loi_ps [expr {$half_ps - 200.0}] \
-        edge_margin_loq_ps 100.0 td_loi_ps 200.0 td_loq_ps 100.0] 0.011
+        edge_margin_loq_ps 100.0 td_loi_ps 200.0 td_loq_ps 100.0 \
+        lead_loi_ps [expr {$half_ps - 200.0}] lead_loq_ps [expr {$half_ps - 100.0}]] 0.011
 } -result {}
 
 test post-edges-3 {margins do not depend on where the window cuts the master LO} -body {
     lassign [run_post [wave::write $scratch/phase.txt master_phase [expr {0.37 * $wave::master}]]] status figures
     figure_check $figures [list edge_margin_ps [expr {$half_ps - 200.0}] edge_margin_loi_ps 100.0 \
-        td_loi_ps 100.0 td_loq_ps 200.0] 0.011
+        td_loi_ps 100.0 td_loq_ps 200.0 lead_loi_ps [expr {$half_ps - 100.0}] \
+        lead_loq_ps [expr {$half_ps - 200.0}]] 0.011
 } -result {}
 
 test post-edges-4 {crossings in the wrong half-period give negative margins, loq worst} -body {
     set late [expr {$wave::master / 2.0 + 30e-12}]
     lassign [run_post [wave::write $scratch/wrong_loq.txt loq_moves {60 -40e-12} loi_moves [list 70 $late]]] status figures
     figure_check $figures [list edge_margin_ps -40.0 edge_margin_loi_ps -30.0 edge_margin_loq_ps -40.0 \
-        td_loi_ps [expr {(127 * 100.0 + $half_ps + 30.0) / 128}] td_loq_ps [expr {(127 * 200.0 - 40.0) / 128}]] 0.011
+        td_loi_ps [expr {(127 * 100.0 + $half_ps + 30.0) / 128}] td_loq_ps [expr {(127 * 200.0 - 40.0) / 128}] \
+        lead_loi_ps [expr {(127 * ($half_ps - 100.0) - 30.0) / 128}] \
+        lead_loq_ps [expr {(127 * ($half_ps - 200.0) + $half_ps + 40.0) / 128}]] 0.011
 } -result {}
 
 test post-edges-5 {crossings in the wrong half-period give negative margins, loi worst} -body {

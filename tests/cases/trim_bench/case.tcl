@@ -10,6 +10,7 @@ set leak {2 0.04 3 0.02 4 0.01}
 set leak_phase 2.0
 set fail {}
 set garble {}
+set hold_ms 0
 
 # image amplitude and phase, in V and rad
 proc image {code skewed} {
