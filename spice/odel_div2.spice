@@ -6,10 +6,10 @@
 * diffusion, which falls 8 % at -40 C where the MIM capacitance of the slow
 * corner rises 17 %, so the step moves under 10 % from tt to ss_cold.
 .subckt odel_div2_stage VDD VSS VBN IN_P IN_N OUT_P OUT_N
-XMT T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two mirror units, 100 uA
-XMP OUT_N IN_P T VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ steers the whole tail on 0.25 V
+XMT T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 94 uA, as much as the 7 mA of the LO buffer and divider leave
+XMP OUT_N IN_P T VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ steers the whole tail on 0.23 V
 XMN OUT_P IN_N T VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches XMP
-XRP VDD OUT_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=10.8 $ 2.5 kohm, 0.25 V swing
+XRP VDD OUT_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=10.8 $ 2.5 kohm, 0.23 V swing
 XRN VDD OUT_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=10.8 $ matches XRP
 .ends odel_div2_stage
 
@@ -54,8 +54,8 @@ XWDN UD_N TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12
 * one top-gate drive chain: trimmed cml to cmos, driver, coupling
 * The converter is followed by one inverter, the taper, the predriver and the
 * driver, an even count, as in the lobuf copy whose duty loop relies on it. A
-* minimum inverter on the converter output stands for the reset tap that the
-* lobuf copy carries there. The divider has four of these chains.
+* dummy stage on the inverter output stands for the reset tap that the lobuf
+* copy carries there. The divider has four of these chains.
 .subckt odel_div2_drive VDD VSS VSSG IN ENL ENB VB_TOP N8 N9 OUT
 XCC IN C sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
 XRC C B VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm to a quiet node, as in the master-lo drive
@@ -68,8 +68,8 @@ XM0H N0H ENB VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58
 XM0U N0 ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the converter output high when disabled, minimum load
 XM1N N1 N0 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ untrimmed inverter, keeps the count even
 XM1P N1 N0 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ equal rise and fall at -40 C
-XMTN NT N0 VSSG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dummy of the reset tap
-XMTP NT N0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ dummy of the reset tap
+XMTN NT N1 VSSG VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ dummy of the reset tap
+XMTP NT N1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ dummy of the reset tap
 XM8N N8 N1 VSSG VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper, keeps the predriver off the inverter
 XM8P N8 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ taper
 XM9N N9 N8 VSSG VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ predriver

@@ -2,10 +2,10 @@
 
 * one current-steering stage, a copy of the divider's trim stage
 .subckt odel_lobuf_stage VDD VSS VBN IN_P IN_N OUT_P OUT_N
-XMT T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two mirror units, 100 uA
-XMP OUT_N IN_P T VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ steers the whole tail on 0.25 V
+XMT T VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 94 uA, as much as the 7 mA of the LO buffer and divider leave
+XMP OUT_N IN_P T VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ steers the whole tail on 0.23 V
 XMN OUT_P IN_N T VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches XMP
-XRP VDD OUT_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=10.8 $ 2.5 kohm of n diffusion, as in the divider, 0.25 V swing
+XRP VDD OUT_P VSS sky130_fd_pr__res_generic_nd w=0.5 l=10.8 $ 2.5 kohm of n diffusion, as in the divider, 0.23 V swing
 XRN VDD OUT_N VSS sky130_fd_pr__res_generic_nd w=0.5 l=10.8 $ matches XRP
 .ends odel_lobuf_stage
 
@@ -30,36 +30,36 @@ XSB VDD VSS VBN A_P A_N B_P B_N odel_lobuf_stage
 XSC VDD VSS VBN B_P B_N C_P C_N odel_lobuf_stage
 XSD VDD VSS VBN C_P C_N D_P D_N odel_lobuf_stage
 XSE VDD VSS VBN D_P D_N OUT_P OUT_N odel_lobuf_last
-XCAP A_P UA_P sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 $ a quarter of 2.35 units, 0.65 of a unit short of code 3
-XWAP UA_P ON VSS VSS sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ held on
+XCAP A_P UA_P sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05 $ a quarter of the three units of code 3
+XWAP UA_P ON VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ held on
 XOAP A_P OA_P sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ a quarter of the four units that code 3 leaves off
 XVAP OA_P VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ held off
-XCAN A_N UA_N sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 $ a quarter of 2.35 units, 0.65 of a unit short of code 3
-XWAN UA_N ON VSS VSS sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ held on
+XCAN A_N UA_N sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05 $ a quarter of the three units of code 3
+XWAN UA_N ON VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ held on
 XOAN A_N OA_N sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ a quarter of the four units that code 3 leaves off
 XVAN OA_N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ held off
-XCBP B_P UB_P sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 $ a quarter of 2.35 units, 0.65 of a unit short of code 3
-XWBP UB_P ON VSS VSS sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ held on
+XCBP B_P UB_P sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05 $ a quarter of the three units of code 3
+XWBP UB_P ON VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ held on
 XOBP B_P OB_P sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ a quarter of the four units that code 3 leaves off
 XVBP OB_P VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ held off
-XCBN B_N UB_N sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 $ a quarter of 2.35 units, 0.65 of a unit short of code 3
-XWBN UB_N ON VSS VSS sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ held on
+XCBN B_N UB_N sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05 $ a quarter of the three units of code 3
+XWBN UB_N ON VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ held on
 XOBN B_N OB_N sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ a quarter of the four units that code 3 leaves off
 XVBN OB_N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ held off
-XCCP C_P UC_P sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 $ a quarter of 2.35 units, 0.65 of a unit short of code 3
-XWCP UC_P ON VSS VSS sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ held on
+XCCP C_P UC_P sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05 $ a quarter of the three units of code 3
+XWCP UC_P ON VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ held on
 XOCP C_P OC_P sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ a quarter of the four units that code 3 leaves off
 XVCP OC_P VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ held off
-XCCN C_N UC_N sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 $ a quarter of 2.35 units, 0.65 of a unit short of code 3
-XWCN UC_N ON VSS VSS sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ held on
+XCCN C_N UC_N sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05 $ a quarter of the three units of code 3
+XWCN UC_N ON VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ held on
 XOCN C_N OC_N sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ a quarter of the four units that code 3 leaves off
 XVCN OC_N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ held off
-XCDP D_P UD_P sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 $ a quarter of 2.35 units, 0.65 of a unit short of code 3
-XWDP UD_P ON VSS VSS sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ held on
+XCDP D_P UD_P sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05 $ a quarter of the three units of code 3
+XWDP UD_P ON VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ held on
 XODP D_P OD_P sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ a quarter of the four units that code 3 leaves off
 XVDP OD_P VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ held off
-XCDN D_N UD_N sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 $ a quarter of 2.35 units, 0.65 of a unit short of code 3
-XWDN UD_N ON VSS VSS sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 $ held on
+XCDN D_N UD_N sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05 $ a quarter of the three units of code 3
+XWDN UD_N ON VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ held on
 XODN D_N OD_N sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ a quarter of the four units that code 3 leaves off
 XVDN OD_N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ held off
 .ends odel_lobuf_trim
@@ -68,8 +68,8 @@ XVDN OD_N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 * Stage for stage a copy of the divider drive chain. The buffer has two of
 * these chains, one for each side of LO2; the duty correction into the
 * converter's bias node B sits in the parent, and the reset drive taps the
-* converter output N0.
-.subckt odel_lobuf_drive VDD VSS VSSG IN ENL ENB VB_LO2 B N0 N8 N9 N10 OUT
+* inverter output N1.
+.subckt odel_lobuf_drive VDD VSS VSSG IN ENL ENB VB_LO2 B N1 N8 N9 N10 OUT
 XCC IN C sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97 $ 75 fF
 XRC C B VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm to a quiet node, input pole near 200 MHz
 XRB N0 B VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ 50 kohm, self bias at the trip point
@@ -91,7 +91,7 @@ XCO N10 OUT sky130_fd_pr__cap_mim_m3_1 w=4.46 l=4.46 $ 42 fF, about 0.2 V a side
 XRO OUT VB_LO2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm, 4 ns with the gate load
 .ends odel_lobuf_drive
 
-.subckt odel_lobuf VDD VSS LO_P LO_N VBN VB_LO2 ENB CK_P CK_N LO2_P LO2_N V0_P V0_N
+.subckt odel_lobuf VDD VSS LO_P LO_N VBN VB_LO2 ENB CK_P CK_N LO2_P LO2_N V1_P V1_N
 
 * local enable
 XMENLP ENL ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic
@@ -188,9 +188,9 @@ XCRN REP_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ matches XCRP
 * side's edges by several ps and skew the pair.
 XMFV VSSV ENL VSS VSS sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78 $ footer of the pair and its keepers, opens in power-down where every off pmos leaks at 125 C; twice a divider pair's, for twice the edges at 1.83 GHz, so the copy keeps step with the divider
 XTV VDD VSS VBN ENL REP_P REP_N RT_P RT_N odel_lobuf_trim
-XDVP VDD VSS VSSV RT_P ENL ENB VB_LO2 B_P V0_P V8_P V9_P V10_P LO2_P odel_lobuf_drive
+XDVP VDD VSS VSSV RT_P ENL ENB VB_LO2 B_P V1_P V8_P V9_P V10_P LO2_P odel_lobuf_drive
 XRDVP B_P VC VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ 50 kohm, duty correction at the weight of the self bias
-XDVN VDD VSS VSSV RT_N ENL ENB VB_LO2 B_N V0_N V8_N V9_N V10_N LO2_N odel_lobuf_drive
+XDVN VDD VSS VSSV RT_N ENL ENB VB_LO2 B_N V1_N V8_N V9_N V10_N LO2_N odel_lobuf_drive
 
 * edge alignment
 * Weak cross-coupled inverters tie each stage's two sides together, so a late

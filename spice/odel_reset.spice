@@ -17,18 +17,14 @@ XMFR VSSR ENL VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=60 ad=87 as=89.9 p
 * four to the master-LO gates, so a reset line is high before its drain is
 * released; each divider converter carries the same minimum inverter, so the
 * tap's load does not move the master LO against the divider.
-XMTNA RT_A TAP_P VSSR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum tap, matched by a dummy on each divider converter
-XMTPA RT_A TAP_P VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ minimum tap
-XMSNA RS_A RT_A VSSR VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as the taper
-XMSPA RS_A RT_A VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as the taper
+XMSNA RS_A TAP_P VSSR VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as the taper, matched by a dummy on each divider inverter
+XMSPA RS_A TAP_P VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as the taper
 XMRNA RD_A RS_A VSSR VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the master-LO driver
 XMRPA RD_A RS_A VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ same as the master-LO driver
 XCRA RD_A RST_A sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 250 fF, about 1.1 V of swing on the reset gates, 0.12 V above the top-gate high at tt
 XRRA RST_A VB_TOP VSS sky130_fd_pr__res_high_po w=0.35 l=9.2 $ 10 kohm to the top-gate bias, as the top gates
-XMTNB RT_B TAP_N VSSR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XMTNA
-XMTPB RT_B TAP_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ matches XMTPA
-XMSNB RS_B RT_B VSSR VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches XMSNA
-XMSPB RS_B RT_B VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XMSPA
+XMSNB RS_B TAP_N VSSR VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches XMSNA
+XMSPB RS_B TAP_N VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XMSPA
 XMRNB RD_B RS_B VSSR VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMRNA
 XMRPB RD_B RS_B VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ matches XMRPA
 XCRB RD_B RST_B sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ matches XCRA
