@@ -10,9 +10,9 @@ VDDDIV VDD_DIV 0 {vdd}
 VDDRESET VDD_RESET 0 {vdd}
 VDDOPAMP VDD_OPAMP 0 {vdd}
 VDDCORE VDD_CORE 0 {vdd}
-XBIAS VDD_BIAS 0 IBIAS EN VBN VB_LO2 VB_TOP ENB odel_bias
+XBIAS VDD_BIAS 0 IBIAS EN VBN VB_LO2 VB_TOP VB_RST ENB odel_bias
 XLOBUF VDD_LOBUF 0 LO_P LO_N VBN VB_LO2 ENB CK_P CK_N LO2_P LO2_N TAP_P TAP_N odel_lobuf
-XRESET VDD_RESET 0 TAP_P TAP_N VB_TOP RST_A RST_B ENB odel_reset
+XRESET VDD_RESET 0 TAP_P TAP_N VB_RST RST_A RST_B ENB odel_reset
 XDIV VDD_DIV 0 CK_P CK_N VBN VB_TOP ENB TRIM0 TRIM1 TRIM2 LOI_P LOI_N LOQ_P LOQ_N odel_div2
 XOPIP VDD_OPAMP 0 BB_IP SRC_IP GATE_IP VBN ENB odel_opamp
 XOPIN VDD_OPAMP 0 BB_IN SRC_IN GATE_IN VBN ENB odel_opamp

@@ -10,7 +10,7 @@ Odel transconductor loop stability
 VDD VDD 0 {vdd}
 VEN EN 0 {vdd}
 IBIAS VDD IBIAS 50u
-XBIAS VDD 0 IBIAS EN VBN VB_LO2 VB_TOP ENB odel_bias
+XBIAS VDD 0 IBIAS EN VBN VB_LO2 VB_TOP VB_RST ENB odel_bias
 
 * static lo levels, LO2_P and the P top gates high
 VLO2P LO2_P 0 {vdd}

@@ -2,9 +2,9 @@
 
 .subckt odel_lo VDD VSS LO_P LO_N IBIAS EN TRIM0 TRIM1 TRIM2
 + LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N RST_A RST_B VBN ENB
-XBIAS VDD VSS IBIAS EN VBN VB_LO2 VB_TOP ENB odel_bias
+XBIAS VDD VSS IBIAS EN VBN VB_LO2 VB_TOP VB_RST ENB odel_bias
 XLOBUF VDD VSS LO_P LO_N VBN VB_LO2 ENB CK_P CK_N LO2_P LO2_N TAP_P TAP_N odel_lobuf
-XRESET VDD VSS TAP_P TAP_N VB_TOP RST_A RST_B ENB odel_reset
+XRESET VDD VSS TAP_P TAP_N VB_RST RST_A RST_B ENB odel_reset
 XDIV VDD VSS CK_P CK_N VBN VB_TOP ENB TRIM0 TRIM1 TRIM2 LOI_P LOI_N LOQ_P LOQ_N odel_div2
 .ends odel_lo
 

@@ -1,6 +1,6 @@
 * odel bias: mirrors from IBIAS, gate-bias levels, power-down on EN
 
-.subckt odel_bias VDD VSS IBIAS EN VBN VB_LO2 VB_TOP ENB
+.subckt odel_bias VDD VSS IBIAS EN VBN VB_LO2 VB_TOP VB_RST ENB
 
 * enable inverter
 XMENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static logic, minimum useful size
@@ -30,5 +30,17 @@ XMTS3 TS2 TS2 TS3 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30
 XMTS4 TS3 TS3 TS4 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 $ same as XMTS1
 XMTE TS4 EN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cuts the stack when disabled, under 5 mV drop at its largest current
 XCTOP VB_TOP VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, the coupled gates come in opposite pairs, under 1 ns with XRTOP
+
+* reset-line bias
+* A copy of the top-gate bias, so the reset lines sit at the top gates' level
+* at every corner, while the step that the duty loop's start puts on the reset
+* lines lands here and not on the top gates.
+XRRST VDD VB_RST VSS sky130_fd_pr__res_high_po w=4 l=12 $ same as XRTOP
+XMRS1 VB_RST VB_RST RS1 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 $ same as XMTS1
+XMRS2 RS1 RS1 RS2 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 $ same as XMTS1
+XMRS3 RS2 RS2 RS3 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 $ same as XMTS1
+XMRS4 RS3 RS3 RS4 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 $ same as XMTS1
+XMRE RS4 EN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as XMTE
+XCRST VB_RST VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ same as XCTOP
 
 .ends odel_bias

@@ -79,8 +79,8 @@ XM0F N0F ENL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 ad=1.305 as=1.305 
 XM0P N0 C N0H VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ converter, lvt pmos needs l 0.35
 XM0H N0H ENB VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ power-down header, three times the converter
 XM0U N0 ENL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the converter output high when disabled, minimum load
-XM1N N1 N0 VSSG VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ untrimmed inverter, keeps the count even for the duty loop
-XM1P N1 N0 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ equal rise and fall at -40 C
+XM1N N1 N0 VSSG VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ untrimmed inverter, keeps the count even for the duty loop, taper size for the reset tap beside the taper
+XM1P N1 N0 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ equal rise and fall at -40 C
 XM8N N8 N1 VSSG VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper, keeps the predriver off the inverter
 XM8P N8 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ taper
 XM9N N9 N8 VSSG VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ predriver
@@ -189,7 +189,7 @@ XCRN REP_N VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ matches XCRP
 XMFV VSSV ENL VSS VSS sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78 $ footer of the pair and its keepers, opens in power-down where every off pmos leaks at 125 C; twice a divider pair's, for twice the edges at 1.83 GHz, so the copy keeps step with the divider
 XTV VDD VSS VBN ENL REP_P REP_N RT_P RT_N odel_lobuf_trim
 XDVP VDD VSS VSSV RT_P ENL ENB VB_LO2 B_P V1_P V8_P V9_P V10_P LO2_P odel_lobuf_drive
-XRDVP B_P VC VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ 50 kohm, duty correction at the weight of the self bias
+XRDVP B_P VC VSS sky130_fd_pr__res_high_po w=0.35 l=72 $ 75 kohm, duty correction at two thirds of the weight of the self bias, so the loop keeps its margin at ss_hot where the last trim stage edges slow down
 XDVN VDD VSS VSSV RT_N ENL ENB VB_LO2 B_N V1_N V8_N V9_N V10_N LO2_N odel_lobuf_drive
 
 * edge alignment
@@ -232,7 +232,7 @@ XMEP VR S_P E_T VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 XMELA E_A E_A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMDLA
 XMELB VR E_A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMDLA
 XCDR VR VC sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ matches XCDC, turned round so that each node sees one top and one bottom plate
-XRDVN B_N VR VSS sky130_fd_pr__res_high_po w=0.35 l=48.1 $ matches XRDVP, on the negative converter's bias node
+XRDVN B_N VR VSS sky130_fd_pr__res_high_po w=0.35 l=72 $ matches XRDVP, on the negative converter's bias node
 
 * loop hold while the chain starts
 * Until the timer has counted 3 to 12 ns of master LO, the amplifiers' inputs are
