@@ -1128,3 +1128,90 @@ footers; the two changes were not run apart) and the skewed die at code 4 at
 ss_cold from 51.19 to 55.24 dBc, while code 2 there read 46.12 against 46.75
 dBc, so the trim window at ss_cold now reads 9.12 dB against 4.44 dB: the same
 leak at code 2 against a higher best code.
+
+The trim in the CML domain: one chain first
+-------------------------------------------
+
+The trim units now sit on current-steering stages between each latch and its
+converters, where a step is the load resistor times the switched MIM
+capacitance. Before the macro was changed, the LO half alone was run in a
+scratch deck: odel_lo with the core as gate load, the LO-chain deck once for
+each code, through the start-up file that ``signoff sim`` writes (schematic,
+run folders build/explore/cml/out/vN in the working tree of the change). Each
+try is listed with what it showed.
+
+- Six stages of 150 uA on 2 kohm of n diffusion, units of 3.3 um, the copy
+  holding code 3 with whole units on single stages (v1): steps of 26.8 to
+  44.1 ps at tt. The copy's stages reached 89 % of the divider's swing.
+- Units 1.4 times larger (v2): 33.1 to 49.3 ps at tt, but at ss_hot the copy's
+  loaded stage reached 57 % of the divider's swing and moved code 3 from 143.6
+  to 188.4 ps, at ss_cold the master-LO duty error read 8 to 9 ps, and the LO
+  buffer and divider drew 8.12 mA (currents bench, build/explore/cml/out/cur_v2).
+  Whole units on single stages do not settle at 1.83 GHz, and 18 stages of
+  150 uA break the 7 mA.
+- Five stages of 100 uA on 2.5 kohm, the low bit on the first, the middle bit
+  on the second and the upper bit on the third and fourth, and the copy's
+  three units and the four units that code 3 leaves off spread in quarters over
+  the copy's four trimmed stages (v3): 6.94 mA, but the untrimmed last stage
+  gave the converters 0.2 V and the master-LO gates did not cross their mean
+  twice a period at ss_cold and ss_hot.
+- The last stage at 150 uA on 3 kohm (v4): steps of 43.1 to 47.5 ps at tt, but
+  the duty loop's phase margin fell to -6 deg at ss_cold (duty-loop bench,
+  build/explore/cml/out/dl_v4_ss_cold), because the converter's input, 0.28 V
+  against 0.44 V from the latch in the inverter-trim design, made the loop's
+  gain 3 to 4 times that at tt. A last stage with an 8 um pair at 200 uA on
+  3 kohm gives the converter 0.39 V at ss_cold and 70.6 deg there (v7,
+  build/explore/cml/out/dl_v7_ss_cold). The latches, which now drive gates only,
+  run at 0.2 mA on 2.25 kohm for the same 0.45 V, which pays for the stronger
+  last stage.
+- The upper step at ss_cold grew 1.13 times where the other bits grew 1.07
+  times (58.9 ps at code 3 to 4 in v4). Spreading the upper bit over three
+  stages did not change that (v9) and was not kept; its units were set for
+  41.5 ps at tt, which gives 54.7 ps at ss_cold (v10).
+
+The figures of the final chain at every corner are in the records (One chain
+with the current-steering trim).
+
+Reset tap on a converter output
+-------------------------------
+
+With the reset drive tapping the copy's converter output through a minimum
+inverter, the skew leakage at tt read 0.71 % and the trim window 2.81 dB (trim
+bench, extracted core, build/t10_tt), but at ss_cold every run of the trim
+bench failed its settling check, the top gates moving 10 mV across the window
+(build/t10_ss_cold). The converter output swings 0.2 to 1.31 V at ss_cold
+(build/explore/vbt/o5), which the minimum inverter does not follow at
+1.83 GHz, so the reset lines stood still after the start and only the duty
+loop's release put a step on them, which reached the top gates through the
+shared top-gate bias. The drive now taps the inverter after the converter,
+two stages to the reset line against three to the master-LO gates, and that
+inverter is taper-sized, because at minimum size it swung only 0.44 to 1.6 V
+at ss_hot with the tap beside the taper (build/explore/vbt/o7, o8). Each
+divider inverter carries a dummy of the same stage.
+
+Reset lines' start-up step on the top-gate bias
+-----------------------------------------------
+
+At ss_hot the modulator bench still failed its settling check with the top
+gates moving 20 mV across the window (build/pf runs before this change). The
+tap's duty follows the converter's bias, which the duty loop moves after its
+hold, and the reset driver's mean went from 0.1 V to 1.2 V between 10 and 20
+ns; the reset lines, biased through 10 kohm to the top-gate bias, carried that
+step into the top gates. The reset lines now have a bias of their own in
+odel_bias, a copy of the top-gate bias with its resistor and diode stack, so
+they sit at the same level at every corner, and their bias resistors are
+3.3 kohm, so they settle the step in 1.6 ns. The top gates then move 3.4 mV at
+ss_hot and 2 mV at ss_cold from 25 to 55 ns (scratch probe of the LO half,
+build/explore/vbt/o10_ss_hot and o10_ss_cold).
+
+Duty loop margin at ss_hot
+--------------------------
+
+With the trim on current-steering stages the duty loop's phase margin read
+-20 deg at ss_hot (duty-loop bench, build/pf runs before this change), 35 deg
+once the inverter after the converter was taper-sized, against 69.5 deg at tt,
+because the last stage's edges slow with R and C at the hot slow corner. The
+loop now injects its correction through 75 kohm in place of 50 kohm, which
+gives 63.4 to 69.0 deg and start-ups of 7.1 to 10.4 ns at the five corners
+(build/pf/dl); a last stage of 250 uA instead gave 38.3 deg and 7.11 mA
+(build/explore in a scratch tree, not kept).

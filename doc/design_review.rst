@@ -345,3 +345,102 @@ gives an image of -50.8 dBc.
        bench's time-out is 45 minutes. Pending (production margins): the runs
        of the whole sign-off run bounded together and its CPU time cut.
      - CI wall time at every landing. Pending as ci_under_load.
+   * - DR-31
+     - A master-LO copy without the seven trim inverters has three inversions
+       from converter to driver, so the driver output is inverted against the
+       converter and the duty loop, which raises the converter's bias when the
+       driver averages high, runs away once its hold lets go (about 20 ps an
+       edge by hand, against 2 ps of lo2_duty).
+     - high
+     - Each converter is followed by one untrimmed inverter, then the taper,
+       predriver and driver, four inversions in the divider and in the copy.
+     - lo2_duty at every corner (0.04 to 0.44 ps, LO-chain bench, build/pf/lc),
+       duty_loop_margin and duty_loop_startup (63.4 to 69.0 deg, 7.1 to
+       10.4 ns, build/pf/dl).
+   * - DR-32
+     - Without trim stages there is no tap from which a three-stage reset drive
+       leads the master-LO drivers. A same-side tap on the converter output
+       makes each reset line follow its own master-LO device, and an
+       opposite-side tap has no lead.
+     - high
+     - The reset drive taps the inverter after the copy's converter, two stages
+       to the reset line against three to the master-LO gates, and each divider
+       inverter carries a dummy of the same stage. A tap on the converter
+       output itself, tried first, did not toggle the reset drive at ss_cold,
+       where that output swings 0.2 to 1.31 V (design notes).
+     - skew_leakage at tt and ss_cold, pout at every corner (-16.88 dBm worst,
+       ss_hot, build/pf/mod). Not built: the reset line's lead over the
+       master-LO crossing is not printed by the LO-chain bench.
+   * - DR-33
+     - Current-steering delay left out of the copy would move the frozen code
+       +74 to +91 ps at ss_hot and -56 to -76 ps at ff_cold (hand), because n
+       diffusion gains about 16 % at 125 C and the MIM moves 18 % with the
+       corner.
+     - high
+     - The copy repeats the divider's five current-steering stages with the
+       same n-diffusion loads, the three units of code 3 and the four units it
+       leaves off, spread in quarters over the four trimmed stages so they
+       settle at 1.83 GHz. The frozen code then sits at 148.0 to 169.8 ps after
+       the master-LO crossing over the five corners against 146.5 ps at tt
+       (top-gate delay at code 3, LO-chain bench, build/pf/lc), inside the
+       50 ps edge margin everywhere (102.5 ps worst, ss_hot). The copy's loaded
+       stages reach about 80 % of the divider's swing at ss_hot and lag less,
+       which moves the frozen code 22 ps later there.
+     - edge_margin at every corner, td_loi and td_loq of the LO-chain bench,
+       the five-corner trim sweep in the records.
+   * - DR-34
+     - At ss_cold the frozen code's lower neighbour sat 53 ps after a
+       master-LO crossing in the released drain's tail, and eight codes span
+       more than the half period, so some code always lies near a crossing,
+       where the leak can cancel the clean die's image.
+     - high
+     - The steps hold at ss_cold and the frozen code's position with them
+       (code 2 sits 101 to 104 ps after the crossing at tt and ss_cold, code 4
+       65 to 82 ps before the next, on the Q phase). Pending: the reset line
+       does not take the drain over sooner, the leakage reads 1.0 to 1.8 % at
+       codes 2 to 4, and the codes next to the window still land where the
+       leak cancels the clean image (70.6 dBc at code 3 at ss_cold, trim bench,
+       build/t14_ss_cold), so the window compares a peak with its neighbours.
+     - trim_window and skew_leakage at tt and ss_cold, with the positions
+       printed by the trim bench. Pending as trim_window and skew_leakage.
+   * - DR-35
+     - Current-steering stages of 1.5 kohm and 0.3 mA, six a chain, would cost
+       about 3.6 mA and take the LO buffer and divider to 8 to 10 mA (hand).
+     - medium
+     - Five stages a chain, four of 94 uA on 2.5 kohm (0.23 V) and an untrimmed
+       last stage of 200 uA on 3 kohm, in three chains; the latches, which
+       drive gates only, run at 0.2 mA. Six stages of 150 uA drew 8.12 mA
+       (design notes). The LO buffer and divider draw 6.92 mA at tt.
+     - lo_current at tt (build/pf/cur), power at tt (24.64 mW, build/pf/mod).
+   * - DR-36
+     - The window procedure picked code 4 at tt while the netlists held code 3.
+     - high
+     - Pending. On the current-steering trim the pick rests on which code
+       lands on a cancellation peak near a crossing (code 1 or 5 at tt in
+       three of the four sweeps of the design notes), so no copy load was
+       found that makes the pick code 3 at tt; the netlists keep code 3, the
+       pick at ss_cold.
+     - trim_frozen at tt. Pending as trim_frozen.
+   * - DR-37
+     - The clean-clone CI of the inverter-trim design took 4971 s of the 7200 s
+       a landing allows, with the trim bench at tt the longest path (about
+       2340 s, its clean runs starting after its eight skewed ones).
+     - high
+     - The transient decks run on ngspice's KLU solver, which gave the
+       modulator, LO-chain and trim figures to the printed digit at 0.83 to
+       0.91 times the CPU time. The trim bench starts the runs of the frozen
+       code and its neighbours first. Pending (production margins): the runs of
+       the whole sign-off run bounded together.
+     - CI wall time in the README. Pending as ci_under_load.
+   * - DR-38
+     - Sample 12 of the 16 read 34.16 dBc of image, 6.8 dB under the next
+       worst, and over 100 samples the worst image was 32.06 dBc with the
+       phasors spread twice as far along one axis as across it.
+     - high
+     - Traced on the inverter-trim design (design notes): the two reset lines'
+       timing, set by the LO buffer's and the reset drive's own mismatch ahead
+       of the keepers, acts as a master-LO duty error, 1021 ppm of image per ps
+       of skew between them. Keepers between the two reset chains halve that
+       skew in scratch decks but delay the lines 20 to 33 ps. Pending: the
+       keepers with their delay made up inside the reset drive.
+     - irr_mismatch, ``make yield``. Pending as mismatch_axis.

@@ -33,21 +33,21 @@ XSB VDD VSS VBN A_P A_N B_P B_N odel_div2_stage
 XSC VDD VSS VBN B_P B_N C_P C_N odel_div2_stage
 XSD VDD VSS VBN C_P C_N D_P D_N odel_div2_stage
 XSE VDD VSS VBN D_P D_N OUT_P OUT_N odel_div2_last
-XCAP A_P UA_P sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ one trim unit
+XCAP A_P UA_P sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ one trim unit
 XWAP UA_P TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ trim switch, a few ps with its units
-XCAN A_N UA_N sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ one trim unit
+XCAN A_N UA_N sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ one trim unit
 XWAN UA_N TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ trim switch
-XCBP B_P UB_P sky130_fd_pr__cap_mim_m3_1 w=5.05 l=5.05 $ two trim units
+XCBP B_P UB_P sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 $ two trim units
 XWBP UB_P TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ trim switch
-XCBN B_N UB_N sky130_fd_pr__cap_mim_m3_1 w=5.05 l=5.05 $ two trim units
+XCBN B_N UB_N sky130_fd_pr__cap_mim_m3_1 w=4.97 l=4.97 $ two trim units
 XWBN UB_N TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ trim switch
-XCCP C_P UC_P sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 $ two trim units
+XCCP C_P UC_P sky130_fd_pr__cap_mim_m3_1 w=4.83 l=4.83 $ two trim units
 XWCP UC_P TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ trim switch, two units
-XCCN C_N UC_N sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 $ two trim units
+XCCN C_N UC_N sky130_fd_pr__cap_mim_m3_1 w=4.83 l=4.83 $ two trim units
 XWCN UC_N TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ trim switch, two units
-XCDP D_P UD_P sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 $ two trim units
+XCDP D_P UD_P sky130_fd_pr__cap_mim_m3_1 w=4.83 l=4.83 $ two trim units
 XWDP UD_P TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ trim switch, two units
-XCDN D_N UD_N sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 $ two trim units
+XCDN D_N UD_N sky130_fd_pr__cap_mim_m3_1 w=4.83 l=4.83 $ two trim units
 XWDN UD_N TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ trim switch, two units
 .ends odel_div2_trim
 

@@ -30,37 +30,37 @@ XSB VDD VSS VBN A_P A_N B_P B_N odel_lobuf_stage
 XSC VDD VSS VBN B_P B_N C_P C_N odel_lobuf_stage
 XSD VDD VSS VBN C_P C_N D_P D_N odel_lobuf_stage
 XSE VDD VSS VBN D_P D_N OUT_P OUT_N odel_lobuf_last
-XCAP A_P UA_P sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05 $ a quarter of the three units of code 3
+XCAP A_P UA_P sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ a quarter of the three units of code 3
 XWAP UA_P ON VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ held on
-XOAP A_P OA_P sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ a quarter of the four units that code 3 leaves off
+XOAP A_P OA_P sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42 $ a quarter of the four units that code 3 leaves off
 XVAP OA_P VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ held off
-XCAN A_N UA_N sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05 $ a quarter of the three units of code 3
+XCAN A_N UA_N sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ a quarter of the three units of code 3
 XWAN UA_N ON VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ held on
-XOAN A_N OA_N sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ a quarter of the four units that code 3 leaves off
+XOAN A_N OA_N sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42 $ a quarter of the four units that code 3 leaves off
 XVAN OA_N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ held off
-XCBP B_P UB_P sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05 $ a quarter of the three units of code 3
+XCBP B_P UB_P sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ a quarter of the three units of code 3
 XWBP UB_P ON VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ held on
-XOBP B_P OB_P sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ a quarter of the four units that code 3 leaves off
+XOBP B_P OB_P sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42 $ a quarter of the four units that code 3 leaves off
 XVBP OB_P VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ held off
-XCBN B_N UB_N sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05 $ a quarter of the three units of code 3
+XCBN B_N UB_N sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ a quarter of the three units of code 3
 XWBN UB_N ON VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ held on
-XOBN B_N OB_N sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ a quarter of the four units that code 3 leaves off
+XOBN B_N OB_N sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42 $ a quarter of the four units that code 3 leaves off
 XVBN OB_N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ held off
-XCCP C_P UC_P sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05 $ a quarter of the three units of code 3
+XCCP C_P UC_P sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ a quarter of the three units of code 3
 XWCP UC_P ON VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ held on
-XOCP C_P OC_P sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ a quarter of the four units that code 3 leaves off
+XOCP C_P OC_P sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42 $ a quarter of the four units that code 3 leaves off
 XVCP OC_P VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ held off
-XCCN C_N UC_N sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05 $ a quarter of the three units of code 3
+XCCN C_N UC_N sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ a quarter of the three units of code 3
 XWCN UC_N ON VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ held on
-XOCN C_N OC_N sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ a quarter of the four units that code 3 leaves off
+XOCN C_N OC_N sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42 $ a quarter of the four units that code 3 leaves off
 XVCN OC_N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ held off
-XCDP D_P UD_P sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05 $ a quarter of the three units of code 3
+XCDP D_P UD_P sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ a quarter of the three units of code 3
 XWDP UD_P ON VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ held on
-XODP D_P OD_P sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ a quarter of the four units that code 3 leaves off
+XODP D_P OD_P sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42 $ a quarter of the four units that code 3 leaves off
 XVDP OD_P VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ held off
-XCDN D_N UD_N sky130_fd_pr__cap_mim_m3_1 w=3.05 l=3.05 $ a quarter of the three units of code 3
+XCDN D_N UD_N sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ a quarter of the three units of code 3
 XWDN UD_N ON VSS VSS sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ held on
-XODN D_N OD_N sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ a quarter of the four units that code 3 leaves off
+XODN D_N OD_N sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42 $ a quarter of the four units that code 3 leaves off
 XVDN OD_N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ held off
 .ends odel_lobuf_trim
 
