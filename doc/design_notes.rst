@@ -1136,7 +1136,7 @@ The trim units now sit on current-steering stages between each latch and its
 converters, where a step is the load resistor times the switched MIM
 capacitance. Before the macro was changed, the LO half alone was run in a
 scratch deck: odel_lo with the core as gate load, the LO-chain deck once for
-each code, through the start-up file that ``signoff sim`` writes (schematic,
+each code, through the start-up file that ``signoff sim`` writes (extracted core, the LO blocks as schematics,
 run folders build/explore/cml/out/vN in the working tree of the change). Each
 try is listed with what it showed.
 
@@ -1215,3 +1215,253 @@ loop now injects its correction through 75 kohm in place of 50 kohm, which
 gives 63.4 to 69.0 deg and start-ups of 7.1 to 10.4 ns at the five corners
 (build/pf/dl); a last stage of 250 uA instead gave 38.3 deg and 7.11 mA
 (build/explore in a scratch tree, not kept).
+
+Reset-line skew sets the image of the worst mismatch samples
+------------------------------------------------------------
+
+A released master-LO drain is charged by its reset device, but the top device
+that carried the quarter's current goes on conducting from the output until the
+reset line is high enough to take the drain's charge. The reset line's rising
+edge therefore ends the top pair's conduction as a master-LO edge does. RST_A
+serves the TA drains of all four quarters and RST_B the TB drains, so a
+difference between the two lines acts like a master-LO duty error. The two
+reset chains have no edge alignment of their own, and they tap the master-LO
+drive chains at the sixth stage, ahead of the keepers at the taper and predriver
+and outside the reach of the duty loop. Mismatch in the early stages of the
+master-LO chains thus reaches the reset lines while the master-LO gates stay
+aligned.
+
+This trace was run on the inverter-trim design, before the current-steering
+trim, in a separate working tree of that version. All figures below are from
+the modulator deck on the extracted core (capacitance only), the other blocks as schematics, with the start-up file that ``signoff
+sim`` writes, at tt unless they name ff_cold. Run folders are under build/dr38.
+The nominal die reads 56.03 dBc with its image at 1398 + j734 ppm (``signoff sim``,
+build/dr38/mc16). The scratch decks are the run.sp and cells.spice of that run
+with the seed of a chosen sample. In the kit's device subcircuits the ``mult``
+parameter enters only the mismatch term, so ``mult=1e12`` on an instance removes
+that device's mismatch and leaves every other draw in place. Sample 12 of the
+16-sample draw was rerun with the mismatch kept in one group at a time
+(runs/s12_*). The unmodified deck gave 34.16 dBc, as the irr_mismatch row reads,
+and the group shifts add up to the whole within 1 %.
+
+.. list-table:: Sample 12, image shift from the nominal die with mismatch in one group only
+   :header-rows: 1
+
+   * - mismatch kept in
+     - image rejection (dBc)
+     - image shift (ppm)
+   * - every device
+     - 34.16
+     - -19793 + j6004
+   * - odel_lobuf
+     - 37.86
+     - -13470 + j3514
+   * - odel_reset
+     - 45.83
+     - -6042 + j1402
+   * - gm devices and degeneration resistors
+     - 54.61
+     - -506 + j898
+   * - master-LO pairs
+     - 53.42
+     - 399 + j414
+   * - reset devices
+     - 58.80
+     - -352 - j261
+   * - top pairs
+     - 55.35
+     - 13 + j228
+   * - op-amps
+     - 55.43
+     - 119 + j14
+   * - odel_div2
+     - 56.71
+     - -107 - j50
+   * - odel_bias, odel_tank and the core's dummies
+     - 56.12
+     - -10 - j15
+
+The LO buffer and the reset drive give 97 % of the shift, both at 165 to 167
+degrees. The core's own devices, the op-amps and the divider stay within about
+1000 ppm. Sample 63 of the 100-sample draw, run the same way, reads 32.06 dBc.
+Its shift of 20789 - j12138 ppm splits into 13453 - j8022 ppm from odel_lobuf
+(35.63 dBc alone), 7586 - j1977 ppm from odel_reset (40.85 dBc) and
+-950 - j1853 ppm from all other devices (58.38 dBc) (runs/s63_*).
+
+Probe runs of the same decks saved the reset lines, the reset taps and the
+drains (runs/p_*). On the nominal die both reset lines rise 10.4 to 10.7 ps
+before the master-LO crossing that releases their drains. In sample 12 RST_A
+rises 0.4 ps and RST_B 16.7 ps before it. The LO buffer alone moves the taps'
+falling edges 10.6 ps apart while the master-LO duty moves 0.27 ps. A 10 fF load
+on the RS node of either reset chain of the nominal die (runs/t_skew_a,
+runs/t_skew_b) delays that line by 15 ps and shifts the image by 13335 and
+13437 ppm, in opposite directions. In those runs the top pair of quarter I
+carries 10.85 fC of its released TA drain's charge with RST_A on time and
+14.58 fC with RST_A 15 ps late, of about 53 fC. At about 0.3 mA this is 0.8 ps
+more conduction per ps of lag, or 0.4 ps of equivalent duty error, which at the
+2800 ppm per ps of the master-LO duty row gives about 1170 ppm per ps.
+
+.. list-table:: Image shift against the change of A - B reset-line rise skew
+   :header-rows: 1
+
+   * - run
+     - rise skew (ps)
+     - master-LO duty (ps)
+     - image shift (ppm, angle)
+   * - 10 fF on RS_A, nominal die
+     - 14.98
+     - 0.22
+     - 13335 at 153 deg
+   * - 10 fF on RS_B, nominal die
+     - -15.16
+     - -0.17
+     - 13437 at -27 deg
+   * - sample 12
+     - 15.93
+     - -0.08
+     - 20684 at 163 deg
+   * - sample 12, odel_lobuf only
+     - 11.51
+     - -0.27
+     - 13921 at 165 deg
+   * - sample 12, odel_reset only
+     - 4.77
+     - 0.18
+     - 6203 at 167 deg
+   * - sample 63
+     - -23.46
+     - 1.56
+     - 24073 at -30 deg
+   * - sample 63, odel_lobuf only
+     - -17.82
+     - 1.67
+     - 15663 at -31 deg
+   * - sample 63, odel_reset only
+     - -5.42
+     - -0.16
+     - 7840 at -15 deg
+
+A least-squares fit over these eight runs gives 1021 ppm per ps of rise skew at
+155 degrees and leaves 2936 ppm rms of 15430 ppm rms, which holds the other
+groups and the 1.6 ps master-LO duty change that the LO buffer makes in sample
+63. The 7628 ppm one-sigma spread along the axis of the 100-sample run (not
+rerun here) thus corresponds to about 7.5 ps one sigma of A - B reset skew, of
+which the LO buffer's part is 2.4 and 3.3 times the reset drive's in samples 12
+and 63.
+
+Counter-IM3 at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~
+
+The counter-IM3 at ff_cold is set by the reset lines' high level, not by the
+reset device's current while its master-LO device conducts, nor by the tank or
+the headroom. The nominal die reads -49.76 dBc (``signoff sim``,
+build/dr38/ffc_nominal). The probe decks add shadow devices for the reset and
+stack currents, which move the figures by up to 0.05 dB, so they are compared
+among themselves (runs/f_*, extracted core).
+
+.. list-table:: ff_cold, nominal die
+   :header-rows: 1
+
+   * - run
+     - counter-IM3 (dBc)
+     - RST high over LOI high (V)
+     - TA_I before turn-on (V)
+     - charge not reaching the top pair (fC of a window)
+     - headroom (mV)
+   * - as drawn
+     - -49.74
+     - 0.153
+     - 1.841
+     - 50.0 of 227.6
+     - 153.7
+   * - reset gates at VSS
+     - -69.39
+     - none
+     - 1.676
+     - 30.6 of 230.3
+     - 127.9
+   * - reset lines 109 mV lower
+     - -61.98
+     - 0.074
+     - 1.751
+     - 38.7 of 229.0
+     - 159.6
+   * - reset lines 216 mV lower
+     - -75.97
+     - -0.003
+     - 1.674
+     - 29.4 of 229.9
+     - 201.6
+   * - reset lines 13 ps later
+     - -49.85
+     - 0.157
+     - 1.846
+     - 49.0 of 227.4
+     - 134.6
+
+The lower lines were made with a 10 or 20 uA sink on each reset line, which also
+pulls the top-gate bias down by 17 or 35 mV. The reset device carries no charge
+while MA_I conducts (0.00 fC a window), because RST_A is already falling at the
+turn-on crossing and stays within a threshold of the falling drain. The load
+power is the same with the reset gates at VSS (-11.78 against -11.79 dBm), and
+the stack headroom is larger with the reset devices. What changes is the level
+at which the drain starts each window. The reset device charges it to the reset
+high less a threshold, and the master-LO device must discharge it before and
+while the top device takes over, which took 50 fC of the 228 fC a window against
+31 fC with the reset gates grounded. That charge comes from VDD and does not
+return to the output, so its part that follows the drain's on level, and with it
+the signal current, is lost. Why ff_cold is hit so much harder than tt, where
+the same margin of the reset high over the top-gate high (0.13 V) gives -61.95
+dBc, was not separated.
+
+Smallest change for the axis
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Hold RST_A and RST_B together with cross-coupled keepers in odel_reset, as the
+master-LO chain holds V8 and V9, so that the skew of the sixth-stage taps and of
+the reset drive's own minimum devices is pulled out before the coupling
+capacitors. At 1021 ppm per ps, bringing the axis down to the 3634 ppm across it
+needs about 3.6 ps one sigma of reset skew, half of today's. The keepers were
+tried in scratch decks only, placed after every other device of the deck so that
+the existing draws stay in place (one spare device there left sample 12 at
+34.16 dBc and its image within 5 ppm, runs/d_s12_all), and with their own
+mismatch.
+
+.. list-table:: Keepers a third of the stage on the reset drive, scratch decks
+   :header-rows: 1
+
+   * - keepers
+     - rise skew, samples 12 and 63 (ps)
+     - image rejection, samples 12 and 63 (dBc)
+     - reset lines against the drawn drive
+     - counter-IM3 at tt, nominal die (dBc)
+   * - none (drawn)
+     - 15.9, -23.5
+     - 34.16, 32.06
+     - as drawn
+     - -61.95
+   * - RS and RD nodes (runs/k_*)
+     - 4.0, -9.9
+     - 46.12, 45.73
+     - 33 ps later, high level 35 mV up
+     - -58.40
+   * - RS nodes (runs/ks_*)
+     - 7.9, -14.3
+     - 41.16, 39.50
+     - 20 ps later, high level 28 mV up
+     - -59.02
+
+With keepers on both nodes the lines rise 23 ps after the release instead of
+10 ps before it. The counter-IM3 loss fits the higher reset level, since at
+ff_cold a later line alone left it unchanged.
+Recovering the lead by tapping the fifth stage of the opposite chain put the
+lines 19 ps ahead of the release but dropped them 27 ps before the turn-on, and
+the samples read only 41.32 and 40.18 dBc (runs/k5_*). The keepers therefore
+need their delay made up inside the reset drive, with the high level held where
+it is, which was not tried. The nominal die of runs/k_nom carries the keepers'
+own draws of seed 12.
+
+Not run: the other 14 samples of the 16 and the 100-sample run, the trim bench's
+skew leakage and the ff_cold corner with keepers, the LO-chain bench for the
+duty and skew of the mismatch samples, any schematic-core comparison, and a
+separation of the reset drive's stages.

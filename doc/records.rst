@@ -5,6 +5,149 @@ These runs are too long for CI or stand outside it. Each is a make target, and
 each figure names the run that made it. Every run here is on the extracted core,
 with the other blocks as schematics, frozen code 3.
 
+One chain with the current-steering trim
+----------------------------------------
+
+The LO half alone, odel_lo with the core as gate load and no baseband, run with
+the LO-chain deck once for each code (extracted core, the LO blocks as
+schematics, scratch decks in build/explore/cml of the working tree of this
+change, folders out/fin/CORNER/cN). Steps and positions are those of the Q-phase
+top-gate crossing against the master-LO crossing, on a die without skew. The
+copy's swing is the differential peak of the copy's second loaded stage, against
+that of the divider's last trimmed stage at code 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - steps, codes 0 to 7 (ps)
+     - code 3 after the crossing (ps)
+     - copy's stage, divider's stage (V)
+     - master-LO duty error (ps)
+   * - tt
+     - 43.0, 43.0, 45.7, 42.0, 42.1, 46.6, 44.7
+     - 148.0
+     - 0.187, 0.235
+     - 0.24
+   * - ss_cold
+     - 46.1, 46.0, 48.8, 55.5, 45.1, 50.0, 47.8
+     - 152.9
+     - 0.170, 0.219
+     - 0.01
+   * - ss_hot
+     - 58.8, 50.1, 63.9, 49.5, 58.3, 52.0, 61.9
+     - 170.4
+     - 0.150, 0.251
+     - 0.28
+   * - ff_cold
+     - 31.9, 34.0, 33.1, 30.1, 31.2, 37.0, 32.5
+     - 133.7
+     - 0.199, 0.216
+     - 0.18
+   * - ff_hot
+     - 42.2, 39.2, 44.9, 31.8, 41.9, 41.7, 43.8
+     - 148.3
+     - 0.199, 0.252
+     - 0.45
+
+The frozen code sits within 5 ps of its tt position at ss_cold and more than
+100 ps from either crossing at every corner. At ss_hot the copy's loaded stages
+settle less within the 273 ps half period of the master LO than the divider's
+do within theirs, so the copy lags less and the frozen code moves 22 ps later.
+The LO buffer and divider draw 6.92 mA at tt (currents bench, build/pf/cur).
+
+Trim bench on the current-steering trim
+---------------------------------------
+
+The trim units now sit on current-steering stages after each latch, and the
+master-LO copy repeats those stages with the three units of code 3. Figures
+from ``signoff sim signoff/odel.toml trim`` on the extracted core, frozen code
+3 (run folders build/t14_tt and build/t14_ss_cold). Positions are those of the
+skewed die's top-gate crossings, after the master-LO crossing that opens their
+half period and before the one that closes it; the I phase carries the bench's
+skew.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - steps (ps)
+     - codes 0 to 7, skewed die (dBc)
+     - code 2 / 3 / 4, Q phase after, I phase before (ps)
+     - clean die, codes 2 / 3 / 4 (dBc)
+     - leakage, codes 2 / 3 / 4
+     - window, pick
+   * - tt
+     - 41.39 to 46.87
+     - 38.82, 72.14, 69.11, 64.70, 64.64, 64.33, 49.75, 32.03
+     - 102.5 / 147.9 / 190.3 after, 160.0 / 114.5 / 72.0 before
+     - 62.72 / 62.12 / 61.97
+     - 1.29 / 0.82 / 0.92 %
+     - 7.50 dB, code 1
+   * - ss_cold
+     - 44.56 to 56.04
+     - 28.61, 48.53, 66.66, 70.59, 63.71, 49.99, 38.45, 18.64
+     - 103.8 / 152.3 / 208.3 after, 149.9 / 101.5 / 44.7 before
+     - 59.06 / 60.78 / 66.22
+     - 1.75 / 1.13 / 0.95 %
+     - 6.88 dB, code 3
+
+The largest step at ss_cold holds the 57 ps of its row, and the steps at tt lie
+within 40 to 50 ps. The window still fails at both corners, because a code next
+to it reads a cancellation peak (code 1 at tt, 59 ps after the crossing, and
+code 3 at ss_cold). The earlier sweeps of this change, each in the design notes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - copy, reset tap
+     - window tt / ss_cold (dB)
+     - pick at tt
+     - leakage tt / ss_cold
+     - largest step at ss_cold (ps)
+   * - build/t10_*
+     - 2.35 units, converter output
+     - 2.81 / not measured
+     - code 3
+     - 0.71 % / not measured
+     - not measured
+   * - build/t11_*
+     - 2.35 units, inverter
+     - 3.97 / 1.42
+     - code 2
+     - 1.44 / 3.44 %
+     - 53.08
+   * - build/t12_*
+     - 3 units, inverter
+     - 4.00 / 6.05
+     - code 5
+     - 1.22 / 1.48 %
+     - 52.95
+   * - build/t13_*
+     - 2.65 units, inverter, tails of 94 uA
+     - 12.09 / 5.41
+     - code 5
+     - 1.30 / 1.59 %
+     - 54.58
+   * - build/pf/trim_*
+     - 3 units, inverter, reset-line bias of its own, 75 kohm loop injection
+     - 8.11 / 7.95
+     - code 1
+     - 1.35 / 1.92 %
+     - 57.24
+   * - build/t14_*
+     - as build/pf, units 1.5 % smaller
+     - 7.50 / 6.88
+     - code 1
+     - 1.29 / 1.75 %
+     - 56.04
+
+At ss_cold in build/t10 every run failed the settling check of the post (the
+top gates moved 10 mV across the window), so no figure was measured there.
+The sections below are records of the inverter-trim design, whose trim units
+sat on CMOS stages.
+
 Trim sweep over the corners
 ---------------------------
 

@@ -112,11 +112,11 @@ doc/records.rst. The datasheet is doc/datasheet.rst.
 | --- | --- | --- |
 | odel_opamp | spice/odel_opamp.spice | two-stage Miller op-amp with a 300/0.8 low-Vt PMOS input pair, one a quarter, closing the loop through the gm device; output held low and bias off in power-down |
 | odel_core | spice/odel_core.spice, layout/core.tcl | four quarters: 120/0.25 gm device, 400 ohm res_high_po of 16/18.5 um, 30/0.15 master-LO pair, two 30/0.15 divider-driven pairs and a 30/0.15 reset device from VDD on each master-LO drain; drawn common-centroid in Magic |
-| odel_lobuf | spice/odel_lobuf.spice | AC-coupled input, RC-CR split into two phases 90 degrees apart, limiters, replica latch, two master-LO drive chains (one subcircuit, odel_lobuf_drive, written once in the same file) with the trim load of the frozen code, keepers and a footer that opens in power-down, duty-cycle loop on the driver outputs with two crossed amplifiers and its capacitance between the two loop nodes, held balanced by a timer while the chain starts |
-| odel_reset | spice/odel_reset.spice | drivers of the two reset lines, tapped from the master-LO chain's last trim stage and coupled onto the top-gate bias with more swing than the top gates, with a footer that opens in power-down |
-| odel_div2 | spice/odel_div2.spice | CML master-slave divide-by-two and four top-gate drive chains, each a CMOS converter, a binary trim spread over buffered stages and a driver (one subcircuit, odel_div2_drive, written once in the same file), with keepers; each pair of chains pulls down through a footer that opens in power-down |
+| odel_lobuf | spice/odel_lobuf.spice | AC-coupled input, RC-CR split into two phases 90 degrees apart, limiters, replica latch, a copy of the divider's current-steering trim chain holding the three units of the frozen code 3 spread over its stages (odel_lobuf_trim), two master-LO drive chains (one subcircuit, odel_lobuf_drive, written once in the same file) with keepers and a footer that opens in power-down, duty-cycle loop on the driver outputs with two crossed amplifiers and its capacitance between the two loop nodes, held balanced by a timer while the chain starts |
+| odel_reset | spice/odel_reset.spice | drivers of the two reset lines, tapped from the inverter after each converter of the master-LO copy and coupled onto the reset-line bias with more swing than the top gates, with a footer that opens in power-down |
+| odel_div2 | spice/odel_div2.spice | CML master-slave divide-by-two at 0.2 mA a latch, after each latch a chain of five current-steering stages on n-diffusion loads carrying the binary cap_mim_m3_1 trim (odel_div2_trim; 1, 2 and 2 + 2 units, untrimmed last stage), and four top-gate drive chains, each a CMOS converter, one inverter, taper, predriver and driver (one subcircuit, odel_div2_drive, written once in the same file), with keepers; each pair of chains pulls down through a footer that opens in power-down |
 | odel_tank | spice/odel_tank.spice | centre-tapped 43.2 nH inductor of Q 8 (the only element outside the kit), tuning and a series-capacitor tap to RF_P/RF_N |
-| odel_bias | spice/odel_bias.spice | mirror line from IBIAS, master-LO gate bias, top-gate bias with a clamp at high supply, power-down on EN |
+| odel_bias | spice/odel_bias.spice | mirror line from IBIAS, master-LO gate bias, top-gate bias with a clamp at high supply and a copy of it for the reset lines, power-down on EN |
 | odel_lo, odel_rf, odel | spice/odel.spice | wiring only |
 | odel_model | model/odel.sv | real-number model at complex baseband, y = a x + b conj(x) + c + d conj(x)^3, with EN and TRIM |
 | odel_ctrl | rtl/odel_ctrl.sv, flow/ | three-wire serial register for EN and TRIM, applied on the CSN rise after exactly eight SCLK edges; stock OpenROAD flow on sky130hd |
