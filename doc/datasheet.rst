@@ -130,8 +130,11 @@ tone at 150 mV peak a side, the load is 100 ohm differential and the trim code
 is 3. Min and max are taken over the five corners, typ at tt. Every figure comes
 from transistors in ngspice with the extracted core (capacitance only) and the
 other blocks as schematics with junction areas and estimated wire loads, on
-this design (reset devices on the master-LO drains, duty-loop hold, loop
-capacitance between the loop nodes) unless a row says otherwise. The figures
+the design before the current-steering trim (the inverter trim, with reset
+devices on the master-LO drains, duty-loop hold and loop capacitance between
+the loop nodes) unless a row says otherwise; ``make datasheet-data`` has not
+been rerun on the current-steering trim, whose figures are in the README and
+the records. The figures
 over the corners are from the modulator command of ``make datasheet-data`` (run
 folder build/datasheet/corners), the block figures from the sign-off run in CI on
 commit bc8fbdf. The mismatch rows come from ``make yield`` (build/yield) on the
@@ -237,29 +240,32 @@ plots are from the version before the footers.
 Trim
 ----
 
-The trim code delays both divider phases together in steps of 41.38 to 49.00 ps
-at tt (trim bench, extracted core, run folder build/trim_tt, and the same in the
-sign-off run in CI on commit bc8fbdf). A die with I/Q skew
-between the divider phases loses image rejection when a divider edge leaves its
-window. The production procedure sweeps the eight codes on the tester, reads
-image rejection per code, and passes the log to ``tclsh trim/window.tcl``. The
-procedure finds where the rejection falls 3 dB below its best on each side,
-interpolating between codes, and picks the centre code. A window that runs off
-the code range is reported as clipped, and a truncated or garbled log fails. The
-code is then frozen at 3.
+The trim code delays both divider phases together. Its units are MIM capacitors
+switched onto current-steering stages with n-diffusion loads after each divider
+latch, so a step is a resistance times a capacitance: 41.39 to 46.87 ps at tt
+and 44.56 to 56.04 ps at ss_cold (trim bench, extracted core, run folders
+build/t14_tt and build/t14_ss_cold). The master-LO path carries a copy of the
+stages at the frozen code, so the frozen code sits 148 ps after the master-LO
+crossing at tt and 153 ps at ss_cold (LO-chain deck once a code, the records). A
+die with I/Q skew between the divider phases loses image rejection when a
+divider edge leaves its window. The production procedure sweeps the eight codes
+on the tester, reads image rejection per code, and passes the log to ``tclsh
+trim/window.tcl``. The procedure finds where the rejection falls 3 dB below its
+best on each side, interpolating between codes, and picks the centre code. A
+window that runs off the code range is reported as clipped, and a truncated or
+garbled log fails. The code is then frozen at 3.
 
-On a die with about 11 ps of divider I/Q skew (trim bench, extracted core, run
-folders build/trim_tt and build/trim_ss_cold, copied into build/datasheet for
-``benches/datasheet_data.tcl``), codes 2 to 5 at tt read a flat 55.0 to 55.8 dBc,
-because the divider edge drops out of the output, and code 6, whose top edges
-straddle the next master-LO edge, 58.0 dBc. The procedure picks code 4 at tt and
-code 3 at ss_cold, where the step grows to 72 to 84 ps. The specification asks
-for image rejection within 3 dB of its best at the frozen code and its two
-neighbours at tt and ss_cold: the loss reads 2.98 dB at tt, met, and 4.44 dB at
-ss_cold, unmet, because code 2 falls 53 ps after the master-LO edge there, where
-the released drain still leaks. Every code from 1 to 6 at tt, and from 2 to 4 at
-ss_cold, keeps the image rejection above 45 dBc. The sweeps at the other corners
-are in the records (``make trim-corners``).
+On a die with about 11 ps of divider I/Q skew at tt and 20 ps at ss_cold, codes
+2 to 5 at tt read 64.3 to 69.1 dBc and codes 2 to 4 at ss_cold 63.7 to 70.6
+dBc, against 62.0 to 62.7 and 59.1 to 66.2 dBc on the clean die (same runs).
+The specification asks for image rejection within 3 dB of its best at the
+frozen code and its two neighbours at tt and ss_cold. The loss reads 7.50 dB at
+tt and 6.88 dB at ss_cold, unmet, because code 1 at tt and code 3 at ss_cold
+land where the skew's residue cancels the clean die's image (72.1 and 70.6 dBc),
+and the procedure picks code 1 at tt and code 3 at ss_cold. Every code from 1 to
+5 at tt and from 2 to 4 at ss_cold keeps the image rejection above 48 dBc. The
+plot below is of the inverter-trim design before this one (``make
+datasheet-data`` was not rerun).
 
 .. image:: trim_sweep.png
 
