@@ -22,7 +22,6 @@ XCORE VDD VDD GATE_IP GATE_IN GATE_QP GATE_QN SRC_IP SRC_IN SRC_QP SRC_QN
 
 * eight master periods after 25 ns, four output-LO periods
 .option method=gear
-.option klu
 .control
 let period = 1 / 1830.4e6
 let start = 25n

@@ -55,7 +55,6 @@ XSH_T4_QB xdut.xrf.out_n xdut.loq_n xdut.xrf.xcore.tb_qb shadow w=30 l=0.15 nf=6
 + v(xdut.lo2_p) v(xdut.lo2_n) v(xdut.loi_p) v(xdut.loi_n) v(xdut.loq_p) v(xdut.loq_n)
 
 .option method=gear
-.option klu
 .control
 foreach device gm_i ma_i mb_i t1_i t2_i t3_i t4_i gm_ib ma_ib mb_ib t1_ib t2_ib t3_ib t4_ib gm_q ma_q mb_q t1_q t2_q t3_q t4_q gm_qb ma_qb mb_qb t1_qb t2_qb t3_qb t4_qb
  save @m.xsh_{$device}.xm.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xsh_{$device}.xm.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xsh_{$device}.xm.msky130_fd_pr__nfet_01v8_lvt[id]

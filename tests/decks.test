@@ -18,11 +18,15 @@ proc klu {text} {
     regexp -line {^\s*\.options?\s(.*\s)?klu(\s|$)} $text
 }
 
-test decks-klu {every transient deck in benches solves with KLU} -body {
+# the decks of the mismatch rows keep the default solver, because KLU lost the
+# operating point of some mismatch samples and left them in a transient op
+set default_solver {lochain.sp modulator.sp}
+
+test decks-klu {every transient deck in benches solves with KLU but those of the mismatch rows} -body {
     set missing {}
     set count 0
     dict for {name text} $decks {
-        if {[transient $text]} {
+        if {[transient $text] && $name ni $default_solver} {
             incr count
             if {![klu $text]} {
                 lappend missing $name
@@ -31,6 +35,16 @@ test decks-klu {every transient deck in benches solves with KLU} -body {
     }
     list [expr {$count > 0}] $missing
 } -result {1 {}}
+
+test decks-default-solver {the decks of the mismatch rows run on the default solver} -body {
+    set wrong {}
+    foreach name $default_solver {
+        if {![dict exists $decks $name] || ![transient [dict get $decks $name]] || [klu [dict get $decks $name]]} {
+            lappend wrong $name
+        }
+    }
+    set wrong
+} -result {}
 
 test decks-klu-noise {no deck that solves with KLU runs a noise analysis, which KLU breaks} -body {
     set wrong {}
