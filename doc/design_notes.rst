@@ -1465,3 +1465,17 @@ Not run: the other 14 samples of the 16 and the 100-sample run, the trim bench's
 skew leakage and the ff_cold corner with keepers, the LO-chain bench for the
 duty and skew of the mismatch samples, any schematic-core comparison, and a
 separation of the reset drive's stages.
+
+KLU lost the operating point of mismatch samples
+------------------------------------------------
+
+With ``.option klu`` in the modulator and LO-chain decks, 6 of the 16 mismatch
+samples of the modulator bench at tt (samples 1, 3, 5, 11, 13 and 15) and 7 of
+the LO-chain bench failed every gmin and source stepping of the operating point
+and fell back to a transient op, which had not ended after 8 to 11 minutes of
+CPU (build/pf/mm and build/pf/lcmm, extracted core). The same deck of sample 1
+with the default solver found the operating point by true gmin stepping and
+ended normally (scratch copy of build/pf/mm/spec/modulator/tt_sample_1). The
+two decks that run the mismatch rows therefore keep the default solver, and a
+Tcl test holds the split.
+

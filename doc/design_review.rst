@@ -426,10 +426,14 @@ gives an image of -50.8 dBc.
        a landing allows, with the trim bench at tt the longest path (about
        2340 s, its clean runs starting after its eight skewed ones).
      - high
-     - The transient decks run on ngspice's KLU solver, which gave the
-       modulator, LO-chain and trim figures to the printed digit at 0.83 to
-       0.91 times the CPU time. The trim bench starts the runs of the frozen
-       code and its neighbours first. Pending (production margins): the runs of
+     - The transient decks of nominal runs (trim, model, currents, duty
+       loop, start-up, power-down, core) run on ngspice's KLU solver, which
+       gave the modulator, LO-chain and trim figures to the printed digit at
+       0.83 to 0.91 times the CPU time. The modulator and LO-chain decks keep
+       the default solver, because under KLU the operating point of 6 of the
+       16 mismatch samples failed and left them in a transient op for over 10
+       minutes of CPU (design notes). The trim bench starts the runs of the
+       frozen code and its neighbours first. Pending (production margins): the runs of
        the whole sign-off run bounded together.
      - CI wall time in the README. Pending as ci_under_load.
    * - DR-38
