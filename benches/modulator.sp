@@ -9,10 +9,6 @@ RLOAD RF_P RF_N 100
 
 * divider start state, master latch output high
 .ic v(xdut.xlo.xdiv.m_p)={vdd} v(xdut.xlo.xdiv.m_n)={vdd - 0.4}
-* The slave latch is only guided, to the state that follows the master. With
-* the master held alone, the operating point of some mismatch samples failed
-* every gmin and source step and fell into a transient op of over 20 minutes.
-.nodeset v(xdut.xlo.xdiv.s_p)={vdd} v(xdut.xlo.xdiv.s_n)={vdd - 0.4}
 
 * stack headroom on shadow devices
 * Each shadow sees its core device's terminal voltages through unity-gain sources
