@@ -1479,3 +1479,22 @@ ended normally (scratch copy of build/pf/mm/spec/modulator/tt_sample_1). The
 two decks that run the mismatch rows therefore keep the default solver, and a
 Tcl test holds the split.
 
+Operating point lost in mismatch samples
+----------------------------------------
+
+With the current-steering trim, the operating point of 5 of the 16 mismatch
+samples of the modulator bench (samples 11 and 13 to 16) and 6 of the LO-chain
+bench (3, 10, 11 and 13 to 15) fails every gmin and source step, and ngspice
+falls back to a transient op that took 25 to 30 minutes of wall time under the
+load of the sign-off run; three modulator samples outran the bench's 30 minutes
+(clean-clone CI run on b3655c6). The LO-chain deck of sample 3 loses its
+operating point on the inverter-trim design too (scratch copy of that sample's
+deck with the cells of that design), and without the core, without the reset
+drive, without the divider or without the master latch's initial condition
+alike, so the hard part lies in the LO buffer. More iterations, more gmin or
+source steps, a larger gmin, a shunt on every node and nodesets on the replica
+latch, the duty loop's nodes and its timer did not help it. A nodeset on the
+divider's slave latch let samples 14 and 16 of the modulator bench converge, but
+moved the failure to samples 2, 3 and 10 to 13 (build/mm3), and was not kept.
+The two benches' time-outs are now 60 and 45 minutes; the cause is not found.
+
