@@ -1482,12 +1482,13 @@ Tcl test holds the split.
 Operating point lost in mismatch samples
 ----------------------------------------
 
-With the current-steering trim, the operating point of 5 of the 16 mismatch
-samples of the modulator bench (samples 11 and 13 to 16) and 6 of the LO-chain
-bench (3, 10, 11 and 13 to 15) fails every gmin and source step, and ngspice
-falls back to a transient op that took 25 to 30 minutes of wall time under the
-load of the sign-off run; three modulator samples outran the bench's 30 minutes
-(clean-clone CI run on b3655c6). The LO-chain deck of sample 3 loses its
+With the current-steering trim, the operating point of 7 of the 16 mismatch
+samples of the modulator bench (samples 2, 10, 11 and 13 to 16) and 6 of the
+LO-chain bench (3, 10, 11 and 13 to 15) fails every gmin and source step, and
+ngspice falls back to a transient op, which took up to 27 minutes of wall time
+under the load of the sign-off run for the samples that ended; four modulator
+samples (10 and 14 to 16) outran the bench's 30 minutes (clean-clone CI run on
+b3655c6). The LO-chain deck of sample 3 loses its
 operating point on the inverter-trim design too (scratch copy of that sample's
 deck with the cells of that design), and without the core, without the reset
 drive, without the divider or without the master latch's initial condition
