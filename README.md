@@ -32,64 +32,63 @@ three-bit trim sets once at typical.
 
 ## Results
 
-Every figure below was made by `signoff run` on signoff/odel.toml and
-signoff/core.toml through `.ci/run` in a clean clone of commit 1ba6ea8, with an
-empty HOME, one ngspice thread a run and the trim code frozen at 3, except where
-a row names another run. The run passed in 4816 s of wall time on an idle 8-core
-machine (the sign-off configuration's rows 3864 s, its faults 644 s), with 187
-Tcl tests passed, the core configuration at SIGNOFF PASS and the sign-off
-configuration at SIGNOFF OPEN (33 of 37 items met, the other four in
-signoff/pending, and all four planted faults caught). odel_core is the
-extracted layout (capacitance only); the other blocks are schematics with junction areas and estimated wire loads. The
-model and logic rows come from the model in Verilator, the control register in
-Verilator and Icarus, and its routed netlist in OpenROAD. The core configuration
-ended SIGNOFF PASS (DRC, LVS, extraction, the core row and its layout fault). In
-the sign-off configuration trim_window (at ss_cold), trim_frozen, skew_leakage
-and trim_step_ss_cold stand in signoff/pending as measured misses. trim_frozen
-was met before the reset devices came in. carrier_mismatch, a miss on the
-version before the footers (-28.42 dBc in one of 16 samples, CI on bc8fbdf), is
-met in this version's draw of the same 16 seeds, whose added devices reshuffle
-every sample.
+The figures below come from the clean-clone `.ci/run` of commit b3655c6 (empty
+HOME, idle 8-core machine, one ngspice thread a run, trim code frozen at 3):
+the benches' own outputs in build/signoff/odel/spec of that clone, read while
+and after its sign-off run went. That run did not pass: four of the 16
+mismatch samples of the modulator bench lost their operating point and outran
+the bench's 30-minute time-out, so irr_mismatch and carrier_mismatch gave no
+value (see the design notes, Operating point lost in mismatch samples). The
+time-outs were then raised to 60 and 45 minutes for the modulator and LO-chain
+benches; no full CI run has been made on that change. The core configuration
+ended SIGNOFF PASS in that run (DRC, LVS, extraction, the core row and its
+layout fault), with 195 Tcl tests passed. odel_core is the extracted layout
+(capacitance only); the other blocks are schematics with junction areas and
+estimated wire loads. The model and logic rows come from the model in
+Verilator, the control register in Verilator and Icarus, and its routed
+netlist in OpenROAD.
 
 | row | limit | figure | where |
 | --- | --- | --- | --- |
-| irr_typical | at least 30 dBc | 56.03 dBc | modulator, tt |
-| irr | at least 30 dBc | 51.67 dBc worst at ss_hot (51.67 to 61.6 over the corners) | modulator, every corner |
-| irr_mismatch | at least 30 dBc | 34.16 dBc worst of 16 | modulator, tt samples |
-| trim_window | at most 3 dB | met at tt with 1.47 dB; unmet at ss_cold, 9.12 dB (4.44 and 2.98 dB before the footers, where code 4 at ss_cold read 4 dB lower) | trim, skewed die |
-| pout | at least -18 dBm | -16.77 dBm worst at ss_hot (-16.77 to -11.79 over the corners) | modulator, every corner |
-| carrier_mismatch | at most -30 dBc | -32.19 dBc worst of 16 | modulator, tt samples |
-| cim3 | at most -35 dBc | -49.76 dBc worst at ff_cold | modulator, every corner |
-| power | at most 30 mW | 24.33 mW | modulator, tt |
+| irr_typical | at least 30 dBc | 62.11 dBc | modulator, tt |
+| irr | at least 30 dBc | 50.21 dBc worst at ss_hot (50.21 to 62.11 over the corners) | modulator, every corner |
+| irr_mismatch | at least 30 dBc | 40.16 dBc worst of the 12 samples that ended; 4 samples gave no value | modulator, tt samples |
+| trim_window | at most 3 dB | unmet: 7.50 dB at tt, 6.88 dB at ss_cold | trim, skewed die |
+| pout | at least -18 dBm | -16.92 dBm worst at ss_hot (-16.92 to -12.04 over the corners) | modulator, every corner |
+| carrier_mismatch | at most -30 dBc | -32.12 dBc worst of the 12 samples that ended; 4 samples gave no value | modulator, tt samples |
+| cim3 | at most -35 dBc | -50.34 dBc worst at ff_cold | modulator, every corner |
+| power | at most 30 mW | 24.65 mW | modulator, tt |
 | stability | at least 45 deg | 48.9 deg worst at ff_hot | stability, every corner |
-| headroom (project) | at least 0 mV | 61.4 mV worst at ss_hot | modulator, every corner |
-| edge_margin (project) | at least 50 ps | 131.0 ps worst at ff_hot | modulator, every corner |
-| edge_top, edge_lo2 (project) | at most 50 ps | 41.66 ps and 32.58 ps | modulator, ss_cold |
-| trim_step_min, trim_step_max (project) | 40 to 50 ps | 41.42 ps and 49.49 ps | trim, tt |
-| trim_step_ss_cold (project) | at most 57 ps | unmet: 84.08 ps | trim, ss_cold |
-| trim_frozen (project) | 0 | unmet: 1, the procedure picks code 4 | trim, tt |
-| skew_leakage (project) | at most 1 % | unmet: 1.17 % at tt (code 3), 6.21 % at ss_cold (code 2) (10.47 % at tt before the reset devices) | trim, clean and skewed die |
-| tank_pout (project) | -15.7 to -13.7 dBm | -14.87 dBm | tank, tt |
-| lo_current (project) | at most 7 mA | 6.83 mA | currents, tt |
-| reset_current (project) | at most 1.5 mA | 1.16 mA | currents, tt |
-| powerdown, powerdown_corners (project) | at most 10 uA | -0.005 uA at tt, within the bench's resolution of some tens of nA; 2.43 uA worst at ff_hot (50.9 uA before the footers) | powerdown, tt and every corner |
-| lo2_duty, lo2_skew (project) | at most 2 ps | 0.45 ps and 0.38 ps worst | LO chain, every corner |
-| duty_loop_startup, duty_loop_margin (project) | at most 20 ns, at least 50 deg | 16.39 ns and 65.5 deg worst | duty loop, every corner |
-| model_irr, model_image | within 2 dB, at least 30 dBc | 0.08 dB, 36.23 dBc | model, tt, master LO at 49 % |
+| headroom (project) | at least 0 mV | 55.9 mV worst at ss_hot | modulator, every corner |
+| edge_margin (project) | at least 50 ps | 102.3 ps worst at ss_hot | modulator, every corner |
+| edge_top, edge_lo2 (project) | at most 50 ps | 40.97 ps and 33.76 ps | modulator, ss_cold |
+| trim_step_min, trim_step_max (project) | 40 to 50 ps | 41.39 ps and 46.87 ps | trim, tt |
+| trim_step_ss_cold (project) | at most 57 ps | 56.04 ps | trim, ss_cold |
+| trim_frozen (project) | 0 | unmet: 2, the procedure picks code 1 | trim, tt |
+| skew_leakage (project) | at most 1 % | unmet: 1.29 % at tt, 1.75 % at ss_cold (both at code 2) | trim, clean and skewed die |
+| lo_current (project) | at most 7 mA | 6.97 mA | currents, tt |
+| reset_current (project) | at most 1.5 mA | 1.05 mA | currents, tt |
+| powerdown, powerdown_corners (project) | at most 10 uA | 0.008 uA at tt; 2.46 uA worst at ff_hot | powerdown, tt and every corner |
+| lo2_duty, lo2_skew (project) | at most 2 ps | 0.45 ps and 0.36 ps worst | LO chain, every corner |
+| lo2_duty_mismatch, lo2_skew_mismatch (project) | at most 3.5 ps, 5 ps | 1.16 ps and 2.18 ps worst of the 13 samples that had ended when this was written | LO chain, tt samples |
+| duty_loop_startup, duty_loop_margin (project) | at most 20 ns, at least 50 deg | 10.38 ns and 65.8 deg worst | duty loop, every corner |
+| startup | at most 100 ns | 20.70 ns worst at ss_hot | startup, every corner |
+| model_irr, model_image | within 2 dB, at least 30 dBc | 0.30 dB, 38.14 dBc | model, tt, master LO at 49 % |
 | acpr (stretch) | at most -40 dBc | -111.38 dBc | qpsk, model |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic, Verilator and Icarus |
 | flow_setup, flow_hold | at least 0 ns | 45.661 ns (slow corner), 0.220 ns (fast corner) | flow, routed control register |
 | flow_violations | 0 | 0 | flow |
 | carrier, core configuration | at most -30 dBc | met, SIGNOFF PASS | core bench, extracted core alone |
 
-The trim figures of the CI run are the same as those of the trim bench runs
-before it at tt and ss_cold (`signoff sim signoff/odel.toml trim`, run folders
-build/h_trim_tt and build/h_trim_ss_cold). The figures of the rows not in this
-table (startup 24.7 ns worst, the LO chain in mismatch: duty 1.41 ps and skew
-2.61 ps worst of 16) are in the sign-off report of the same run. A first
-clean-clone run of the footer version, on eb42363, was stopped in its faults
-after its rows had run (3941 s), because the pending list still held
-carrier_mismatch, which its rows had met.
+The trim figures are the same as those of the trim bench runs before CI
+(`signoff sim signoff/odel.toml trim`, run folders build/t14_tt and
+build/t14_ss_cold in the working tree of the change). The planted faults of the
+sign-off configuration were rebased on this design; with the duty-pair fault the
+LO-chain bench reads 1.1 to 3.2 ps over the corners, and with the footer fault
+the macro draws 2.2 to 5.6 mA with EN low (scratch copies with each patch
+applied, run before CI). The transient decks of nominal runs solve with ngspice's
+KLU solver; the modulator and LO-chain decks, which run the mismatch samples,
+keep the default solver.
 
 The drawn core is 13,294 um2 with 2,420 fF of extracted wiring, 142 by 94 um
 with the reset rows (core configuration, first CI run of this design). The
