@@ -1487,8 +1487,9 @@ samples of the modulator bench (samples 2, 10, 11 and 13 to 16) and 6 of the
 LO-chain bench (3, 10, 11 and 13 to 15) fails every gmin and source step, and
 ngspice falls back to a transient op, which took up to 27 minutes of wall time
 under the load of the sign-off run for the samples that ended; four modulator
-samples (10 and 14 to 16) outran the bench's 30 minutes (clean-clone CI run on
-b3655c6). The LO-chain deck of sample 3 loses its
+samples (10 and 14 to 16) and three LO-chain samples (10, 14 and 15) outran
+the benches' 30 minutes (clean-clone CI run on b3655c6), so the four mismatch
+rows gave no value. The LO-chain deck of sample 3 loses its
 operating point on the inverter-trim design too (scratch copy of that sample's
 deck with the cells of that design), and without the core, without the reset
 drive, without the divider or without the master latch's initial condition
@@ -1497,5 +1498,6 @@ source steps, a larger gmin, a shunt on every node and nodesets on the replica
 latch, the duty loop's nodes and its timer did not help it. A nodeset on the
 divider's slave latch let samples 14 and 16 of the modulator bench converge, but
 moved the failure to samples 2, 3 and 10 to 13 (build/mm3), and was not kept.
-The two benches' time-outs are now 60 and 45 minutes; the cause is not found.
+Both benches' time-outs are now 20 minutes, 60 with the run's patience, which
+has not been run in CI; the cause is not found.
 

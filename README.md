@@ -36,11 +36,13 @@ The figures below come from the clean-clone `.ci/run` of commit b3655c6 (empty
 HOME, idle 8-core machine, one ngspice thread a run, trim code frozen at 3):
 the benches' own outputs in build/signoff/odel/spec of that clone, read while
 and after its sign-off run went. That run did not pass: four of the 16
-mismatch samples of the modulator bench lost their operating point and outran
-the bench's 30-minute time-out, so irr_mismatch and carrier_mismatch gave no
-value (see the design notes, Operating point lost in mismatch samples). The
-time-outs were then raised to 60 and 45 minutes for the modulator and LO-chain
-benches; no full CI run has been made on that change. The core configuration
+mismatch samples of the modulator bench and three of the LO-chain bench lost
+their operating point and outran the 30-minute time-out, so irr_mismatch,
+carrier_mismatch, lo2_duty_mismatch and lo2_skew_mismatch gave no value (see the
+design notes, Operating point lost in mismatch samples). The time-outs of both
+benches were then set to 20 minutes, 60 with the run's patience; no CI run has
+been made on that change. The sign-off configuration ended SIGNOFF FAIL with
+30 of 37 items met in 3908 s of its rows. The core configuration
 ended SIGNOFF PASS in that run (DRC, LVS, extraction, the core row and its
 layout fault), with 195 Tcl tests passed. odel_core is the extracted layout
 (capacitance only); the other blocks are schematics with junction areas and
@@ -70,7 +72,7 @@ netlist in OpenROAD.
 | reset_current (project) | at most 1.5 mA | 1.05 mA | currents, tt |
 | powerdown, powerdown_corners (project) | at most 10 uA | 0.008 uA at tt; 2.46 uA worst at ff_hot | powerdown, tt and every corner |
 | lo2_duty, lo2_skew (project) | at most 2 ps | 0.45 ps and 0.36 ps worst | LO chain, every corner |
-| lo2_duty_mismatch, lo2_skew_mismatch (project) | at most 3.5 ps, 5 ps | 1.16 ps and 2.18 ps worst of the 13 samples that had ended when this was written | LO chain, tt samples |
+| lo2_duty_mismatch, lo2_skew_mismatch (project) | at most 3.5 ps, 5 ps | 1.16 ps and 2.18 ps worst of the 13 samples that ended; 3 samples gave no value | LO chain, tt samples |
 | duty_loop_startup, duty_loop_margin (project) | at most 20 ns, at least 50 deg | 10.38 ns and 65.8 deg worst | duty loop, every corner |
 | startup | at most 100 ns | 20.70 ns worst at ss_hot | startup, every corner |
 | model_irr, model_image | within 2 dB, at least 30 dBc | 0.30 dB, 38.14 dBc | model, tt, master LO at 49 % |
