@@ -42,7 +42,8 @@ carrier_mismatch, lo2_duty_mismatch and lo2_skew_mismatch gave no value (see the
 design notes, Operating point lost in mismatch samples). The time-outs of both
 benches were then set to 20 minutes, 60 with the run's patience; no CI run has
 been made on that change. The sign-off configuration ended SIGNOFF FAIL with
-30 of 37 items met in 3908 s of its rows. The core configuration
+30 of 37 items met in 3908 s of its rows, and caught all four planted faults in
+315 s; the whole `.ci/run` took 4385 s of wall time and exited 2. The core configuration
 ended SIGNOFF PASS in that run (DRC, LVS, extraction, the core row and its
 layout fault), with 195 Tcl tests passed. odel_core is the extracted layout
 (capacitance only); the other blocks are schematics with junction areas and
