@@ -1241,7 +1241,7 @@ with the seed of a chosen sample. In the kit's device subcircuits the ``mult``
 parameter enters only the mismatch term, so ``mult=1e12`` on an instance removes
 that device's mismatch and leaves every other draw in place. Sample 12 of the
 16-sample draw was rerun with the mismatch kept in one group at a time
-(runs/s12_*). The unmodified deck gave 34.16 dBc, as the irr_mismatch row reads,
+(build/dr38/runs/s12_*). The unmodified deck gave 34.16 dBc, as the irr_mismatch row reads,
 and the group shifts add up to the whole within 1 %.
 
 .. list-table:: Sample 12, image shift from the nominal die with mismatch in one group only
@@ -1286,14 +1286,14 @@ degrees. The core's own devices, the op-amps and the divider stay within about
 1000 ppm. Sample 63 of the 100-sample draw, run the same way, reads 32.06 dBc.
 Its shift of 20789 - j12138 ppm splits into 13453 - j8022 ppm from odel_lobuf
 (35.63 dBc alone), 7586 - j1977 ppm from odel_reset (40.85 dBc) and
--950 - j1853 ppm from all other devices (58.38 dBc) (runs/s63_*).
+-950 - j1853 ppm from all other devices (58.38 dBc) (build/dr38/runs/s63_*).
 
 Probe runs of the same decks saved the reset lines, the reset taps and the
-drains (runs/p_*). On the nominal die both reset lines rise 10.4 to 10.7 ps
+drains (build/dr38/runs/p_*). On the nominal die both reset lines rise 10.4 to 10.7 ps
 before the master-LO crossing that releases their drains. In sample 12 RST_A
 rises 0.4 ps and RST_B 16.7 ps before it. The LO buffer alone moves the taps'
 falling edges 10.6 ps apart while the master-LO duty moves 0.27 ps. A 10 fF load
-on the RS node of either reset chain of the nominal die (runs/t_skew_a,
+on the RS node of either reset chain of the nominal die (build/dr38/runs/t_skew_a,
 runs/t_skew_b) delays that line by 15 ps and shifts the image by 13335 and
 13437 ppm, in opposite directions. In those runs the top pair of quarter I
 carries 10.85 fC of its released TA drain's charge with RST_A on time and
@@ -1357,7 +1357,7 @@ reset device's current while its master-LO device conducts, nor by the tank or
 the headroom. The nominal die reads -49.76 dBc (``signoff sim``,
 build/dr38/ffc_nominal). The probe decks add shadow devices for the reset and
 stack currents, which move the figures by up to 0.05 dB, so they are compared
-among themselves (runs/f_*, extracted core).
+among themselves (build/dr38/runs/f_*, extracted core).
 
 .. list-table:: ff_cold, nominal die
    :header-rows: 1
@@ -1424,7 +1424,7 @@ capacitors. At 1021 ppm per ps, bringing the axis down to the 3634 ppm across it
 needs about 3.6 ps one sigma of reset skew, half of today's. The keepers were
 tried in scratch decks only, placed after every other device of the deck so that
 the existing draws stay in place (one spare device there left sample 12 at
-34.16 dBc and its image within 5 ppm, runs/d_s12_all), and with their own
+34.16 dBc and its image within 5 ppm, build/dr38/runs/d_s12_all), and with their own
 mismatch.
 
 .. list-table:: Keepers a third of the stage on the reset drive, scratch decks
@@ -1440,12 +1440,12 @@ mismatch.
      - 34.16, 32.06
      - as drawn
      - -61.95
-   * - RS and RD nodes (runs/k_*)
+   * - RS and RD nodes (build/dr38/runs/k_*)
      - 4.0, -9.9
      - 46.12, 45.73
      - 33 ps later, high level 35 mV up
      - -58.40
-   * - RS nodes (runs/ks_*)
+   * - RS nodes (build/dr38/runs/ks_*)
      - 7.9, -14.3
      - 41.16, 39.50
      - 20 ps later, high level 28 mV up
@@ -1454,11 +1454,12 @@ mismatch.
 With keepers on both nodes the lines rise 23 ps after the release instead of
 10 ps before it. The counter-IM3 loss fits the higher reset level, since at
 ff_cold a later line alone left it unchanged.
-Recovering the lead by tapping the fifth stage of the opposite chain put the
+Recovering the lead by tapping the fifth trim stage of the opposite chain,
+which existed only in the inverter-trim design, put the
 lines 19 ps ahead of the release but dropped them 27 ps before the turn-on, and
-the samples read only 41.32 and 40.18 dBc (runs/k5_*). The keepers therefore
+the samples read only 41.32 and 40.18 dBc (build/dr38/runs/k5_*). The keepers therefore
 need their delay made up inside the reset drive, with the high level held where
-it is, which was not tried. The nominal die of runs/k_nom carries the keepers'
+it is, which was not tried. The nominal die of build/dr38/runs/k_nom carries the keepers'
 own draws of seed 12.
 
 Not run: the other 14 samples of the 16 and the 100-sample run, the trim bench's
