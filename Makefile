@@ -2,7 +2,7 @@ CONFIG := signoff/odel.toml
 CORNER ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: typical corners mismatch trim stability startup currents powerdown logic crossed yield trim-corners trim-records test unit signoff core core-gds core-png model model-records lo-start qpsk datasheet datasheet-data flow
+.PHONY: typical corners mismatch trim stability startup currents powerdown logic crossed yield trim-corners trim-records test unit signoff core core-gds core-png model model-terms model-records lo-start qpsk datasheet datasheet-data flow
 
 typical: core-gds
 	signoff sim $(CONFIG) modulator --corner tt --samples 0
@@ -35,7 +35,15 @@ model: core-gds
 qpsk:
 	signoff sim $(CONFIG) qpsk --corner tt --samples 0 --out build/qpsk
 
-# model bench variants: terms at 50 % for the model's defaults, the other divider
+# the model's default terms from the model bench at tt with the master LO as the
+# duty loop sets it; a missed row still leaves terms.txt, so the bench's status
+# is only printed and the writer fails if the run wrote no terms
+model-terms: core-gds
+	rm -rf build/model-terms
+	-ODEL_MODEL_DUTY=nominal signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model-terms
+	tclsh model/write_terms.tcl build/model-terms/spec/model/tt/terms.txt model/odel.sv
+
+# model bench variants: the master LO as the duty loop sets it, the other divider
 # start state, and the transistor runs at half the maximum time step
 MODEL_RECORDS := nominal:ODEL_MODEL_DUTY=nominal start_low:ODEL_DIVIDER_START=low half_step:ODEL_MODEL_STEP=half
 

@@ -37,11 +37,11 @@ set quarters {ip in qp qn}
 set lo_hz 915.2e6
 set settle 25e-9
 set periods 16
-set step_dc 0.15
+set steps {full 0.15 half 0.075}
 set half_period_ps [expr {0.5e12 / (2.0 * $lo_hz)}]
 
-proc common {title params} {
-    global env root duty_lines
+proc common {title params {duty {}}} {
+    global env root
     return [list $title \
         ".include $env(SIGNOFF_HEADER)" \
         ".include $env(SIGNOFF_NETLIST)" \
@@ -49,13 +49,13 @@ proc common {title params} {
         ".include [file join $root trim/frozen.spice]" \
         ".include [file join $root benches/stimulus.spice]" \
         ".param supply_start = \{vdd\} $params" \
-        {*}$duty_lines]
+        {*}$duty]
 }
 
 # transconductors with the LO stopped, drains held at the supply
 proc gm_deck {} {
-    global quarters
-    set lines [common "Odel transconductors, LO stopped" "bb_peak = 0 vlo = 0"]
+    global quarters duty_lines
+    set lines [common "Odel transconductors, LO stopped" "bb_peak = 0 vlo = 0" $duty_lines]
     lappend lines \
         "XLO VDD 0 LO_P LO_N IBIAS EN TRIM0 TRIM1 TRIM2 LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N RST_A RST_B VBN ENB odel_lo" \
         "XOPIP VDD 0 BB_IP SRC_IP GATE_IP VBN ENB odel_opamp" \
@@ -80,10 +80,11 @@ proc gm_deck {} {
     return [join $lines \n]
 }
 
-# whole macro; params set the baseband, stop and window in seconds
-proc macro_deck {title params stop window} {
+# whole macro; params set the baseband, stop and window in seconds, duty the
+# lines that hold the master LO off 50 %
+proc macro_deck {title params stop window duty} {
     global start_ic max_step
-    set lines [common $title $params]
+    set lines [common $title $params $duty]
     lappend lines \
         "XLO VDD 0 LO_P LO_N IBIAS EN TRIM0 TRIM1 TRIM2 LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N RST_A RST_B VBN ENB odel_lo" \
         "XRF VDD 0 BB_IP BB_IN BB_QP BB_QN RF_P RF_N LO2_P LO2_N LOI_P LOI_N LOQ_P LOQ_N RST_A RST_B VBN ENB odel_rf" \
@@ -122,20 +123,40 @@ set conversion_window [expr {$periods / $lo_hz}]
 set conversion_stop [expr {$settle + $conversion_window}]
 write_deck [file join $dir gm] [gm_deck]
 write_deck [file join $dir conv_zero] [macro_deck "Odel conversion, no baseband" "bb_peak = 0" \
-    $conversion_stop $conversion_window]
+    $conversion_stop $conversion_window $duty_lines]
+# each axis stepped differentially, so that the total current stays as in the
+# tone, by two step sizes, so that the conversion's bend with current is fitted
+# and left out of the small-signal terms
+set axes {i {ip in} q {qp qn}}
 set conversion_runs {}
-foreach quarter $quarters {
-    foreach {sense sign} {up 1 down -1} {
-        write_deck [file join $dir conv_${quarter}_$sense] [macro_deck "Odel conversion, quarter $quarter stepped $sense" \
-            "bb_peak = 0 bb_${quarter}_dc = [expr {$sign * $step_dc}]" $conversion_stop $conversion_window]
-        lappend conversion_runs conv_${quarter}_$sense
+foreach {axis pair} $axes {
+    lassign $pair positive negative
+    foreach {size step} $steps {
+        foreach {sense sign} {up 1 down -1} {
+            set name conv_${axis}_${size}_$sense
+            set dc "bb_${positive}_dc = [expr {$sign * $step}] bb_${negative}_dc = [expr {-$sign * $step}]"
+            write_deck [file join $dir $name] [macro_deck "Odel conversion, $axis axis stepped $size $sense" \
+                "bb_peak = 0 $dc" $conversion_stop $conversion_window $duty_lines]
+            lappend conversion_runs $name
+        }
     }
 }
 set tone_window [expr {64.0 / $lo_hz}]
 write_deck [file join $dir transistor] [macro_deck "Odel modulator, single sideband" "bb_peak = 0.15" \
-    [expr {$settle + $tone_window}] $tone_window]
+    [expr {$settle + $tone_window}] $tone_window $duty_lines]
 
-set failed [bench::side_by_side $dir [list transistor gm conv_zero {*}$conversion_runs]]
+# the shipped terms are held against the master LO as the circuit sets it
+if {$nominal} {
+    set circuit_run transistor
+    set tone_runs {transistor}
+} else {
+    set circuit_run circuit
+    set tone_runs {transistor circuit}
+    write_deck [file join $dir circuit] [macro_deck "Odel modulator, single sideband, duty loop alone" \
+        "bb_peak = 0.15" [expr {$settle + $tone_window}] $tone_window {}]
+}
+
+set failed [bench::side_by_side $dir [list {*}$tone_runs gm conv_zero {*}$conversion_runs]]
 foreach name $failed {
     puts stderr "model: ngspice failed in $name, see $name/run.log"
 }
@@ -230,8 +251,11 @@ proc cabs {a} {
     expr {hypot([lindex $a 0], [lindex $a 1])}
 }
 
-# output phasor at the LO over whole periods, turned so that the top-gate LO of
-# the same run sits at zero phase
+# output phasor at the LO over whole periods, turned so that the master LO sits
+# at zero phase on the I top-gate LO's cycle
+# The top-gate LO itself moves with the core's currents, by 0.03 deg between a run
+# of the I axis and one of the Q axis at tt, so it would read as I/Q error; the
+# master LO moves ten times less, and the top-gate LO only picks its cycle.
 proc conversion {path} {
     global periods lo_hz
     set data [modulator::read_waveform $path]
@@ -240,23 +264,34 @@ proc conversion {path} {
     set stop [expr {$start + $periods / $lo_hz}]
     set omega [expr {2.0 * acos(-1.0) * $lo_hz}]
     set output {0.0 0.0}
-    set reference {0.0 0.0}
+    set divider {0.0 0.0}
+    set master {0.0 0.0}
     set count 0
-    foreach now $time load [dict get $data vload] p [dict get $data loi_p] n [dict get $data loi_n] {
+    foreach now $time load [dict get $data vload] p [dict get $data loi_p] n [dict get $data loi_n] \
+            master_p [dict get $data lo2_p] master_n [dict get $data lo2_n] {
         if {$now >= $stop} {
             break
         }
         set angle [expr {$omega * ($now - $start)}]
         set rotor [list [expr {cos($angle)}] [expr {-sin($angle)}]]
         set output [cadd $output [cscale $rotor $load]]
-        set reference [cadd $reference [cscale $rotor [expr {$p - $n}]]]
+        set divider [cadd $divider [cscale $rotor [expr {$p - $n}]]]
+        set master [cadd $master [cscale [cmul $rotor $rotor] [expr {$master_p - $master_n}]]]
         incr count
     }
     if {$count < 100 * $periods} {
         error "$path: $count samples in $periods LO periods"
     }
     set output [cscale $output [expr {2.0 / $count}]]
-    cdiv $output [cscale $reference [expr {1.0 / [cabs $reference]}]]
+
+    # half the master LO's phase, or that plus half a turn, whichever is nearer the divider's
+    set half [expr {0.5 * atan2([lindex $master 1], [lindex $master 0])}]
+    set reference [list [expr {cos($half)}] [expr {sin($half)}]]
+    set along [lindex [cmul $divider [list [lindex $reference 0] [expr {-[lindex $reference 1]}]]] 0]
+    if {$along < 0.0} {
+        set reference [cscale $reference -1.0]
+    }
+    cdiv $output $reference
 }
 
 if {[catch {
@@ -265,27 +300,41 @@ if {[catch {
         set data [read_table [file join $dir gm gm_$quarter.dat] {vin idrain}]
         set us [lmap v [dict get $data vin] {expr {$v - 0.3}}]
         lassign [cubic_fit $us [dict get $data idrain]] i0 g1($quarter) g2 g3($quarter)
-        set delta($quarter) [expr {2.0 * ($g1($quarter) * $step_dc + $g3($quarter) * $step_dc ** 3)}]
         puts [format "quarter %s gain %.4f mA/V cubic %.4f mA/V3 current %.4f mA" \
             $quarter [expr {$g1($quarter) * 1e3}] [expr {$g3($quarter) * 1e3}] [expr {$i0 * 1e3}]]
     }
 
-    # conversion of each quarter's current to the load, stepped either side of its
-    # bias so that a conversion that bends with the current cancels as it does in the tone
+    # each axis's output per volt of differential input, stepped either side of
+    # its bias, and its conversion of the current difference to the load
     set carrier [conversion [file join $dir conv_zero modulator.dat]]
-    foreach quarter $quarters {
-        set up [conversion [file join $dir conv_${quarter}_up modulator.dat]]
-        set down [conversion [file join $dir conv_${quarter}_down modulator.dat]]
-        set convert($quarter) [cscale [csub $up $down] [expr {1.0 / $delta($quarter)}]]
-        puts [format "quarter %s conversion %.2f ohm at %.2f deg" $quarter [cabs $convert($quarter)] \
-            [expr {atan2([lindex $convert($quarter) 1], [lindex $convert($quarter) 0]) * 180.0 / acos(-1.0)}]]
+    foreach {axis pair} $axes {
+        lassign $pair positive negative
+        foreach {size step} $steps {
+            set up [conversion [file join $dir conv_${axis}_${size}_up modulator.dat]]
+            set down [conversion [file join $dir conv_${axis}_${size}_down modulator.dat]]
+            set swing($axis,$size) [cscale [csub $up $down] [expr {1.0 / (4.0 * $step)}]]
+            set current 0.0
+            foreach quarter $pair {
+                set current [expr {$current + $g1($quarter) * $step + $g3($quarter) * $step ** 3}]
+            }
+            set convert [cscale [csub $up $down] [expr {1.0 / $current}]]
+            puts [format "axis %s step %.3f V conversion %.2f ohm at %.3f deg" $axis $step [cabs $convert] \
+                [expr {atan2([lindex $convert 1], [lindex $convert 0]) * 180.0 / acos(-1.0)}]]
+        }
+
+        # linear and cubic in the differential input v = 2 step
+        set v_full [expr {2.0 * [dict get $steps full]}]
+        set v_half [expr {2.0 * [dict get $steps half]}]
+        set bend($axis) [cscale [csub $swing($axis,full) $swing($axis,half)] \
+            [expr {1.0 / ($v_full ** 2 - $v_half ** 2)}]]
+        set linear($axis) [csub $swing($axis,full) [cscale $bend($axis) [expr {$v_full ** 2}]]]
     }
 
-    # I and Q axes for a differential input split half a side
-    set alpha [cscale [csub [cscale $convert(ip) $g1(ip)] [cscale $convert(in) $g1(in)]] 0.5]
-    set beta [cscale [csub [cscale $convert(qp) $g1(qp)] [cscale $convert(qn) $g1(qn)]] 0.5]
-    set alpha3 [cscale [csub [cscale $convert(ip) $g3(ip)] [cscale $convert(in) $g3(in)]] 0.125]
-    set beta3 [cscale [csub [cscale $convert(qp) $g3(qp)] [cscale $convert(qn) $g3(qn)]] 0.125]
+    # I and Q axes, per volt and per volt cubed of differential input
+    set alpha $linear(i)
+    set beta $linear(q)
+    set alpha3 $bend(i)
+    set beta3 $bend(q)
 
     # y = a x + b conj(x) + c + d conj(x)^3
     set j_beta [list [expr {-[lindex $beta 1]}] [lindex $beta 0]]
@@ -294,8 +343,9 @@ if {[catch {
     set j_beta3 [list [expr {-[lindex $beta3 1]}] [lindex $beta3 0]]
     set im3 [cscale [csub $alpha3 $j_beta3] 0.125]
 
-    # transistor run and its window margins
+    # transistor runs and the window margins
     lassign [modulator::measure [file join $dir transistor modulator.dat]] transistor
+    lassign [modulator::measure [file join $dir $circuit_run modulator.dat]] circuit
     set early [expr {min([dict get $transistor td_loi_ps], [dict get $transistor td_loq_ps])}]
     set late [expr {$half_period_ps - max([dict get $transistor td_loi_ps], [dict get $transistor td_loq_ps])}]
 
@@ -337,13 +387,24 @@ set terms [list \
     IM3_RE [lindex $im3 0] IM3_IM [lindex $im3 1] \
     TRIM_FROZEN $frozen EARLY_MARGIN_PS $early LATE_MARGIN_PS $late]
 set overrides [join [lmap {name value} $terms {format ".%s(%.9g)" $name $value}] ",\n        "]
+
+# terms for model/odel.sv, which make model-terms writes from a run at 50 %
+set handle [open [file join $dir terms.txt] w]
+foreach {name value} $terms {
+    if {$name ne "TRIM_FROZEN"} {
+        puts $handle [format "%s %.6g" $name $value]
+    }
+}
+close $handle
+
+# the bench's terms in dut, the shipped default terms in shipped
 set handle [open [file join $build model_top.sv] w]
 puts $handle [string map [list @OVERRIDES@ $overrides @FROZEN@ $frozen] {
 module model_top;
     localparam int SAMPLES = 256;
     localparam real PI = 3.14159265358979323846;
-    real x_i, x_q, y_i, y_q;
-    real sum_re[4], sum_im[4];
+    real x_i, x_q, y_i, y_q, shipped_i, shipped_q;
+    real sum_re[4], sum_im[4], shipped_re[4], shipped_im[4];
     int offsets[4] = '{1, -1, 0, -3};
 
     odel_model #(
@@ -352,10 +413,16 @@ module model_top;
         .en(1'b1), .trim(3'd@FROZEN@), .x_i(x_i), .x_q(x_q), .y_i(y_i), .y_q(y_q)
     );
 
+    odel_model shipped (
+        .en(1'b1), .trim(3'd@FROZEN@), .x_i(x_i), .x_q(x_q), .y_i(shipped_i), .y_q(shipped_q)
+    );
+
     initial begin
         for (int k = 0; k < 4; k++) begin
             sum_re[k] = 0.0;
             sum_im[k] = 0.0;
+            shipped_re[k] = 0.0;
+            shipped_im[k] = 0.0;
         end
         for (int n = 0; n < SAMPLES; n++) begin
             x_i = 0.3 * $cos(2.0 * PI * n / SAMPLES);
@@ -366,10 +433,14 @@ module model_top;
                 angle = 2.0 * PI * offsets[k] * n / SAMPLES;
                 sum_re[k] += y_i * $cos(angle) + y_q * $sin(angle);
                 sum_im[k] += y_q * $cos(angle) - y_i * $sin(angle);
+                shipped_re[k] += shipped_i * $cos(angle) + shipped_q * $sin(angle);
+                shipped_im[k] += shipped_q * $cos(angle) - shipped_i * $sin(angle);
             end
         end
-        for (int k = 0; k < 4; k++)
+        for (int k = 0; k < 4; k++) begin
             $display("bin %0d %.12e %.12e", offsets[k], sum_re[k] / SAMPLES, sum_im[k] / SAMPLES);
+            $display("shipped %0d %.12e %.12e", offsets[k], shipped_re[k] / SAMPLES, shipped_im[k] / SAMPLES);
+        end
         $finish;
     end
 endmodule
@@ -388,12 +459,16 @@ if {[catch {exec [file join $build obj model_top]} output]} {
 foreach line [split $output \n] {
     if {[regexp {^bin (-?\d+) (\S+) (\S+)$} $line -> bin re im]} {
         set model($bin) [list $re $im]
+    } elseif {[regexp {^shipped (-?\d+) (\S+) (\S+)$} $line -> bin re im]} {
+        set shipped($bin) [list $re $im]
     }
 }
 foreach bin {1 -1 0 -3} {
-    if {![info exists model($bin)]} {
-        puts stderr "model: the model run printed no bin $bin"
-        exit 1
+    foreach instance {model shipped} {
+        if {![info exists ${instance}($bin)]} {
+            puts stderr "model: the model run printed no $instance bin $bin"
+            exit 1
+        }
     }
 }
 
@@ -415,3 +490,16 @@ puts [format "transistor_cim3_dbc = %.2f" [dict get $transistor cim3_dbc]]
 puts [format "transistor_irr_dbc = %.2f" $transistor_irr]
 puts [format "model_irr_dbc = %.2f" $model_irr]
 puts [format "irr_error_db = %.2f" [expr {abs($model_irr - $transistor_irr)}]]
+
+# shipped default terms against the master LO as the circuit sets it
+set shipped_irr [expr {20.0 * log10([cabs $shipped(1)] / [cabs $shipped(-1)])}]
+set circuit_irr [dict get $circuit irr_dbc]
+puts [format "shipped_pout_dbm = %.2f" [modulator::dbm [cabs $shipped(1)]]]
+puts [format "circuit_pout_dbm = %.2f" [dict get $circuit pout_dbm]]
+puts [format "shipped_carrier_dbc = %.2f" [expr {20.0 * log10([cabs $shipped(0)] / [cabs $shipped(1)])}]]
+puts [format "circuit_carrier_dbc = %.2f" [dict get $circuit carrier_dbc]]
+puts [format "shipped_cim3_dbc = %.2f" [expr {20.0 * log10([cabs $shipped(-3)] / [cabs $shipped(1)])}]]
+puts [format "circuit_cim3_dbc = %.2f" [dict get $circuit cim3_dbc]]
+puts [format "circuit_irr_dbc = %.2f" $circuit_irr]
+puts [format "shipped_irr_dbc = %.2f" $shipped_irr]
+puts [format "shipped_irr_error_db = %.2f" [expr {abs($shipped_irr - $circuit_irr)}]]

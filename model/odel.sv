@@ -10,20 +10,22 @@
 // The trim step is the mean step of the trim bench at tt.
 
 module odel_model #(
-    parameter real GAIN_RE    = -0.30842,
-    parameter real GAIN_IM    = -0.07746,
-    parameter real IMAGE_RE   = 5.886e-4,
-    parameter real IMAGE_IM   = 5.007e-4,
-    parameter real CARRIER_RE = 9.510e-6,
-    parameter real CARRIER_IM = -3.503e-5,
-    parameter real IM3_RE     = 4.237e-4,
-    parameter real IM3_IM     = 1.065e-4,
+    // terms written by model/write_terms.tcl (make model-terms)
+    parameter real GAIN_RE         = -0.30842,
+    parameter real GAIN_IM         = -0.07746,
+    parameter real IMAGE_RE        = 5.886e-4,
+    parameter real IMAGE_IM        = 5.007e-4,
+    parameter real CARRIER_RE      = 9.510e-6,
+    parameter real CARRIER_IM      = -3.503e-5,
+    parameter real IM3_RE          = 4.237e-4,
+    parameter real IM3_IM          = 1.065e-4,
+    parameter real EARLY_MARGIN_PS = 143.1,
+    parameter real LATE_MARGIN_PS  = 129.8,
+    // end of written terms
 
     // trim: divider edge against the master-LO window
     parameter int  TRIM_FROZEN     = 3,
     parameter real TRIM_STEP_PS    = 45.0,
-    parameter real EARLY_MARGIN_PS = 143.1,
-    parameter real LATE_MARGIN_PS  = 129.8,
     parameter real DIE_SKEW_PS     = 0.0,
     parameter real LO_HZ           = 915.2e6
 ) (
