@@ -348,44 +348,57 @@ The die's divider skew is a parameter.
      - Default
      - Meaning
    * - GAIN_RE, GAIN_IM
-     - -0.30842, -0.07746
+     - -0.29341, -0.054512
      - a, V/V
    * - IMAGE_RE, IMAGE_IM
-     - 5.886e-4, 5.007e-4
+     - 1.0956e-4, 1.9847e-4
      - b, V/V
    * - CARRIER_RE, CARRIER_IM
-     - 9.510e-6, -3.503e-5
+     - -4.1020e-5, -6.4555e-5
      - c, V
    * - IM3_RE, IM3_IM
-     - 4.237e-4, 1.065e-4
+     - 2.8207e-3, 7.8879e-3
      - d, V/V\ :sup:`3`
+   * - EARLY_MARGIN_PS, LATE_MARGIN_PS
+     - 147.8, 125.3
+     - distance of the divider edge from the window's ends at the frozen code
    * - TRIM_FROZEN, TRIM_STEP_PS
      - 3, 45.0
      - frozen code, step a code in ps
-   * - EARLY_MARGIN_PS, LATE_MARGIN_PS
-     - 143.1, 129.8
-     - distance of the divider edge from the window's ends at the frozen code
    * - DIE_SKEW_PS
      - 0
      - divider I/Q skew of the die
 
-The defaults are the terms at tt with a 50 % master LO, measured on the
-extracted core (``make model-records``, run folder build/model-records/nominal).
-Phases are referred to the I top-gate LO.
+The defaults are the terms of the model bench at tt on the extracted core with
+the master LO as the duty loop sets it. ``make model-terms`` runs that bench
+(run folder build/model-terms) and writes its terms into the marked block of
+model/odel.sv with model/write_terms.tcl, so they are generated, not typed. The
+trim step is the mean step of the trim bench at tt. Phases are referred to the
+master LO on the I top-gate LO's cycle.
 
 The model bench (benches/model.tcl, ``make model``) measures the terms from
 block runs at the corner. The four transconductors are swept at DC with the LO
-stopped and their drains held at the supply, which gives each quarter's gain and
-cubic term. Each quarter's conversion through the LO chain, the commutator and
-the tank comes from two runs with the quarter stepped 150 mV either side of its
-bias, its output phasor at the LO referred to the I top-gate LO of the same run.
-A run with no baseband gives the carrier. The bench then runs the model in
-Verilator with the single-sideband tone and the whole modulator on transistors,
-both with the master LO at 49 % at the core's gates, so that the image sits near
-37 dBc, well above the simulation's floor. The duty loop would pull a 49 %
-source back to 50 %, so the bench also loads one sense node of the loop with
-240 kohm. The divider's start state is set by an initial condition on the
-master latch.
+stopped and their drains held at the supply, which gives each quarter's gain.
+Each axis is then stepped differentially, its two quarters either side of their
+bias, by 150 mV and by 75 mV a side, with the LO chain, the commutator and the
+tank running. The output phasor at the LO of each run is referred to the master
+LO of the same run, because the top-gate LO moves with the core's currents. The
+two step sizes give each axis's linear and cubic terms. The conversion bends by
+about 0.4 deg over that range, and the bend differs between I and Q, so a single
+step size would put the bend into the image term. A run with no baseband gives
+the carrier. The bench then runs the model in Verilator with the
+single-sideband tone of 300 mV peak and the whole modulator on transistors, in
+two cases:
+
+- With the master LO at 49 % at the core's gates, so that the image sits near
+  38 dBc and a circuit fault moves a figure of the model. The duty loop would
+  pull a 49 % source back to 50 %, so one sense node of the loop is loaded with
+  240 kohm. The model here takes the terms of the same run (rows model_irr and
+  model_image).
+- With the master LO as the duty loop sets it, against which the model with its
+  shipped default terms is held (row model_shipped).
+
+The divider's start state is set by an initial condition on the master latch.
 
 .. list-table::
    :header-rows: 1
@@ -395,46 +408,44 @@ master latch.
      - Transistors
      - Model
      - Difference
-   * - model bench in the sign-off run of CI
-     - -5.58 ps
-     - 36.82 dBc
-     - 37.11 dBc
-     - 0.29 dB
-   * - other divider start state, build/model-records/start_low
-     - -5.58 ps
-     - 36.82 dBc
-     - 37.11 dBc
-     - 0.29 dB
-   * - half the maximum time step, build/model-records/half_step
-     - -5.56 ps
-     - 36.73 dBc
-     - 37.03 dBc
-     - 0.30 dB
-   * - 50 % master LO, build/model-records/nominal
-     - -0.43 ps
-     - 52.47 dBc
-     - 52.29 dBc
-     - 0.18 dB
+   * - model bench at 49 %, terms of the same run, build/model-ci/run
+     - -5.64 ps
+     - 37.84 dBc
+     - 38.10 dBc
+     - 0.26 dB
+   * - shipped default terms against the duty loop's master LO, build/model-ci/run
+     - -0.22 ps (the same deck in build/model-terms)
+     - 62.12 dBc
+     - 62.39 dBc
+     - 0.27 dB
+   * - ``make model-terms``, build/model-terms
+     - -0.22 ps
+     - 62.12 dBc
+     - 62.39 dBc
+     - 0.27 dB
 
-The three records ran before the LO source's repetition was rewritten, which
-leaves the waveform unchanged. The specification allows 2 dB between model and
-transistors at typical. Halving
-the maximum time step moves the transistors' image rejection by 0.06 dB. The
-model's output power agrees within 0.06 dB. Its counter-IM3 term comes from the
-transconductors' DC cubic alone and reads -78.2 dBc against -68.3 dBc on
-transistors, so the model underestimates counter-IM3 by about 10 dB. Its carrier
-reads -68.3 dBc against -71.1 dBc. With the Q quarter's degeneration resistor drawn
-short (the planted fault), the model reads 24.50 dBc against 24.41 dBc on
-transistors.
+Records of the other divider start state and of half the maximum time step are
+in the Records, under Model records.
+
+The specification allows 2 dB between model and transistors at typical. With
+its default terms the model reads -13.97 dBm of output power against -14.11 dBm
+on transistors, a carrier of -61.37 dBc against -62.37 dBc, and counter-IM3 of
+-51.95 dBc against -60.22 dBc (build/model-ci/run). The cubic term is the bend
+of the DC steps, which the 14.3 MHz tone shows only in part, so the model
+overstates counter-IM3 by about 8 dB. With the Q quarter's degeneration
+resistor drawn short (the planted fault), the model reads 24.66 dBc against
+24.39 dBc on transistors at 49 % (a scratch copy with the patch applied).
 
 A filtered QPSK baseband (1 Msymbol/s, root-raised cosine with roll-off 0.35, a
 PRBS9 symbol stream, peak of 300 mV) run through the model with its default
-terms (model; the QPSK command of ``make datasheet-data``, run folder
-build/datasheet/qpsk, which drew the plot, and the sign-off run in CI on commit
-bc8fbdf) reads
--111.38 dBc of adjacent-channel power in 1 MHz
-at 2 MHz spacing, against a stretch limit of -40 dBc. The baseband alone reads
--114.11 dBc, which is the floor of the filter and the estimate.
+terms (model; ``make qpsk``, run folder build/qpsk) reads -88.46 dBc of
+adjacent-channel power in 1 MHz at 2 MHz spacing, against a stretch limit of
+-40 dBc. The counter-IM3 term sets this figure. The baseband alone reads
+-114.11 dBc, which is the floor of the filter and the estimate. The plot below
+was drawn from the QPSK run of ``make datasheet-data`` (run folder
+build/datasheet/qpsk) with the earlier default terms, whose counter-IM3 term was
+26 dB smaller, and reads -111.38 dBc; it has not been redrawn with the current
+terms.
 
 .. image:: qpsk_spectrum.png
 

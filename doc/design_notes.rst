@@ -1502,3 +1502,40 @@ moved the failure to samples 2, 3 and 10 to 13 (build/mm3), and was not kept.
 Both benches' time-outs are now 20 minutes, 60 with the run's patience, which
 has not been run in CI; the cause is not found.
 
+
+Model defaults left behind by the circuit
+-----------------------------------------
+
+The model's default terms had been typed in from a model record made before the
+reset devices and the current-steering trim, and were never refreshed. Driven
+with the single-sideband tone at tt and code 3, the model as shipped read 52.29
+dBc of image rejection against 62.12 dBc on the whole modulator with the master
+LO as the duty loop sets it, 9.84 dB apart (model bench, extracted core,
+build/model-terms before its terms were written). The model bench did not show
+it, because its 49 % comparison takes the model's terms from the same run. The
+bench now also holds the shipped defaults against that run (row
+model_shipped), and ``make model-terms`` writes the defaults from the bench.
+
+Block runs at the duty loop's master LO first did not reproduce the transistors
+either, because the image there sits near 62 dBc, where effects far below the
+49 % case's image matter:
+
+- One quarter stepped 150 mV at a time, each run referred to its own I
+  top-gate LO: 58.09 dBc (build/m/nominal).
+- Each axis stepped differentially, so that the total current stays as in the
+  tone: 57.01 dBc (build/m2/nominal).
+- The same runs referred to the master LO: 58.87 dBc. The top-gate LO moves
+  0.033 deg between an I run and a Q run, as its gates' load follows the core's
+  currents, while the master LO moves 0.0004 deg.
+- Half the maximum time step, or a window 35 ns later: 59.17 and 59.09 dBc
+  (scratch copies of the conversion decks).
+- Steps of 75 mV in place of 150 mV: 61.44 dBc (scratch copies).
+
+The last case showed the cause. Each axis's conversion bends with current, by
+about 0.4 deg between the two step sizes, and the I and Q bends differ, so a
+single step size carries the bend into the image term. The bench now steps
+every axis by both sizes and fits the linear and cubic terms, which gives 62.39
+dBc against 62.12 dBc (build/m3/nominal) and, at 49 %, 38.10 dBc against 37.84
+dBc. The cubic term from the same fit reads -51.95 dBc of counter-IM3 against
+-60.22 dBc on transistors, in place of -78.15 dBc from the transconductors'
+DC cubic alone.

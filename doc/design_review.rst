@@ -448,3 +448,10 @@ gives an image of -50.8 dBc.
        skew in scratch decks but delay the lines 20 to 33 ps. Pending: the
        keepers with their delay made up inside the reset drive.
      - irr_mismatch, ``make yield``. Pending as mismatch_axis.
+   * - DR-39
+     - The model as shipped read 52.29 dBc of image against 62.12 dBc on
+       transistors at tt.
+     - high
+     - Defaults written from the model bench, whose axes are stepped at two
+       sizes.
+     - model_shipped at tt.

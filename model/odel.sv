@@ -5,22 +5,23 @@
 // x = x_i + j x_q is the baseband in volts differential, y = y_i + j y_q the
 // envelope at the 100 ohm load in volts differential, so the load carries
 // Re{y exp(j 2 pi f_lo t)}. The default terms come from the model bench at tt
-// with a 50 % master LO on the extracted core (make model-records, run folder
-// build/model-records/nominal), the phase reference being the I top-gate LO.
+// on the extracted core with the master LO as the duty loop sets it; make
+// model-terms runs it (run folder build/model-terms) and writes the block
+// below. Phases are referred to the master LO on the I top-gate LO's cycle.
 // The trim step is the mean step of the trim bench at tt.
 
 module odel_model #(
     // terms written by model/write_terms.tcl (make model-terms)
-    parameter real GAIN_RE         = -0.30842,
-    parameter real GAIN_IM         = -0.07746,
-    parameter real IMAGE_RE        = 5.886e-4,
-    parameter real IMAGE_IM        = 5.007e-4,
-    parameter real CARRIER_RE      = 9.510e-6,
-    parameter real CARRIER_IM      = -3.503e-5,
-    parameter real IM3_RE          = 4.237e-4,
-    parameter real IM3_IM          = 1.065e-4,
-    parameter real EARLY_MARGIN_PS = 143.1,
-    parameter real LATE_MARGIN_PS  = 129.8,
+    parameter real GAIN_RE         = -0.29341,
+    parameter real GAIN_IM         = -0.0545123,
+    parameter real IMAGE_RE        = 0.000109556,
+    parameter real IMAGE_IM        = 0.000198466,
+    parameter real CARRIER_RE      = -4.10203e-05,
+    parameter real CARRIER_IM      = -6.45551e-05,
+    parameter real IM3_RE          = 0.0028207,
+    parameter real IM3_IM          = 0.00788793,
+    parameter real EARLY_MARGIN_PS = 147.823,
+    parameter real LATE_MARGIN_PS  = 125.323,
     // end of written terms
 
     // trim: divider edge against the master-LO window

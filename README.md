@@ -49,7 +49,10 @@ layout fault), with 195 Tcl tests passed. odel_core is the extracted layout
 (capacitance only); the other blocks are schematics with junction areas and
 estimated wire loads. The model and logic rows come from the model in
 Verilator, the control register in Verilator and Icarus, and its routed
-netlist in OpenROAD.
+netlist in OpenROAD. The model rows and acpr are from later runs in the working
+tree, with the model bench's current block runs and the default terms that
+`make model-terms` wrote (`make model` at tt, run folder build/model-ci/run;
+`make qpsk`, build/qpsk).
 
 | row | limit | figure | where |
 | --- | --- | --- | --- |
@@ -76,8 +79,9 @@ netlist in OpenROAD.
 | lo2_duty_mismatch, lo2_skew_mismatch (project) | at most 3.5 ps, 5 ps | 1.16 ps and 2.18 ps worst of the 13 samples that ended; 3 samples gave no value | LO chain, tt samples |
 | duty_loop_startup, duty_loop_margin (project) | at most 20 ns, at least 50 deg | 10.38 ns and 65.8 deg worst | duty loop, every corner |
 | startup | at most 100 ns | 20.70 ns worst at ss_hot | startup, every corner |
-| model_irr, model_image | within 2 dB, at least 30 dBc | 0.30 dB, 38.14 dBc | model, tt, master LO at 49 % |
-| acpr (stretch) | at most -40 dBc | -111.38 dBc | qpsk, model |
+| model_irr, model_image | within 2 dB, at least 30 dBc | 0.26 dB, 38.10 dBc | model, tt, master LO at 49 %, terms of the same run |
+| model_shipped (project) | within 2 dB | 0.27 dB: 62.39 dBc against 62.12 dBc on transistors | model, tt, shipped default terms, master LO as the duty loop sets it |
+| acpr (stretch) | at most -40 dBc | -88.46 dBc | qpsk, model |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic, Verilator and Icarus |
 | flow_setup, flow_hold | at least 0 ns | 45.661 ns (slow corner), 0.220 ns (fast corner) | flow, routed control register |
 | flow_violations | 0 | 0 | flow |
@@ -120,7 +124,7 @@ doc/records.rst. The datasheet is doc/datasheet.rst.
 | odel_tank | spice/odel_tank.spice | centre-tapped 43.2 nH inductor of Q 8 (the only element outside the kit), tuning and a series-capacitor tap to RF_P/RF_N |
 | odel_bias | spice/odel_bias.spice | mirror line from IBIAS, master-LO gate bias, top-gate bias with a clamp at high supply and a copy of it for the reset lines, power-down on EN |
 | odel_lo, odel_rf, odel | spice/odel.spice | wiring only |
-| odel_model | model/odel.sv | real-number model at complex baseband, y = a x + b conj(x) + c + d conj(x)^3, with EN and TRIM |
+| odel_model | model/odel.sv, model/write_terms.tcl | real-number model at complex baseband, y = a x + b conj(x) + c + d conj(x)^3, with EN and TRIM; its default terms are written from the model bench |
 | odel_ctrl | rtl/odel_ctrl.sv, flow/ | three-wire serial register for EN and TRIM, applied on the CSN rise after exactly eight SCLK edges; stock OpenROAD flow on sky130hd |
 
 The drawn core (layout/core.tcl, `make core-gds`) splits every device of a
@@ -157,8 +161,9 @@ OUT_N. The core measures 142 by 94 um. A picture is in doc/core_layout.png (`mak
 | `make yield` | 100 fixed-seed mismatch samples at tt and 16 at ss_cold, outside CI |
 | `make trim-corners` | the trim sweep at all five corners, outside CI |
 | `make trim-records` | the frozen code and its neighbours at tt and ss_cold at half the maximum time step and with the window 10 ns later, outside CI |
-| `make model` | the model bench at tt: block runs for the model's terms, the model in Verilator and the whole modulator on transistors, at a 49 % master LO |
-| `make model-records` | the model bench with a 50 % master LO (the model's default terms), with the other divider start state, and at half the maximum time step, outside CI |
+| `make model` | the model bench at tt: block runs for the model's terms, the model in Verilator and the whole modulator on transistors at a 49 % master LO, and the model's shipped default terms against the modulator with the master LO as the duty loop sets it |
+| `make model-terms` | the model bench at tt with the master LO as the duty loop sets it, then `tclsh model/write_terms.tcl` writes its terms into model/odel.sv as the model's defaults, outside CI |
+| `make model-records` | the model bench with the master LO as the duty loop sets it, with the other divider start state, and at half the maximum time step, outside CI |
 | `make lo-start` | the modulator at tt with the master LO starting at its crossing level and at either extreme, outside CI |
 | `make qpsk` | a filtered QPSK baseband through the model, printing the adjacent-channel power |
 | `make logic` | the control register's Verilator bench around the model and its Icarus reset test |
