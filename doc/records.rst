@@ -726,10 +726,12 @@ folders read 51.22 dBc and -70.6 dBc at tt, 54.7 dBc and -71.2 dBc at ss_cold.
 Model records
 -------------
 
-``make model-records`` runs the model bench at tt on the extracted core three more
-times (run folders under build/model-records). Image rejection of the whole
-modulator on transistors and of the model with its terms from the same bench's
-block runs:
+``make model-records`` runs the model bench at tt on the extracted core in three
+more ways (run folders under build/model-records), and ``make model-terms`` runs
+it with the master LO as the duty loop sets it (build/model-terms). Image
+rejection of the whole modulator on transistors and of the model with its terms
+from the same bench's block runs, at a 49 % master LO unless the run says
+otherwise:
 
 .. list-table::
    :header-rows: 1
@@ -739,32 +741,34 @@ block runs:
      - Transistors
      - Model
      - Difference
-   * - model bench in the sign-off run of CI (commit 0b8966c)
-     - -5.58 ps
-     - 36.82 dBc
-     - 37.11 dBc
-     - 0.29 dB
+   * - model bench as CI runs it (build/model-ci/run)
+     - -5.64 ps
+     - 37.84 dBc
+     - 38.10 dBc
+     - 0.26 dB
    * - divider started in the other state (start_low)
-     - -5.58 ps
-     - 36.82 dBc
-     - 37.11 dBc
-     - 0.29 dB
+     - -5.64 ps
+     - 37.84 dBc
+     - 38.10 dBc
+     - 0.26 dB
    * - maximum time step halved to 5 ps (half_step)
-     - -5.56 ps
-     - 36.73 dBc
-     - 37.03 dBc
-     - 0.30 dB
-   * - 50 % master LO without the sense load (nominal)
-     - -0.43 ps
-     - 52.47 dBc
-     - 52.29 dBc
-     - 0.18 dB
+     - -5.61 ps
+     - 37.68 dBc
+     - 37.94 dBc
+     - 0.26 dB
+   * - master LO as the duty loop sets it (build/model-terms)
+     - -0.22 ps
+     - 62.12 dBc
+     - 62.39 dBc
+     - 0.27 dB
 
-The three records ran before the LO source's repetition was rewritten (same
-waveform), the sign-off run after it. The other start state gives the same
-difference within 0.02 dB. Halving the
-maximum time step moves the transistors' image rejection by 0.06 dB, under the
-0.5 dB allowed. The nominal run's terms are the model's default parameters.
+The runs were made in the working tree with the current block runs (each axis
+stepped differentially by 150 and 75 mV a side). The other start state gives
+the same figures to the printed digit. Halving the maximum time step moves the transistors' image
+rejection by 0.16 dB at 49 % and by 0.61 dB with the master LO as the duty loop
+sets it (62.73 dBc), where the shipped default terms still read 0.34 dB from
+the transistors. The terms of the run with the
+master LO as the duty loop sets it are the model's default parameters.
 
 LO start
 --------
