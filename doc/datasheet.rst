@@ -211,12 +211,17 @@ at typical only.
      - 0.43 (ff_hot)
      - at most 2
      - ps
-   * - Start-up of the bias and LO chain
+   * - Start-up of the bias and LO chain, bias current flowing into IBIAS
+       before the supply rises
      -
      -
      - 24.2 (ss_hot)
      - at most 100
      - ns
+
+After EN rises, or where the bias current starts with the supply, the IBIAS
+current first charges the mirror line, so the output reaches its level later
+than the start-up figure.
 
 The worst of the 100 mismatch samples of the earlier design reads 38.93 dBc of
 image rejection; on this design the worst of CI's 16 samples reads 36.76 dBc and
@@ -320,7 +325,7 @@ and ss at 1.62 V and -40 C with them low. On this design (run folders
 build/crossed) every device of the stack stays saturated (26.9 mV of margin at
 the worst, ss_cold_rlow), image rejection reads 45.2 to 56.0 dBc, output power
 -16.5 to -11.9 dBm and counter-IM3 -54.0 dBc at the worst. The duty loop starts
-within 8.7 ns with 56.3 deg or more of margin. Supply power reaches 29.9 mW at
+within 8.7 ns. Supply power reaches 29.9 mW at
 ff_hot_rhigh, and the power-down current reads 26.2 and 50.7 uA at the two fast
 hot crossings, which is leakage of the 125 C devices. The figures by crossing are in the Records, under Crossed corners.
 

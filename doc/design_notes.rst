@@ -1214,7 +1214,10 @@ because the last stage's edges slow with R and C at the hot slow corner. The
 loop now injects its correction through 75 kohm in place of 50 kohm, which
 gives 63.4 to 69.0 deg and start-ups of 7.1 to 10.4 ns at the five corners
 (build/pf/dl); a last stage of 250 uA instead gave 38.3 deg and 7.11 mA
-(duty-loop bench and currents bench in a scratch copy of the design, not kept).
+(duty-loop bench and currents bench in a scratch copy of the design, not kept). These
+margins are read from the overshoot in the bench's 20 ns after the step, which
+at the slow corners ends before the loop settles; run to 150 ns the loop reads
+45.9 deg at ss_hot (see the records, Duty-loop step response).
 
 Reset-line skew sets the image of the worst mismatch samples
 ------------------------------------------------------------

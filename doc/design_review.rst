@@ -313,8 +313,8 @@ gives an image of -50.8 dBc.
        is held balanced while the chain starts, released by a timer of kit
        devices that counts running master LO. The amplifier tails still sit in
        triode at ss_cold, which both amplifiers now share. ``make crossed`` on
-       this version reads a start-up of 8.7 ns or less and 56.3 deg or more at
-       the four crossings (extracted core, build/crossed, in the records).
+       this version reads a start-up of 8.7 ns or less at the four crossings
+       (extracted core, build/crossed, in the records).
      - duty_loop_startup at every corner and at the crossings, with
        duty_loop_margin.
    * - DR-28
@@ -355,8 +355,8 @@ gives an image of -50.8 dBc.
      - Each converter is followed by one untrimmed inverter, then the taper,
        predriver and driver, four inversions in the divider and in the copy.
      - lo2_duty at every corner (0.04 to 0.44 ps, LO-chain bench, build/pf/lc),
-       duty_loop_margin and duty_loop_startup (63.4 to 69.0 deg, 7.1 to
-       10.4 ns, build/pf/dl).
+       duty_loop_startup (7.1 to 10.4 ns, build/pf/dl) and duty_loop_margin
+       (63.4 to 69.0 deg, read in the bench's 20 ns window).
    * - DR-32
      - Without trim stages there is no tap from which a three-stage reset drive
        leads the master-LO drivers. A same-side tap on the converter output
@@ -455,3 +455,9 @@ gives an image of -50.8 dBc.
      - Defaults written from the model bench, whose axes are stepped at two
        sizes.
      - model_shipped at tt.
+   * - DR-40
+     - Start-up assumed a charged mirror line, and the duty-loop margin came
+       from a 20 ns window; run to 150 ns the loop reads 45.9 deg at ss_hot.
+     - medium
+     - Conditions stated in the documents. Pending as duty_loop_window.
+     - startup, duty_loop_margin.

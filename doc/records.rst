@@ -551,7 +551,7 @@ reset devices and the duty-loop hold, from ``make crossed`` (run folders build/c
      - Counter-IM3
      - Phase margin
      - Start-up
-     - Duty loop start-up
+     - Duty loop start-up, margin read in 20 ns
      - Power-down
    * - ss_cold_hv
      - 251.5 mV
@@ -600,8 +600,10 @@ tt only.
 With the duty-loop hold and the crossed loop amplifiers, the duty-loop bench alone
 was rerun at the crossings (``signoff sim benches/crossed.toml dutyloop``,
 extracted core, before the reset devices): start-up 11.5 ns at ss_cold_hv, 14.8 ns
-at ff_hot_lv, 7.1 ns at ff_hot_rhigh and 18.6 ns at ss_cold_rlow, with 61.7 to
-70.5 degrees of margin.
+at ff_hot_lv, 7.1 ns at ff_hot_rhigh and 18.6 ns at ss_cold_rlow. Read from the
+overshoot in the 20 ns after the step, the step response gave 61.7 to 70.5 deg
+of margin; that window ends before the loop settles at the slow corners (see
+Duty-loop step response below).
 
 ``make crossed`` on this version, with the reset devices and the duty loop's
 capacitance between its loop nodes (run folders build/crossed/CORNER, extracted
@@ -620,7 +622,7 @@ printed in uA, which the tool had taken for a wrong unit at 0.009 uA):
      - Power
      - Phase margin
      - Start-up
-     - Duty loop start-up, margin
+     - Duty loop start-up, margin read in 20 ns
      - Power-down
    * - ss_cold_hv
      - 254.0 mV
@@ -679,6 +681,35 @@ ff_hot_lv and 2.37 uA at ff_hot_rhigh, against 26.2 and 50.7 uA above. The other
 benches of ``make crossed`` were not rerun on the footer version. In a fresh
 clone of 233178f with an empty HOME, ``make powerdown`` builds the core and exits
 0 with -0.005 uA at tt (extracted core).
+
+Duty-loop step response
+-----------------------
+
+The duty-loop bench ends its run 20 ns after its 2 uA step and takes the final
+value from the last periods of the run. The same deck run to 150 ns and read
+with the bench's own post (scratch copies of the bench's decks with only the
+stop time changed, build/dl_long_CORNER, extracted core, this design) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cut at 50 ns (the bench)
+     - Run to 150 ns
+   * - tt
+     - 4.1 % overshoot, 65.8 deg
+     - 0.1 % overshoot, 73.6 deg
+   * - ss_cold
+     - 1.8 % overshoot, 69.4 deg
+     - 12.7 % overshoot, 55.6 deg
+   * - ss_hot
+     - 2.9 % overshoot, 67.6 deg
+     - 22.3 % overshoot, 45.9 deg
+
+At the slow corners the 50 ns run ends before the loop settles, so the bench's
+figure there is the overshoot within 20 ns of the step, not the loop's margin.
+Run to 150 ns, ss_hot reads under the project's 50 deg bar (pending as
+duty_loop_window). The start-up figures do not change with the longer run.
 
 Mismatch yield
 --------------

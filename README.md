@@ -77,8 +77,8 @@ tree, with the model bench's current block runs and the default terms that
 | powerdown, powerdown_corners (project) | at most 10 uA | 0.008 uA at tt; 2.46 uA worst at ff_hot | powerdown, tt and every corner |
 | lo2_duty, lo2_skew (project) | at most 2 ps | 0.45 ps and 0.36 ps worst | LO chain, every corner |
 | lo2_duty_mismatch, lo2_skew_mismatch (project) | at most 3.5 ps, 5 ps | 1.16 ps and 2.18 ps worst of the 13 samples that ended; 3 samples gave no value | LO chain, tt samples |
-| duty_loop_startup, duty_loop_margin (project) | at most 20 ns, at least 50 deg | 10.38 ns and 65.8 deg worst | duty loop, every corner |
-| startup | at most 100 ns | 20.70 ns worst at ss_hot | startup, every corner |
+| duty_loop_startup, duty_loop_margin (project) | at most 20 ns, at least 50 deg | 10.38 ns; 65.8 deg worst as read from the overshoot in the 20 ns after the step, which at the slow corners ends before the loop settles | duty loop, every corner |
+| startup | at most 100 ns | 20.70 ns worst at ss_hot, with the bias current flowing into IBIAS before the supply rises | startup, every corner |
 | model_irr, model_image | within 2 dB, at least 30 dBc | 0.26 dB, 38.10 dBc | model, tt, master LO at 49 %, terms of the same run |
 | model_shipped (project) | within 2 dB | 0.27 dB: 62.39 dBc against 62.12 dBc on transistors | model, tt, shipped default terms, master LO as the duty loop sets it |
 | acpr (stretch) | at most -40 dBc | -88.46 dBc | qpsk, model |
@@ -175,8 +175,10 @@ OUT_N. The core measures 142 by 94 um. A picture is in doc/core_layout.png (`mak
 The LO-chain bench (benches/lochain.sp) drives the drawn core's gates from odel_lo
 and prints the master-LO duty error, the skew of the two master-LO gates and the
 top-gate delays. The duty-loop bench (benches/dutyloop.sp) steps a current into
-the loop's sense node and reads its phase margin from the overshoot and its
-start-up time.
+the loop's sense node, reads the overshoot in the 20 ns after the step as a
+phase margin, and reads the loop's start-up time. At the slow corners the loop
+has not settled 20 ns after the step, so there the figure is the overshoot
+within that window and not the loop's phase margin.
 
 `make test` is the project's test command, and CI runs it through `.ci/run`.
 The datasheet is doc/datasheet.rst. `make model datasheet` works on a fresh clone:
