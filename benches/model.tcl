@@ -255,7 +255,7 @@ proc cabs {a} {
 # at zero phase on the I top-gate LO's cycle
 # The top-gate LO itself moves with the core's currents, by 0.03 deg between a run
 # of the I axis and one of the Q axis at tt, so it would read as I/Q error; the
-# master LO moves ten times less, and the top-gate LO only picks its cycle.
+# master LO moves under 0.001 deg, and the top-gate LO only picks its cycle.
 proc conversion {path} {
     global periods lo_hz
     set data [modulator::read_waveform $path]
@@ -472,34 +472,31 @@ foreach bin {1 -1 0 -3} {
     }
 }
 
+# model against a transistor run, each side's figures under its own prefix
+proc compare {model_prefix bins transistor_prefix transistor error_name} {
+    upvar $bins bin
+    set wanted [cabs $bin(1)]
+    set model_irr [expr {20.0 * log10($wanted / [cabs $bin(-1)])}]
+    set transistor_irr [dict get $transistor irr_dbc]
+    puts [format "%s_pout_dbm = %.2f" $model_prefix [modulator::dbm $wanted]]
+    puts [format "%s_pout_dbm = %.2f" $transistor_prefix [dict get $transistor pout_dbm]]
+    foreach {name offset} {carrier 0 cim3 -3} {
+        puts [format "%s_%s_dbc = %.2f" $model_prefix $name [expr {20.0 * log10([cabs $bin($offset)] / $wanted)}]]
+        puts [format "%s_%s_dbc = %.2f" $transistor_prefix $name [dict get $transistor ${name}_dbc]]
+    }
+    puts [format "%s_irr_dbc = %.2f" $transistor_prefix $transistor_irr]
+    puts [format "%s_irr_dbc = %.2f" $model_prefix $model_irr]
+    puts [format "%s = %.2f" $error_name [expr {abs($model_irr - $transistor_irr)}]]
+}
+
 # figures
-set model_irr [expr {20.0 * log10([cabs $model(1)] / [cabs $model(-1)])}]
-set transistor_irr [dict get $transistor irr_dbc]
 puts [format "terms a %.6e%+.6ej b %.6e%+.6ej c %.6e%+.6ej d %.6e%+.6ej" \
     {*}$gain {*}$image {*}$carrier {*}$im3]
 puts [format "window margins early %.1f ps late %.1f ps" $early $late]
 puts [format "master LO %s, divider start %s, maximum step %s" \
     [expr {$nominal ? "50 %" : "49 % with the sense load"}] [expr {$start_high ? "high" : "low"}] $max_step]
 puts [format "master_duty_error_ps = %.2f" $duty_error_ps]
-puts [format "model_pout_dbm = %.2f" [modulator::dbm [cabs $model(1)]]]
-puts [format "transistor_pout_dbm = %.2f" [dict get $transistor pout_dbm]]
-puts [format "model_carrier_dbc = %.2f" [expr {20.0 * log10([cabs $model(0)] / [cabs $model(1)])}]]
-puts [format "transistor_carrier_dbc = %.2f" [dict get $transistor carrier_dbc]]
-puts [format "model_cim3_dbc = %.2f" [expr {20.0 * log10([cabs $model(-3)] / [cabs $model(1)])}]]
-puts [format "transistor_cim3_dbc = %.2f" [dict get $transistor cim3_dbc]]
-puts [format "transistor_irr_dbc = %.2f" $transistor_irr]
-puts [format "model_irr_dbc = %.2f" $model_irr]
-puts [format "irr_error_db = %.2f" [expr {abs($model_irr - $transistor_irr)}]]
+compare model model transistor $transistor irr_error_db
 
-# shipped default terms against the master LO as the circuit sets it
-set shipped_irr [expr {20.0 * log10([cabs $shipped(1)] / [cabs $shipped(-1)])}]
-set circuit_irr [dict get $circuit irr_dbc]
-puts [format "shipped_pout_dbm = %.2f" [modulator::dbm [cabs $shipped(1)]]]
-puts [format "circuit_pout_dbm = %.2f" [dict get $circuit pout_dbm]]
-puts [format "shipped_carrier_dbc = %.2f" [expr {20.0 * log10([cabs $shipped(0)] / [cabs $shipped(1)])}]]
-puts [format "circuit_carrier_dbc = %.2f" [dict get $circuit carrier_dbc]]
-puts [format "shipped_cim3_dbc = %.2f" [expr {20.0 * log10([cabs $shipped(-3)] / [cabs $shipped(1)])}]]
-puts [format "circuit_cim3_dbc = %.2f" [dict get $circuit cim3_dbc]]
-puts [format "circuit_irr_dbc = %.2f" $circuit_irr]
-puts [format "shipped_irr_dbc = %.2f" $shipped_irr]
-puts [format "shipped_irr_error_db = %.2f" [expr {abs($shipped_irr - $circuit_irr)}]]
+# shipped default terms against the master LO as the duty loop sets it
+compare shipped shipped circuit $circuit shipped_irr_error_db

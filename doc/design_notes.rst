@@ -1457,7 +1457,7 @@ mismatch.
 With keepers on both nodes the lines rise 23 ps after the release instead of
 10 ps before it. The counter-IM3 loss fits the higher reset level, since at
 ff_cold a later line alone left it unchanged.
-Recovering the lead by tapping the fifth trim stage of the opposite chain,
+Bringing the lines back ahead of the release by tapping the fifth trim stage of the opposite chain,
 which existed only in the inverter-trim design, put the
 lines 19 ps ahead of the release but dropped them 27 ps before the turn-on, and
 the samples read only 41.32 and 40.18 dBc (build/dr38/runs/k5_*). The keepers therefore

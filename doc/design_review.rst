@@ -361,7 +361,7 @@ gives an image of -50.8 dBc.
      - Without trim stages there is no tap from which a three-stage reset drive
        leads the master-LO drivers. A same-side tap on the converter output
        makes each reset line follow its own master-LO device, and an
-       opposite-side tap has no lead.
+       opposite-side tap has no timing lead.
      - high
      - The reset drive taps the inverter after the copy's converter, two stages
        to the reset line against three to the master-LO gates, and each divider
@@ -369,7 +369,7 @@ gives an image of -50.8 dBc.
        output itself, tried first, did not toggle the reset drive at ss_cold,
        where that output swings 0.2 to 1.31 V (design notes).
      - skew_leakage at tt and ss_cold, pout at every corner (-16.88 dBm worst,
-       ss_hot, build/pf/mod). Not built: the reset line's lead over the
+       ss_hot, build/pf/mod). Not built: the reset line's timing lead over the
        master-LO crossing is not printed by the LO-chain bench.
    * - DR-33
      - Current-steering delay left out of the copy would move the frozen code

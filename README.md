@@ -51,8 +51,9 @@ estimated wire loads. The model and logic rows come from the model in
 Verilator, the control register in Verilator and Icarus, and its routed
 netlist in OpenROAD. The model rows and acpr are from later runs in the working
 tree, with the model bench's current block runs and the default terms that
-`make model-terms` wrote (`make model` at tt, run folder build/model-ci/run;
-`make qpsk`, build/qpsk). The clean-clone `.ci/run` of commit 26b8aee, with these model
+`make model-terms` wrote (`make model` at tt on the extracted core, the other
+blocks as schematics, run folder build/model-ci/run; `make qpsk` on the model,
+build/qpsk). The clean-clone `.ci/run` of commit 26b8aee, with these model
 rows and the 60-minute bound on the mismatch samples, ended SIGNOFF OPEN and
 exited 0 in 5385 s; six samples of each mismatch bench ran to that bound, so the
 four mismatch rows again gave no value (signoff/pending).
